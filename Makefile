@@ -1,0 +1,69 @@
+PYTHON ?= .venv/bin/python
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+KIT := $(PDK_ROOT)/$(PDK)
+XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
+MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+SIZES := design/sizes.toml
+
+.PHONY: all schematics layout benches signoff test clean
+
+all: schematics layout benches
+
+# SCHEMATICS
+XSCHEM_BUILD := build/xschem
+VIEWS := notch_core.sch notch_core.sym notch_core.spice
+VIEW_SOURCES := $(SIZES) $(wildcard xschem/templates/*.j2) $(wildcard hootir/*.py)
+XSCHEM_HOME := $(or $(HOME),$(CURDIR)/build/home)
+
+.PHONY: views check-views
+
+schematics: $(addprefix $(XSCHEM_BUILD)/,$(VIEWS)) build/layout/sizes.tcl
+
+$(XSCHEM_BUILD)/notch_core.sch $(XSCHEM_BUILD)/notch_core.sym &: $(VIEW_SOURCES)
+	$(PYTHON) -m hootir schematic --sizes $(SIZES) --out $(XSCHEM_BUILD)
+
+# xschem stops without a word when HOME is unset or names a folder not made yet, as a fresh
+# CI home may, so $HOME/.xschem is made first. Its raw netlist names this machine, so
+# tidy-netlist rewrites it and checks the device lines against the sizes.
+$(XSCHEM_BUILD)/notch_core.spice: $(XSCHEM_BUILD)/notch_core.sch $(XSCHEM_BUILD)/notch_core.sym
+	mkdir -p "$(XSCHEM_HOME)/.xschem" $(XSCHEM_BUILD)/raw
+	rm -f $(XSCHEM_BUILD)/raw/notch_core.spice
+	HOME="$(XSCHEM_HOME)" xschem --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+		-n -s -q -x -o $(XSCHEM_BUILD)/raw $(XSCHEM_BUILD)/notch_core.sch
+	$(PYTHON) -m hootir tidy-netlist $(XSCHEM_BUILD)/raw/notch_core.spice \
+		--source xschem/notch_core.sch --sizes $(SIZES) --out $@
+
+build/layout/sizes.tcl: $(SIZES) hootir/sizes.py
+	$(PYTHON) -m hootir layout-params --sizes $(SIZES) --out $@
+
+views: $(addprefix $(XSCHEM_BUILD)/,$(VIEWS))
+	cp $^ xschem/
+
+check-views: $(addprefix $(XSCHEM_BUILD)/,$(VIEWS))
+	for view in $(VIEWS); do cmp $(XSCHEM_BUILD)/$$view xschem/$$view || exit 1; done
+
+# LAYOUT
+
+# BENCHES
+BENCHES := build/benches/tb_core.spice
+
+benches: $(BENCHES)
+
+# The testbench finds the cell symbols in xschem/, so that folder joins xschem's library path.
+build/benches/%.spice: xschem/%.sch xschem/notch_core.sym
+	mkdir -p "$$HOME/.xschem" $(@D)
+	rm -f $@
+	xschem --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
+		-n -s -q -x -o $(CURDIR)/$(@D) $<
+	test -s $@
+
+# SIGN-OFF
+signoff: all
+	signoff run signoff/irlna.toml
+
+test:
+	$(PYTHON) -m pytest -q
+
+clean:
+	rm -rf build

@@ -1,0 +1,90 @@
+import argparse
+import sys
+from pathlib import Path
+
+from hootir import form, render
+from hootir.sizes import SizesError, layout_params, read_sizes
+
+
+def _write_whole(path, text):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(path.name + ".partial")
+    partial.write_text(text, encoding="utf-8")
+    partial.replace(path)
+
+
+def _one_line(error):
+    return str(error).replace("\n", " ")
+
+
+# SUBCOMMANDS
+
+def _schematic(arguments):
+    sizes = read_sizes(arguments.sizes)
+    views = render.render_views(sizes, Path(arguments.sizes).as_posix(), arguments.templates)
+    render.write_views(views, arguments.out)
+
+
+def _layout_params(arguments):
+    text = layout_params(read_sizes(arguments.sizes))
+    _write_whole(Path(arguments.out), text)
+
+
+def _tidy_netlist(arguments):
+    expected = render.netlist_lines(read_sizes(arguments.sizes)) if arguments.sizes else None
+    text = render.tidy_netlist(Path(arguments.raw).read_text(encoding="utf-8"), arguments.source,
+                               expected)
+    _write_whole(Path(arguments.out), text)
+
+
+def _form(arguments):
+    differences = form.compare_files(arguments.schematic, arguments.extracted)
+    for difference in differences:
+        print(difference)
+    return 1 if differences else 0
+
+
+def _parser():
+    parser = argparse.ArgumentParser(prog="hootir", description="Views of notch_core from its sizes.")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    command = commands.add_parser("schematic", help="write notch_core.sch and notch_core.sym")
+    command.add_argument("--sizes", default="design/sizes.toml")
+    command.add_argument("--out", required=True, help="folder of the views")
+    command.add_argument("--templates", help="folder of the jinja2 templates "
+                         "(default: xschem/templates of the project)")
+    command.set_defaults(run=_schematic)
+
+    command = commands.add_parser("layout-params", help="write the sizes as Tcl for Magic")
+    command.add_argument("--sizes", default="design/sizes.toml")
+    command.add_argument("--out", required=True, help="Tcl file to write")
+    command.set_defaults(run=_layout_params)
+
+    command = commands.add_parser("tidy-netlist", help="make a netlist from xschem reproducible")
+    command.add_argument("raw", help="netlist as xschem wrote it")
+    command.add_argument("--source", required=True, help="schematic, as named in the project")
+    command.add_argument("--sizes", help="sizes file whose device lines the netlist must hold")
+    command.add_argument("--out", required=True)
+    command.set_defaults(run=_tidy_netlist)
+
+    command = commands.add_parser("form", help="compare the device form of two netlists")
+    command.add_argument("schematic", help="netlist of the schematic")
+    command.add_argument("extracted", help="netlist extracted from the layout")
+    command.set_defaults(run=_form)
+    return parser
+
+
+def main(argv=None):
+    arguments = _parser().parse_args(argv)
+    try:
+        return arguments.run(arguments) or 0
+    except SizesError as error:
+        print(f"hootir: {_one_line(error)}", file=sys.stderr)
+        return 2
+    except (render.TemplateError, render.NetlistError, form.FormError, OSError) as error:
+        print(f"hootir: {_one_line(error)}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

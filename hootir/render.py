@@ -1,0 +1,222 @@
+import os
+import re
+from pathlib import Path
+
+import jinja2
+
+from hootir.sizes import cap_array, cap_dummies, finger_um
+
+CELL = "notch_core"
+PORTS = (("gate", "ipin"), ("inotch", "ipin"), ("vdd", "iopin"), ("vss", "iopin"))
+XSCHEM_VERSION = "3.4.7"
+KIT_LIBRARY = "sg13g2_pr"
+
+# Pin offsets of the kit symbols, taken from their B 5 boxes
+MOS_PINS = {"nmos": {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
+            "pmos": {"D": (20, 30), "G": (-20, 0), "S": (20, -30), "B": (20, 0)}}
+CAP_PINS = {"c0": (0, -30), "c1": (0, 30)}
+
+# Drawing pitch
+DEVICE_PITCH = 220
+CAP_PITCH = 160
+ROW_PITCH = 200
+CAPS_PER_ROW = 6
+
+ABSOLUTE_PATH = re.compile(r"(^|[\s=\"'{(])(/|~/|[A-Za-z]:[\\/])\w")
+
+
+class TemplateError(Exception):
+    """A template that is missing or does not render."""
+
+
+def default_templates():
+    return Path(__file__).resolve().parent.parent / "xschem" / "templates"
+
+
+def micrometres(value):
+    """SPICE text of a length in um, such as 6.25u."""
+    text = f"{value:.6f}".rstrip("0").rstrip(".")
+    return f"{text}u"
+
+
+def braced(text):
+    """An xschem field: text in braces, with backslash, { and } escaped."""
+    for character in ("\\", "{", "}"):
+        text = text.replace(character, "\\" + character)
+    return "{" + text + "}"
+
+
+# PLACEMENT
+
+def _attributes(properties):
+    return "".join(f"{key}={value}\n" for key, value in properties)
+
+
+def _mos(name, transistor, nets, x, y, w_um=None, ng=None):
+    kind = "pmos" if transistor["model"].endswith("pmos") else "nmos"
+    rf = transistor["rfmode"] == 1
+    symbol = f"{KIT_LIBRARY}/sg13_lv{'_rf' if rf else ''}_{kind}.sym"
+    properties = [("name", name),
+                  ("l", micrometres(transistor["l_um"])),
+                  ("w", micrometres(transistor["w_um"] if w_um is None else w_um)),
+                  ("ng", str(transistor["ng"] if ng is None else ng)),
+                  ("m", "1")]
+    if rf:
+        properties.append(("rfmode", "1"))
+    properties += [("model", transistor["model"]), ("spiceprefix", "X")]
+    labels = [(x + dx, y + dy, nets[pin], dx > 0) for pin, (dx, dy) in MOS_PINS[kind].items()]
+    values = dict(properties)
+    line = (f"X{name} {nets['D']} {nets['G']} {nets['S']} {nets['B']} {transistor['model']} "
+            f"w={values['w']} l={values['l']} ng={values['ng']} m=1"
+            + (" rfmode=1" if rf else ""))
+    return {"symbol": symbol, "x": x, "y": y, "attributes": _attributes(properties),
+            "labels": labels, "line": line}
+
+
+def _cap(name, cf, nets, x, y):
+    properties = [("name", name),
+                  ("model", "cap_cmim"),
+                  ("w", micrometres(cf["unit_w_um"])),
+                  ("l", micrometres(cf["unit_l_um"])),
+                  ("m", "1"),
+                  ("spiceprefix", "X")]
+    labels = [(x + dx, y + dy, nets[pin], True) for pin, (dx, dy) in CAP_PINS.items()]
+    values = dict(properties)
+    line = f"X{name} {nets['c0']} {nets['c1']} cap_cmim w={values['w']} l={values['l']} m=1"
+    return {"symbol": f"{KIT_LIBRARY}/cap_cmim.sym", "x": x, "y": y,
+            "attributes": _attributes(properties), "labels": labels, "line": line}
+
+
+def placement(sizes):
+    """Groups of instances of the schematic, each with a caption and its place."""
+    mn, mr, mt, cf = sizes["mn"], sizes["mr"], sizes["mt"], sizes["cf"]
+    shorted = {pin: "vss" for pin in ("D", "G", "S", "B", "c0", "c1")}
+    groups = []
+
+    # Notch transistor and its end dummies
+    y = 0
+    groups.append({"caption": "Mn, notch transistor, with a dummy finger at each end", "y": y,
+                   "instances": [
+                       _mos("Mn", mn, {"D": "vdd", "G": "gate", "S": "src", "B": "vss"}, 0, y),
+                       _mos("Mnd1", mn, shorted, DEVICE_PITCH, y, finger_um(mn), 1),
+                       _mos("Mnd2", mn, shorted, 2 * DEVICE_PITCH, y, finger_um(mn), 1)]})
+
+    # If mirror and its end dummies
+    y += ROW_PITCH
+    groups.append({"caption": "Mr and Mt, If mirror, with a dummy finger at each end", "y": y,
+                   "instances": [
+                       _mos("Mr", mr, {"D": "inotch", "G": "inotch", "S": "vss", "B": "vss"}, 0, y),
+                       _mos("Mt", mt, {"D": "src", "G": "inotch", "S": "vss", "B": "vss"},
+                            DEVICE_PITCH, y),
+                       _mos("Mmd1", mt, shorted, 2 * DEVICE_PITCH, y, finger_um(mt), 1),
+                       _mos("Mmd2", mt, shorted, 3 * DEVICE_PITCH, y, finger_um(mt), 1)]})
+
+    # Cf bank and its dummy ring
+    rows, columns = cap_array(cf["units"])
+    for caption, count, prefix, nets in (
+            (f"Cf, {cf['units']} units in a {rows} x {columns} array", cf["units"], "Cf",
+             {"c0": "src", "c1": "vss"}),
+            (f"Cf dummy ring, {cap_dummies(cf['units'])} units around the array",
+             cap_dummies(cf["units"]), "Cfd", shorted)):
+        y += ROW_PITCH
+        instances = []
+        for index in range(count):
+            row, column = divmod(index, CAPS_PER_ROW)
+            instances.append(_cap(f"{prefix}{index + 1}", cf, nets,
+                                  column * CAP_PITCH, y + row * ROW_PITCH))
+        groups.append({"caption": caption, "y": y, "instances": instances})
+        y += (count - 1) // CAPS_PER_ROW * ROW_PITCH
+
+    return groups
+
+
+def netlist_lines(sizes):
+    """Device lines that xschem should write for the schematic, in its order."""
+    return [instance["line"] for group in placement(sizes) for instance in group["instances"]]
+
+
+# RENDERING
+
+def _environment(templates):
+    templates = Path(templates)
+    if not templates.is_dir():
+        raise TemplateError(f"{templates}: no such template folder")
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(templates)),
+                                     undefined=jinja2.StrictUndefined,
+                                     keep_trailing_newline=True,
+                                     trim_blocks=True, lstrip_blocks=True,
+                                     autoescape=False)
+    environment.filters["braced"] = braced
+    return environment
+
+
+def render_views(sizes, source, templates=None):
+    """Text of notch_core.sch and notch_core.sym, by file name.
+
+    source is the sizes file as it should be named in the views (a path
+    relative to the project's root, so that the views are reproducible).
+    """
+    environment = _environment(templates or default_templates())
+    context = {"cell": CELL,
+               "version": XSCHEM_VERSION,
+               "notice": f"Generated by hootir from {source}. Do not edit.",
+               "origin": f"Sizes: {sizes['origin']}",
+               "ports": [{"name": name, "symbol": f"{kind}.sym"} for name, kind in PORTS],
+               "groups": placement(sizes)}
+    views = {}
+    for name in (f"{CELL}.sch", f"{CELL}.sym"):
+        try:
+            views[name] = environment.get_template(f"{name}.j2").render(context)
+        except jinja2.TemplateError as error:
+            raise TemplateError(f"{name}.j2: {error}") from None
+    return views
+
+
+def write_views(views, out):
+    """Write every view into the folder out; each file appears whole or not at all."""
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    for name, text in views.items():
+        target = out / name
+        partial = target.with_name(target.name + ".partial")
+        partial.write_text(text, encoding="utf-8")
+        os.replace(partial, target)
+
+
+# NETLIST
+
+class NetlistError(Exception):
+    """A netlist from xschem that is not the .subckt expected."""
+
+
+def tidy_netlist(text, source, expected=None, cell=CELL):
+    """The netlist xschem wrote, without lines that name this machine.
+
+    xschem starts with `** sch_path:` and the absolute path of the schematic;
+    that line goes, and a first comment names the schematic by its path in the
+    project. Any other absolute path left over is an error. Given expected
+    device lines, the netlist must hold those and no others, in any order.
+    """
+    lines = [f"* netlisted by xschem from {source}"]
+    for number, line in enumerate(text.splitlines(), 1):
+        if line.startswith("** sch_path:"):
+            continue
+        if ABSOLUTE_PATH.search(line):
+            raise NetlistError(f"line {number}: absolute path left in the netlist: {line}")
+        lines.append(line.rstrip())
+
+    words = [line.split() for line in lines]
+    if not any(w[:2] == [".subckt", cell] for w in words):
+        raise NetlistError(f"no .subckt {cell} line; was top_is_subckt set?")
+    if not any(w[:1] == [".ends"] for w in words):
+        raise NetlistError("no .ends line")
+
+    if expected is not None:
+        devices = [line for line in lines if line and line[0] not in "*.+"]
+        missing = [line for line in expected if line not in devices]
+        extra = [line for line in devices if line not in expected]
+        if missing or extra:
+            shown = [f"missing: {line}" for line in missing] + [f"extra: {line}" for line in extra]
+            raise NetlistError(f"{len(missing)} device line(s) missing and {len(extra)} extra "
+                               f"(a kit symbol not found?): {'; '.join(shown[:3])}")
+    return "\n".join(lines) + "\n"

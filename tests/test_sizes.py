@@ -1,0 +1,154 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from hootir.__main__ import main
+from hootir.sizes import SizesError, cap_dummies, layout_params, read_sizes
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+GOOD = CASES / "sizes_good.toml"
+
+TCL = """\
+set size(mn.model) sg13_lv_nmos
+set size(mn.w_um) 50.0
+set size(mn.l_um) 1.0
+set size(mn.ng) 8
+set size(mn.rfmode) 0
+set size(mr.model) sg13_lv_nmos
+set size(mr.w_um) 8.0
+set size(mr.l_um) 0.5
+set size(mr.ng) 2
+set size(mr.rfmode) 0
+set size(mt.model) sg13_lv_nmos
+set size(mt.w_um) 32.0
+set size(mt.l_um) 0.5
+set size(mt.ng) 8
+set size(mt.rfmode) 0
+set size(cf.unit_w_um) 9.0
+set size(cf.unit_l_um) 9.0
+set size(cf.units) 4
+set size(bias.if_ma) 0.34
+set size(bias.iref_ma) 0.085
+"""
+
+# Bad files and the key each message must name
+BAD_FILES = [
+    ("sizes_missing.toml", "notch_core.mn.ng: missing"),
+    ("sizes_garbled.toml", "notch_core.mt.w_um: must be a number greater than 0, got '32u'"),
+    ("sizes_nokit.toml", "kit: must be 'ihp-sg13g2', got 'nokit'"),
+    ("sizes_unknown.toml", "notch_core.cf.guard: unknown key"),
+    ("sizes_broken.toml", "not valid TOML"),
+]
+
+# Edits of the good file, each out of range
+BAD_EDITS = [
+    ("w_um = 50.0", "w_um = 0.0", "notch_core.mn.w_um"),
+    ("w_um = 50.0", "w_um = -50.0", "notch_core.mn.w_um"),
+    ("ng = 2", "ng = 2.0", "notch_core.mr.ng"),
+    ("ng = 2", "ng = 0", "notch_core.mr.ng"),
+    ("ng = 2", "ng = true", "notch_core.mr.ng"),
+    ("rfmode = 0", "rfmode = 2", "notch_core.mn.rfmode"),
+    ('model = "sg13_lv_nmos"', 'model = "sg13_hv_nmos"', "notch_core.mn.model"),
+    ("units = 4", "units = 0", "notch_core.cf.units"),
+    ("units = 4", 'units = "4"', "notch_core.cf.units"),
+    ("if_ma = 0.34", "if_ma = 0.5", "notch_core.bias.if_ma"),
+    ("l_um = 0.5", "l_um = 0.6", "notch_core.mt.l_um"),
+    ("w_um = 8.0", "w_um = 9.0", "notch_core.mt.w_um: finger width"),
+    ('origin = "test case, the sizes of the hand estimate"', "", "origin: missing"),
+    ("[notch_core.bias]", "[notch_core.gain]\nx = 1\n[notch_core.bias]", "notch_core.gain"),
+]
+
+
+def test_good_file_reads_to_plain_values():
+    sizes = read_sizes(GOOD)
+    assert sizes["kit"] == "ihp-sg13g2"
+    assert sizes["mn"] == {"model": "sg13_lv_nmos", "w_um": 50.0, "l_um": 1.0, "ng": 8, "rfmode": 0}
+    assert sizes["mt"]["w_um"] == 32.0 and sizes["mr"]["ng"] == 2
+    assert sizes["cf"] == {"unit_w_um": 9.0, "unit_l_um": 9.0, "units": 4}
+    assert sizes["bias"] == {"if_ma": 0.34, "iref_ma": 0.085}
+
+
+def test_project_sizes_read():
+    read_sizes(ROOT / "design" / "sizes.toml")
+
+
+@pytest.mark.parametrize("name, wanted", BAD_FILES)
+def test_bad_file_names_file_and_key(name, wanted):
+    with pytest.raises(SizesError) as caught:
+        read_sizes(CASES / name)
+    assert str(caught.value).startswith(f"{CASES / name}: ")
+    assert wanted in str(caught.value)
+
+
+@pytest.mark.parametrize("old, new, key", BAD_EDITS)
+def test_value_out_of_range(tmp_path, old, new, key):
+    text = GOOD.read_text()
+    assert old in text
+    path = tmp_path / "sizes.toml"
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(SizesError, match=key):
+        read_sizes(path)
+
+
+def test_integer_width_reads_as_float(tmp_path):
+    path = tmp_path / "sizes.toml"
+    path.write_text(GOOD.read_text().replace("w_um = 50.0", "w_um = 50"))
+    assert read_sizes(path)["mn"]["w_um"] == 50.0
+    assert "set size(mn.w_um) 50.0\n" in layout_params(read_sizes(path))
+
+
+def test_missing_file():
+    with pytest.raises(SizesError, match="no_such.toml: cannot be read"):
+        read_sizes(CASES / "no_such.toml")
+
+
+def test_cap_dummies_ring():
+    assert [cap_dummies(n * n) for n in (1, 2, 3, 4)] == [8, 12, 16, 20]
+    assert cap_dummies(6) == 14  # a 2 x 3 array in a 4 x 5 ring
+
+
+# TCL EXPORT
+
+def test_tcl_export_text():
+    assert layout_params(read_sizes(GOOD)) == TCL
+
+
+def test_tcl_export_command(tmp_path):
+    out = tmp_path / "layout" / "sizes.tcl"
+    assert main(["layout-params", "--sizes", str(GOOD), "--out", str(out)]) == 0
+    assert out.read_text() == TCL
+    assert sorted(path.name for path in out.parent.iterdir()) == ["sizes.tcl"]
+
+
+# CLI ON BAD SIZES
+
+@pytest.mark.parametrize("name", ["sizes_missing.toml", "sizes_garbled.toml", "sizes_nokit.toml"])
+@pytest.mark.parametrize("command", ["schematic", "layout-params"])
+def test_bad_sizes_write_nothing(tmp_path, capsys, name, command):
+    out = tmp_path / "out"
+    out.mkdir()
+    target = out if command == "schematic" else out / "sizes.tcl"
+    assert main([command, "--sizes", str(CASES / name), "--out", str(target)]) == 2
+    assert list(out.iterdir()) == []
+    message = capsys.readouterr().err
+    assert message.count("\n") == 1 and name in message
+
+
+def _run(*arguments):
+    return subprocess.run([sys.executable, "-m", "hootir", *arguments],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+def test_exit_status_of_module(tmp_path):
+    bad = _run("layout-params", "--sizes", str(CASES / "sizes_nokit.toml"),
+              "--out", str(tmp_path / "sizes.tcl"))
+    assert bad.returncode == 2
+    assert bad.stdout == "" and len(bad.stderr.splitlines()) == 1 and "nokit" in bad.stderr
+    assert not (tmp_path / "sizes.tcl").exists()
+
+    good = _run("layout-params", "--sizes", str(GOOD), "--out", str(tmp_path / "sizes.tcl"))
+    assert good.returncode == 0, good.stderr
+    assert (tmp_path / "sizes.tcl").read_text() == TCL

@@ -1,0 +1,40 @@
+# Hootir
+
+Hootir sizes image-reject low-noise amplifiers on the open IHP SG13G2 process. Its first block is a 5.25 GHz LNA with a third-order active notch at the 4.25 GHz image, ported to SG13G2 at 1.2 V with split stages. The tool solves the notch frequency and the notch current If together from gm/ID tables at every corner, and predicts the Monte Carlo spread of the notch.
+
+One sizes file (design/sizes.toml) drives the xschem schematics and the Magic layouts. Every view is built from source, and the sign-off judges the extracted layout over the specification's corners.
+
+## What is built
+
+| Cell | Views | State |
+|---|---|---|
+| notch_core | schematic, symbol, netlist, layout | Mn, the If mirror Mr and Mt, and the Cf bank |
+
+Everything else of the plan is listed, with its reason, in signoff/pending.
+
+## Tools
+
+The project needs the tools of the `chip` machine: ngspice, xschem, Magic, Netgen and KLayout, the IHP SG13G2 kit under PDK_ROOT (/opt/pdk), Python 3.11, GNU make, and the sign-off command `signoff`. `signoff` judges DRC, LVS, extraction and the specification rows on what the build made. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending.
+
+The Makefile makes a Python venv in .venv with numpy, scipy, scikit-rf, jinja2 and pytest on first use.
+
+## Commands
+
+On a fresh machine, from the repository root:
+
+    make signoff    # builds every view and runs the sign-off
+    make test       # runs the tests
+
+`make views` copies the rebuilt schematic views over the committed ones after a change of the sizes. CI runs .ci/run, which installs what it needs, runs both commands and prints signoff/pending.
+
+## Layout of the repository
+
+| Folder | Holds |
+|---|---|
+| hootir/ | the sizing tool |
+| design/ | design inputs and the sizes |
+| xschem/ | schematic templates, generated schematics and symbols, testbenches |
+| layout/ | Magic Tcl generators |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| tests/ | pytest, with cases/ for inputs written here, fixtures/ for files from elsewhere and faults/ for planted patches |
+| docs/ | design notes and the review table |

@@ -1,0 +1,29 @@
+# Review table
+
+This table follows the findings of the design review of the first plan (R1 to R10) and the cases of its second review. Each row names the test or run that covers the finding, or the step that will build that test. A finding with no test yet stands in signoff/pending.
+
+## Findings of the design review
+
+| Finding | Subject | Covered by | State |
+|---|---|---|---|
+| R1 | Gate capacitance from the operating point is a quarter of the real one | The device tables, with one table point against a one-device .ac deck within 5 % | not built, row hootir:tool:tables |
+| R2 | Eqs. (2) and (4) with one Cgs misplace the notch | The branch admittance from the tables and its correction against an ngspice .ac run, tested on the bare branch at the three corners | not built, rows hootir:tool:equations and hootir:tool:correction |
+| R3 | Tables, schematic and extraction may describe Mn in different forms | tests/test_form.py reads the extracted notch_core that the sign-off simulates and compares each transistor's form with the schematic | runs in CI, see the known misses below |
+| R4 | inductor2's d is the inner opening | A 5 nH Lf through the sizes, the schematic line and the drawn d, with the model within 2 % | not built, row hootir:tool:inductor |
+| R5 | The project's extraction could hold under half of Magic's capacitance | The summed capacitance of the project's extraction against Magic's wiring figure | not built, row hootir:tool:inductor |
+| R6 | Coupling between spirals breaks the input match | The coupling code against the closed form for two coaxial loops, and the largest k printed by the layout build | not built, row hootir:tool:coupling |
+| R7 | The supply current exceeds 8 mA at fast_cold | The tool's supply current against an ngspice .op of the whole bias network at fast_cold within 2 % | not built, rows hootir:tool:tables and hootir:tool:sizing |
+| R8 | Noise figure referred to the corner temperature | A matched 3 dB resistive pad in the noise bench, 3.49 dB at 85 C and 3.01 dB at 16.85 C | not built, row hootir:bench:noise |
+| R9 | mu cannot see the notch loop oscillate | The planted patch that sets If_max to twice If_osc, and the tool's tests with an empty range and an uncancellable loss | not built, rows hootir:bench:stability and hootir:fault:if_max_twice |
+| R10 | The predicted notch spread leaves out the kit's largest mismatch terms | 40 seeds of the bare branch in both instance forms against the tool's sigma | not built, row hootir:tool:mismatch |
+
+## Cases of the second review
+
+| Case | Subject | Outcome | Where it stands |
+|---|---|---|---|
+| 1 | ring_ratio passes a notch loop in steady oscillation | holds for the plan | the rule for kick size, windows and an absolute level is in row hootir:bench:stability |
+| 2 | Stability is never checked with spirals better than Q = 10 | holds for the plan | rows hootir:tool:notch_solve, hootir:tool:inductor and hootir:study:stability_q |
+| 3 | The signed-off netlist has no wiring inductance | holds for the plan | row hootir:tool:inductor (leads counted in L and R) |
+| 4 | supply_current is measured at the image-rejection setting of If | holds for the plan | row hootir:bench:sp |
+
+## Known misses
