@@ -6,6 +6,16 @@ XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 SIZES := design/sizes.toml
 
+# ENVIRONMENT
+# A first run makes the venv, so that both README commands work on a fresh clone.
+VENV := .venv/.installed
+
+$(VENV): pyproject.toml
+	python3 -m venv .venv
+	.venv/bin/pip install -q numpy scipy scikit-rf jinja2 pytest
+	.venv/bin/pip install -q --no-deps -e .
+	touch $@
+
 .PHONY: all schematics layout benches signoff test clean
 
 all: schematics layout benches
@@ -20,13 +30,13 @@ XSCHEM_HOME := $(or $(HOME),$(CURDIR)/build/home)
 
 schematics: $(addprefix $(XSCHEM_BUILD)/,$(VIEWS)) build/layout/sizes.tcl
 
-$(XSCHEM_BUILD)/notch_core.sch $(XSCHEM_BUILD)/notch_core.sym &: $(VIEW_SOURCES)
+$(XSCHEM_BUILD)/notch_core.sch $(XSCHEM_BUILD)/notch_core.sym &: $(VIEW_SOURCES) | $(VENV)
 	$(PYTHON) -m hootir schematic --sizes $(SIZES) --out $(XSCHEM_BUILD)
 
 # xschem stops without a word when HOME is unset or names a folder not made yet, as a fresh
 # CI home may, so $HOME/.xschem is made first. Its raw netlist names this machine, so
 # tidy-netlist rewrites it and checks the device lines against the sizes.
-$(XSCHEM_BUILD)/notch_core.spice: $(XSCHEM_BUILD)/notch_core.sch $(XSCHEM_BUILD)/notch_core.sym
+$(XSCHEM_BUILD)/notch_core.spice: $(XSCHEM_BUILD)/notch_core.sch $(XSCHEM_BUILD)/notch_core.sym | $(VENV)
 	mkdir -p "$(XSCHEM_HOME)/.xschem" $(XSCHEM_BUILD)/raw
 	rm -f $(XSCHEM_BUILD)/raw/notch_core.spice
 	HOME="$(XSCHEM_HOME)" xschem --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
@@ -34,7 +44,7 @@ $(XSCHEM_BUILD)/notch_core.spice: $(XSCHEM_BUILD)/notch_core.sch $(XSCHEM_BUILD)
 	$(PYTHON) -m hootir tidy-netlist $(XSCHEM_BUILD)/raw/notch_core.spice \
 		--source xschem/notch_core.sch --sizes $(SIZES) --out $@
 
-build/layout/sizes.tcl: $(SIZES) hootir/sizes.py
+build/layout/sizes.tcl: $(SIZES) hootir/sizes.py | $(VENV)
 	$(PYTHON) -m hootir layout-params --sizes $(SIZES) --out $@
 
 views: $(addprefix $(XSCHEM_BUILD)/,$(VIEWS))
@@ -44,6 +54,10 @@ check-views: $(addprefix $(XSCHEM_BUILD)/,$(VIEWS))
 	for view in $(VIEWS); do cmp $(XSCHEM_BUILD)/$$view xschem/$$view || exit 1; done
 
 # LAYOUT
+layout: build/layout/notch_core.gds
+
+build/layout/notch_core.gds: layout/notch_core.tcl build/layout/sizes.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/notch_core.tcl </dev/null
 
 # BENCHES
 BENCHES := build/benches/tb_core.spice
@@ -52,9 +66,9 @@ benches: $(BENCHES)
 
 # The testbench finds the cell symbols in xschem/, so that folder joins xschem's library path.
 build/benches/%.spice: xschem/%.sch xschem/notch_core.sym
-	mkdir -p "$$HOME/.xschem" $(@D)
+	mkdir -p "$(XSCHEM_HOME)/.xschem" $(@D)
 	rm -f $@
-	xschem --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
+	HOME="$(XSCHEM_HOME)" xschem --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
 		-n -s -q -x -o $(CURDIR)/$(@D) $<
 	test -s $@
 
@@ -62,7 +76,11 @@ build/benches/%.spice: xschem/%.sch xschem/notch_core.sym
 signoff: all
 	signoff run signoff/irlna.toml
 
-test:
+# The form test reads the netlist that the sign-off simulates.
+build/extracted/notch_core.spice: build/layout/notch_core.gds build/xschem/notch_core.spice signoff/irlna.toml
+	signoff extract signoff/irlna.toml notch_core
+
+test: build/extracted/notch_core.spice | $(VENV)
 	$(PYTHON) -m pytest -q
 
 clean:

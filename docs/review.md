@@ -27,3 +27,7 @@ This table follows the findings of the design review of the first plan (R1 to R1
 | 4 | supply_current is measured at the image-rejection setting of If | holds for the plan | row hootir:bench:sp |
 
 ## Known misses
+
+| Test | What it shows | Why it stays in |
+|---|---|---|
+| tests/test_form.py, test_extraction_keeps_schematic_form | Magic's extraction of notch_core holds Mn as 8 single-finger instances with drawn diffusion areas, Mr as 2 and Mt as 8, where the schematic and the plan's form hold one instance with ng fingers | The simulated netlist does not carry the chosen form, so the R3 finding is open for notch_core. It is marked as an expected failure (strict) and listed in signoff/pending as hootir:form:notch_core. |
