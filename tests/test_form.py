@@ -135,8 +135,8 @@ def test_dummies_merged_into_one_instance():
 
 def extracted_differences():
     if not EXTRACTED.exists():
-        pytest.skip("build/extracted/notch_core.spice is not built; it is written by "
-                    "`signoff extract signoff/irlna.toml notch_core` once the layout exists")
+        pytest.fail("build/extracted/notch_core.spice is not built; `make test` writes it "
+                    "with `signoff extract signoff/irlna.toml notch_core`")
     return form.compare(form.read_netlist(SCHEMATIC, "notch_core"),
                         form.read_netlist(EXTRACTED, "notch_core"))
 
@@ -147,7 +147,8 @@ def test_extraction_differs_only_in_split_fingers():
     assert unexpected == []
 
 
-@pytest.mark.xfail(strict=True, reason="Magic extracts each multi-finger device as single-finger "
+# Only the assertion counts as the known miss; a missing netlist or a parse error still fails.
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="Magic extracts each multi-finger device as single-finger "
                    "instances (Mn: 8 of ng=1 against one of ng=8 in the schematic)")
 def test_extraction_keeps_schematic_form():
     assert [str(difference) for difference in extracted_differences()] == []
