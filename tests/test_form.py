@@ -152,3 +152,14 @@ def test_extraction_differs_only_in_split_fingers():
                    "instances (Mn: 8 of ng=1 against one of ng=8 in the schematic)")
 def test_extraction_keeps_schematic_form():
     assert [str(difference) for difference in extracted_differences()] == []
+
+
+# WIDTH TOLERANCE
+
+@pytest.mark.parametrize("width, kinds", [
+    ("11.89u", []), ("12.11u", []),            # 0.92 % off, either side
+    ("11.87u", ["width"]), ("12.13u", ["width"]),  # 1.08 % off, either side
+])
+def test_width_tolerance_edges(width, kinds):
+    differences = edited_case("w=12u l=0.5u ng=4", f"w={width} l=0.5u ng=4")
+    assert [difference.kind for difference in differences] == kinds

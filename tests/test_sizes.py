@@ -152,3 +152,17 @@ def test_exit_status_of_module(tmp_path):
     good = _run("layout-params", "--sizes", str(GOOD), "--out", str(tmp_path / "sizes.tcl"))
     assert good.returncode == 0, good.stderr
     assert (tmp_path / "sizes.tcl").read_text() == TCL
+
+
+@pytest.mark.parametrize("if_ma, accepted", [
+    (0.34 * 1.009, True), (0.34 * 0.991, True),
+    (0.34 * 1.011, False), (0.34 * 0.989, False),
+])
+def test_mirror_tolerance_edges(tmp_path, if_ma, accepted):
+    path = tmp_path / "sizes.toml"
+    path.write_text(GOOD.read_text().replace("if_ma = 0.34", f"if_ma = {if_ma!r}", 1))
+    if accepted:
+        assert read_sizes(path)["bias"]["if_ma"] == if_ma
+    else:
+        with pytest.raises(SizesError, match="notch_core.bias.if_ma"):
+            read_sizes(path)
