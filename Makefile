@@ -1,6 +1,7 @@
 PYTHON ?= .venv/bin/python
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
+export OMP_NUM_THREADS := 1
 KIT := $(PDK_ROOT)/$(PDK)
 XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc

@@ -19,12 +19,14 @@ This table follows the findings of the design review of the first plan (R1 to R1
 
 ## Cases of the second review
 
-| Case | Subject | Outcome | Where it stands |
-|---|---|---|---|
-| 1 | ring_ratio passes a notch loop in steady oscillation | holds for the plan | the rule for kick size, windows and an absolute level is in row hootir:bench:stability |
-| 2 | Stability is never checked with spirals better than Q = 10 | holds for the plan | rows hootir:tool:notch_solve, hootir:tool:inductor and hootir:study:stability_q |
-| 3 | The signed-off netlist has no wiring inductance | holds for the plan | row hootir:tool:inductor (leads counted in L and R) |
-| 4 | supply_current is measured at the image-rejection setting of If | holds for the plan | row hootir:bench:sp |
+The second review read the plan and the specification. Each case below held for the plan. None of the parts it names is built yet, so each rule stands in the description of that part in signoff/pending.
+
+| Case | What fails | What the part must do | Shown by | Pending row |
+|---|---|---|---|---|
+| 1 | ring_ratio reads 1 for a loop in steady oscillation, which meets the limit | Kick small enough to stay small-signal, early window after the fast modes, and a failing ratio when the late envelope exceeds a stated absolute level | docs/studies/ring_ratio_limit_cycle.md (ratio 1.0003 and 1.00001) | hootir:bench:stability |
+| 2 | A spiral better than Q = 10 lowers the current at which the loop oscillates, past the 20 % margin | Solve If_osc at a stated upper Q, set If_max from it, and give the spiral's resistance the metal's temperature coefficient | docs/studies/notch_branch_q.md (the cancelling current falls 44 % from Q = 10 to Q = 14 at fast_cold) | hootir:tool:notch_solve, hootir:tool:inductor, hootir:study:stability_q |
+| 3 | The signed-off netlist holds no lead inductance, so the drawn notch is off frequency | Count each spiral's leads and ground returns in its L and R, in sizing and extraction alike | docs/studies/notch_branch_q.md (0.2 nH moves the null 80 MHz down) | hootir:tool:inductor |
+| 4 | supply_current is read at the image-rejection setting of If, not at If_max | State If for every bench, and take idd_ma from a separate .op at If_max | reasoning only: the sp bench does not exist yet | hootir:bench:sp |
 
 ## Known misses
 
