@@ -26,6 +26,10 @@ def _positive_integer(value):
     return isinstance(value, int) and not isinstance(value, bool) and value > 0
 
 
+def _square_count(value):
+    return _positive_integer(value) and math.isqrt(value) ** 2 == value
+
+
 def _model(value):
     return value in MODELS
 
@@ -45,7 +49,8 @@ TRANSISTOR_KEYS = {
 CAP_KEYS = {
     "unit_w_um": (_positive_number, "a number greater than 0"),
     "unit_l_um": (_positive_number, "a number greater than 0"),
-    "units": (_positive_integer, "a positive integer"),
+    # The bank is common-centroid in a square ring of dummies, as the layout draws it
+    "units": (_square_count, "a square count (1, 4, 9, 16 ...)"),
 }
 
 BIAS_KEYS = {
@@ -112,9 +117,9 @@ def finger_um(transistor):
 
 
 def cap_array(units):
-    """Rows and columns of the Cf array: the most nearly square factors of units."""
-    rows = max(r for r in range(1, math.isqrt(units) + 1) if units % r == 0)
-    return rows, units // rows
+    """Rows and columns of the Cf array."""
+    side = math.isqrt(units)
+    return side, side
 
 
 def cap_dummies(units):

@@ -54,6 +54,7 @@ BAD_EDITS = [
     ('model = "sg13_lv_nmos"', 'model = "sg13_hv_nmos"', "notch_core.mn.model"),
     ("units = 4", "units = 0", "notch_core.cf.units"),
     ("units = 4", 'units = "4"', "notch_core.cf.units"),
+    ("units = 4", "units = 6", "notch_core.cf.units: must be a square count"),
     ("if_ma = 0.34", "if_ma = 0.5", "notch_core.bias.if_ma"),
     ("l_um = 0.5", "l_um = 0.6", "notch_core.mt.l_um"),
     ("w_um = 8.0", "w_um = 9.0", "notch_core.mt.w_um: finger width"),
@@ -107,7 +108,6 @@ def test_missing_file():
 
 def test_cap_dummies_ring():
     assert [cap_dummies(n * n) for n in (1, 2, 3, 4)] == [8, 12, 16, 20]
-    assert cap_dummies(6) == 14  # a 2 x 3 array in a 4 x 5 ring
 
 
 # TCL EXPORT
