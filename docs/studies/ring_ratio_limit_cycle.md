@@ -9,4 +9,4 @@ The deck ring_ratio_limit_cycle.sp models the loop as a tank of 8.8 nH (Lf and L
 | 10 mV | 0.6007 | 0.6009 | 1.0003 |
 | 600 mV | 0.6009 | 0.6009 | 1.00001 |
 
-Both runs (ngspice 45, batch, this deck) give a ratio within 0.03 % of 1, so a loop in steady oscillation lands on the limit and passes or fails on numerical noise. The ratio alone can't judge the loop. The stability bench must therefore use a kick small enough to stay small-signal in both windows, start its early window after the fast modes have died, and print a failing ratio whenever the late envelope exceeds a stated small absolute level. That rule stands with the bench in signoff/pending until the bench is built.
+The swing of 0.6 V peak to peak matches the 0.3 V amplitude at which the describing function of the conductance, -g1 + 3/4 g3 A^2, falls to zero. Both runs (ngspice 45, batch, this deck) give a ratio within 0.03 % of 1, so a loop in steady oscillation lands on the limit and passes or fails on numerical noise. The ratio alone can't judge the loop. The stability bench must therefore use a kick small enough to stay small-signal in both windows, start its early window after the fast modes have died, and print a failing ratio whenever the late envelope exceeds a stated small absolute level. That rule stands with the bench in signoff/pending until the bench is built.
