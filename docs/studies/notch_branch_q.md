@@ -21,4 +21,4 @@ The current that cancels the loss falls from 0.251 mA at Q = 10 to about 0.14 mA
 
 ## Lead inductance
 
-At Iref = 50 uA and Q = 10, adding 0.2 nH to Lf (the estimate for 250 um of lead) moves the null from 4.256 to 4.176 GHz, 80 MHz down. At the old null frequency the branch then shows 5.33 ohm instead of 0.03 ohm. By hand, the null moves by the factor sqrt(5/5.2), 83 MHz down, and the extra reactance at 4.256 GHz is 2 pi f 0.2 nH = 5.35 ohm. This bears out the second review's case on lead inductance: the leads must be counted in the spiral's L and R.
+At Iref = 50 uA and Q = 10, adding 0.2 nH to Lf (the estimate for 250 um of lead) moves the null from 4.256 to 4.176 GHz, 80 MHz down. At the old null frequency the branch then shows 5.33 ohm instead of 0.03 ohm. In a hand calculation the null moves by the factor sqrt(5/5.2), 83 MHz down, and the extra reactance at 4.256 GHz is 2 pi f 0.2 nH = 5.35 ohm. This bears out the second review's case on lead inductance: the leads must be counted in the spiral's L and R.
