@@ -26,10 +26,10 @@ def draw(tmp_path, sizes_text):
 
 @pytest.fixture(scope="module")
 def good_text():
-    return layout_params(read_sizes(ROOT / "design" / "sizes.toml"))
+    return layout_params(read_sizes(ROOT / "tests" / "cases" / "sizes_good.toml"))
 
 
-def test_draws_the_design_sizes(tmp_path, good_text):
+def test_draws_the_case_sizes(tmp_path, good_text):
     done, gds = draw(tmp_path, good_text)
     assert done.returncode == 0, done.stderr
     assert gds.stat().st_size > 0
