@@ -1,0 +1,148 @@
+Design review table
+===================
+
+This is the project's table of the design-review findings. It has one row for every finding of the design review (R1 to R15) and for the four cases of its second review (S1 to S4). Each row gives the failing case, the fix that the plan now carries and the test or run that covers the finding. The state column tells how far that test is. A *part built* finding has one part under test, and the rest waits for the step named in its row. A *not built* finding waits for the step named in its row, and it stands in signoff/pending under the row named there. A *known miss* is a test that runs and is marked as an expected failure, listed under Known misses below.
+
+Severity uses two grades. A finding is *high* when the block fails its specification or a result is silently wrong. It is *medium* when a figure is wrong but a later check would catch it.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 26 25 6
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+     - State
+   * - R1
+     - The operating-point cgg of sg13_lv_nmos (W 10 um, L 0.13 um, ng 5, Vgs 0.55 V, Vds 0.6 V) is 3.25 fF where an .ac run gives 12.4 fF, and fT is near 21 GHz rather than 80 GHz. An Lc resonated with the operating-point value of M2 (55 fF) is 17 nH and leaves S21 at 8.4 dB.
+     - high
+     - The tables hold the total small-signal capacitances (Cgs, Cgd, Cgb, Csb and Cdb) kept apart, taken from .ac currents in the same ngspice process. fT comes from the total, and the first cut uses it.
+     - ``tests/test_tables.py::test_r1_gate_capacitance_against_ac_deck`` holds one table point (sg13_lv_nmos, W 10 um, L 0.13 um, ng 5, Vgs 0.55 V, Vds 0.6 V, tt) against a one-device .ac deck within 5 %. ``tests/test_tables.py::test_r1_op_cgg_leaves_out_overlap`` checks that the operating-point cgg is under a third of the table's total. The input capacitance of stage 2 against the tool is not built and waits for the stage sizing (row ``hootir:tool:sizing``).
+     - part built
+   * - R2
+     - Cgd and Cgb of Mn shunt the gate instead of sitting in series with Cf, because its drain is at AC ground, and the null falls at 3.79 GHz where Eqs. (2) and (4) put 4.25 GHz (400 um Mn, Cf 0.93 pF, If 0.35 mA). The follower's capacitances are not reciprocal (Cgs 316 fF against Csg 187 fF for 50 um, L 1 um), and Eq. (5) gives 5.03 GHz for a null at 4.235 GHz while Eq. (2) predicts 28 ohm of negative resistance where 16.5 ohm is cancelled.
+     - high
+     - Eqs. (2) to (6) are reported beside the branch model with their error and size nothing. Sizing uses the admittance of the real branch, built from the tables' small-signal data of Mn with Cf, the tail and the end capacitances of Lf, and corrected once against an ngspice .ac run of the drawn branch.
+     - Not built. The notch equations step builds the test, which runs the bare branch from design/sizes.toml at the three corners and holds the tool's image frequency within 0.5 % of the simulated null and its net resistance within 1 ohm (rows ``hootir:tool:equations`` and ``hootir:tool:correction``).
+     - not built
+   * - R3
+     - The same branch at 0.34 mA has its null at 4.235 GHz and -0.02 ohm as one ng 8 device, at 4.295 GHz and +82 ohm with rfmode 1, and at 4.225 GHz and +40 ohm as eight single-finger RF instances.
+     - high
+     - Every transistor has one form in the tables, the schematic and the layout (rfmode 0, one instance with ng fingers, and dummies as separate shorted instances). Magic's extraction still splits each device into single-finger instances. This stands as a known miss, and the correction from the drawn branch sizes against the extracted form.
+     - ``tests/test_form.py`` reads the extracted notch_core that the sign-off simulates and compares each transistor's form with the schematic. ``test_extraction_differs_only_in_split_fingers`` checks that split fingers are the only difference, and ``test_extraction_keeps_schematic_form`` is the known miss below. The predicted notch against the extracted one within 20 MHz and 1 ohm is not built and waits for the notch equations step (rows ``hootir:tool:equations`` and ``hootir:form:notch_core``).
+     - known miss
+   * - R4
+     - The kit's PCell, Magic's generator and the LVS deck read inductor2's d as the inner opening. A 5 nH spiral of 3 turns, 10 um wide at 2.1 um spacing, is 315 um outside and 247 um inside, and 315 um written as d draws about 6.7 nH and moves the notch to about 3.7 GHz.
+     - high
+     - design/sizes.toml stores the kit's d. One function converts between inner and outer diameter for the tool, the layout generator and the model.
+     - Not built. The inductor model step builds the test, a 5 nH Lf through the sizes, the schematic line and the drawn d, with the model giving 5 nH within 2 % (row ``hootir:tool:inductor``).
+     - not built
+   * - R5
+     - A 5 nH TopMetal2 spiral has about 265 fF of metal capacitance to substrate. If the spirals are cut out and their capacitance lives only in the model, the extracted netlist holds roughly a quarter of what Magic finds and pex fails.
+     - medium
+     - The project's extraction keeps each spiral's metal capacitance as wiring capacitors at its terminals, and the extracted inductor2 instances turn the model's own oxide capacitance off to avoid counting it twice. The extraction must hold at least half of the capacitance that Magic finds.
+     - Not built. The inductor model step builds a test of the summed capacitance against Magic's wiring figure, and the cell notch brings the first ``signoff run --only drc,lvs,pex`` on a layout with a spiral (rows ``hootir:tool:inductor`` and ``hootir:cell:notch``).
+     - not built
+   * - R6
+     - With k = 0.02 between Lg and Lo, S11 at 5.25 GHz moves from -13.5 dB to -8.8 dB. Two 180 um spirals 250 um apart have k near 0.9 %.
+     - high
+     - The tool computes k for every pair of drawn spirals by the partial-inductance sum that also gives L, and the floorplan keeps every k under 0.2 %. The sizing report shows the rows again with the computed couplings in a schematic run.
+     - Not built. The inductor model step builds the test of the coupling code against the closed form for two coaxial circular loops. The layout build of the whole LNA prints the floorplan's largest k (rows ``hootir:tool:coupling`` and ``hootir:cell:irlna``).
+     - not built
+   * - R7
+     - M1 mirrored 1:20 from a diode at 15 uA/um draws 4.14 mA at tt and 4.27 mA at fast_cold instead of 3 mA, because its drain is at vdd and the reference's is near 0.5 V. With stage 2, If and the references the total is 8.0 to 8.4 mA at fast_cold.
+     - high
+     - Mirror ratios are set from table points at each device's own Vds at every corner. The supply budget is held at fast_cold with the maximum setting of nset and the worst mismatch sample, and it counts the notch generator.
+     - ``tests/test_tables.py::test_r7_drain_current_against_op`` covers the table part. It holds the drain current at Vds 1.2 V against 0.5 V at equal Vgs (L 0.13 um) against a direct .op within 1 %. The tool's supply current against an .op of the whole bias network at fast_cold within 2 % waits for the stage sizing and the bias (rows ``hootir:tool:sizing`` and ``hootir:cell:bias``).
+     - part built
+   * - R8
+     - .noise holds the 50 ohm source at the simulation temperature. At slow_hot a true 3.95 dB prints as 3.43 dB and passes.
+     - high
+     - The noise bench holds the source resistor at 290 K (dtemp) and divides the input-referred noise by 4 k 290 Rs.
+     - Not built. The noise bench brings the test, a matched 3 dB resistive pad that must read 3.49 dB at 85 C and 3.01 dB at 16.85 C (row ``hootir:bench:noise``).
+     - not built
+   * - R9
+     - An inner node of 500 ohm and 0.53 pF carrying a 5 nH, 0.28 pF, -15 ohm branch gives mu_min 3.9 from 0.5 to 15 GHz, while a kicked transient grows from 0.09 V to 1.8e5 V in 17 ns. If_c is 0.215 mA at fast_cold and 0.51 mA at slow_hot, and one If_max over-cancels by 62 % at fast_cold.
+     - high
+     - The stability bench also kicks node X at the maximum setting and prints ring_ratio, the late over the early ring-down envelope, which the notch_settling row of the specification judges at every corner and sample. The tool ends in an error when the setting range is empty or a root is not found within its iteration count, and it never returns its last iterate.
+     - Not built. The stability bench brings the planted patch that scales the setting mirror so that the maximum setting draws twice the predicted If_osc, which must fail ring_ratio while mu_min still passes. The notch equations step brings the tests with an empty range and with a loss that no current cancels, which must both end in an error (rows ``hootir:bench:stability``, ``hootir:fault:if_max_twice`` and ``hootir:tool:notch_solve``).
+     - not built
+   * - R10
+     - The kit applies per-instance offsets of W and L that do not shrink with area. Over 12 seeds the notch sigma is 4.2 MHz with Mn as one ng 8 instance, 0.9 MHz as eight instances and 0.26 MHz from the MIM alone, and a Pelgrom model of MIM area and Vth misses by 5 to 15 times.
+     - medium
+     - The tool follows the kit's statistical model term by term, applied over the instance count of the extracted netlist. The notch bench takes f_notch from an interpolated minimum of a fine sweep.
+     - Not built. The mismatch step brings the test of 40 seeds of the bare branch in both instance forms, with the tool's sigma within a factor of 1.5 of each. The notch bench brings the check that a 0.5 % change of Cf moves the printed f_notch as a direct .ac run shows (rows ``hootir:tool:mismatch`` and ``hootir:bench:notch``).
+     - not built
+   * - R11
+     - Without a cascode, Re(Zin) falls to -13.4 ohm near 1.9 GHz at tt (-24.6 ohm at fast_cold) for every If, including zero and with the notch removed, and mu_min is near -1 at every corner. Cgd of M1 (116 fF) and a node X that is inductive below the band give the Miller term its negative sign.
+     - high
+     - M1 is cascoded by M1c with its gate at vdd, and the tool checks that Re(Zin) stays positive from 0.5 to 15 GHz. Because the trial with the cascode reached mu_min of 1.0002 to 1.0004, the output network gets a small loss below the band that gives mu_min a margin over corners and mismatch.
+     - Not built. The stage sizing builds the Re(Zin) check, and the stability bench judges mu_min on the whole LNA (rows ``hootir:cell:stage1``, ``hootir:tool:zin_positive``, ``hootir:cell:stage2`` and ``irlna:spec:stability``).
+     - not built
+   * - R12
+     - With the metal's temperature coefficient, If_c is 0.130 mA at fast_cold and 0.749 mA at slow_hot, while the loop oscillates at fast_cold near 0.35 to 0.40 mA at Q = 10 and 0.20 to 0.25 mA at Q = 14. The rule needs If_osc of at least 0.94 mA, so the tool stops and nothing builds.
+     - high
+     - If comes from the on-chip generator notch_bias, scaled by the binary setting nset[2:0]. The tool picks the generator's law, and the range is checked in setting units. No law alone opens the range on the first cut (at best 1.45 is needed at slow_hot against 0.63 allowed, in tt units). The tool therefore searches the law together with damping inside the loop, partial cancellation and the branch itself. Where no combination opens the range, the stability and image-rejection rows stay pending with the best range found.
+     - Not built. The notch bias step builds the search, the cell notch_bias and its bias bench, which prints the nominal and maximum currents at every corner. The range itself is judged by the image_rejection row at the nominal setting and by the notch_settling row at the maximum setting (rows ``hootir:tool:notch_bias_search``, ``hootir:cell:notch_bias`` and ``hootir:bench:bias``).
+     - not built
+   * - R13
+     - With If at each corner's If_c the null falls at 4.142 GHz at slow_hot and 4.397 GHz at fast_cold, and image rejection is 14.8 and 17.5 dB (16.8 and 21.0 dB at the best If). Counting Lf's end capacitance at the gate instead pushes If_c to 2.17 mA at slow_hot and the fast_cold supply to 8.57 mA.
+     - high
+     - The tool sizes the branch for the least worst-corner null error. It picks the ratio of Cf to the gate capacitance of Mn, and the inversion level of Mn, so that the MIM and MOS drifts cancel, and it reports the null error and the predicted image rejection at every corner. A trimmed Cf bank is later work.
+     - Not built. The notch centring step builds the tool's part, and the image_rejection row judges the drawn LNA at every corner (rows ``hootir:tool:centring`` and ``irlna:spec:image_rejection``).
+     - not built
+   * - R14
+     - Lg from Ct = Cgs + Cex puts the input resonance at 4.6 to 4.9 GHz and S11 at -9.3 to -10.0 dB over the corners. The real part is 27 to 34 ohm where the formula gives 56 ohm.
+     - high
+     - Ls and Lg are set on the input impedance computed with Cgd of M1 and the impedance at its drain (the source of M1c). An ngspice .ac run at 5.25 GHz cross-checks that impedance.
+     - Not built. The stage sizing builds the .ac cross-check, and the input_match row judges S11 at every corner (rows ``hootir:tool:sizing`` and ``irlna:spec:input_match``).
+     - not built
+   * - R15
+     - The 5 nH Lf of the first cut (3 turns of 10 um TopMetal2 at 2.1 um spacing, inner opening 247 um) is 5.00 nH by the current-sheet expression and about 6 % less by a filament sum with the metal's 3 um thickness. A Cf sized on the expression puts the drawn null about 120 MHz above the image, where the passing window is about +-65 MHz.
+     - high
+     - L, the leads and the couplings all come from one partial-inductance sum of the drawn geometry with the metal's thickness. The current-sheet expression is the first guess of the inverse and is reported beside the sum.
+     - Not built. The inductor model step builds the tests of the sum against the closed form for a circular loop and against the current-sheet expression at zero thickness within 3 %, and the 5 nH Lf of R4 (row ``hootir:tool:inductor``).
+     - not built
+   * - S1
+     - A loop at -8 ohm net grows from a 10 mV kick to a 300 mV limit cycle in 8 ns. Both windows then read 300 mV and the ratio is 1.00, which meets the limit (ratios of 1.0003 and 1.00001 in the study `Ring-down ratio of a limit cycle <studies/ring_ratio_limit_cycle.md>`__).
+     - high
+     - The kick is small enough that both windows stay small-signal, and the early window opens after the fast modes have died. The bench prints a failing ratio whenever the late envelope exceeds a stated small absolute level.
+     - Not built. The stability bench builds the rule and its test (row ``hootir:bench:stability``).
+     - not built
+   * - S2
+     - The cancelling If of the bare branch at fast_cold falls from 0.251 mA to 0.14 mA between Q = 10 and Q = 14, and cold metal has less resistance still, so a 20 % margin on If_osc at Q = 10 is used up. The study `Bare notch branch against spiral Q and lead inductance <studies/notch_branch_q.md>`__ shows the fall of 44 % in its section Spiral Q.
+     - high
+     - If_osc is solved also at Q = 14 with the spiral resistance scaled to the cold corner by the metal's temperature coefficient, and the maximum setting is set from the least If_osc.
+     - Not built. The notch equations step solves If_osc at both Q, and the inductor model step gives the spiral resistance its temperature coefficient. The stability bench with spirals better than Q = 10 is a study (rows ``hootir:tool:notch_solve``, ``hootir:tool:inductor`` and ``hootir:study:stability_q``).
+     - not built
+   * - S3
+     - A lead of 0.2 nH in the Lf branch moves the null about 80 MHz down and leaves the interstage rejection near 17 dB, while every simulated view shows a null at 4.25 GHz. The study `Bare notch branch against spiral Q and lead inductance <studies/notch_branch_q.md>`__ shows the move in its section Lead inductance.
+     - high
+     - Each spiral's leads and ground returns count in its L and R, from the drawn geometry, in sizing and extraction alike.
+     - Not built. The inductor model step builds the leads into the sum and the extraction, together with their test (row ``hootir:tool:inductor``).
+     - not built
+   * - S4
+     - The sp bench runs at If_c (0.215 mA at fast_cold), while If_max must reach 0.51 mA, so a sample at 7.8 mA in the bench draws over 8.09 mA at an allowed setting. This rests on reasoning, because no sp bench exists yet.
+     - high
+     - Every bench states its setting of nset, and idd_ma comes from its own operating point at the maximum setting (nset = 7).
+     - Not built. The sp bench builds the rule and its test (row ``hootir:bench:sp``).
+     - not built
+
+Known misses
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 40 35
+
+   * - Test
+     - What it shows
+     - Why it stays in
+   * - ``tests/test_form.py::test_extraction_keeps_schematic_form``
+     - Magic's extraction of notch_core holds Mn as 8 single-finger instances with drawn diffusion areas, Mr as 2 and Mt as 8. The schematic and the plan's device form hold one instance with ng fingers.
+     - The simulated netlist does not carry the chosen form, so R3 is open for notch_core. The test is marked as an expected failure (xfail, strict) and stands in signoff/pending as ``hootir:form:notch_core``.

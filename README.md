@@ -37,4 +37,4 @@ On a fresh machine, from the repository root:
 | layout/ | Magic Tcl generators |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest, with cases/ for inputs written here, fixtures/ for files from elsewhere and faults/ for planted patches |
-| docs/ | design notes and the review table |
+| doc/ | design notes, studies and the design review table |

@@ -43,4 +43,4 @@ On the schematic netlist the same bench gives -15.56 ohm and -130.96 ohm at tt (
 - The mirror gives 0.372 mA at tt from 85 uA, 9 % above the 1:4 width ratio, because Mt's drain sits near 0.7 V while Mr's sits at 0.45 V. The tool must set the ratio from table points at each device's own Vds.
 - At tt the extracted gate cancels 13.2 ohm, short of the 16.5 ohm of a Q = 10 Lf. The notch needs a larger If or a different Cf.
 - A gate reactance of -122.5 ohm resonates at 4.25 GHz with 4.59 nH. A 5 nH Lf would put the null near 4.07 GHz, so Cf or Lf has to move once the spiral is drawn.
-- The extracted form differs from the schematic form (see docs/review.md, R3), and this moves the branch as the design review reports for eight single-finger instances.
+- The extracted form differs from the schematic form, because every transistor is split into single fingers. The design review, R3, reports how far eight single-finger instances of Mn move the branch, and the design review table lists the difference under Known misses.
