@@ -13,11 +13,11 @@ VENV := .venv/.installed
 
 $(VENV): pyproject.toml
 	python3 -m venv .venv
-	.venv/bin/pip install -q numpy scipy scikit-rf jinja2 pytest
+	.venv/bin/pip install -q numpy scipy scikit-rf jinja2 matplotlib pytest
 	.venv/bin/pip install -q --no-deps -e .
 	touch $@
 
-.PHONY: all schematics layout benches signoff test clean
+.PHONY: all schematics layout benches tables test-table plots signoff test clean
 
 all: schematics layout benches
 
@@ -73,6 +73,39 @@ build/benches/%.spice: xschem/%.sch xschem/notch_core.sym
 		-n -s -q -x -o $(CURDIR)/$(@D) $<
 	test -s $@
 
+# TABLES
+# One ngspice run a corner, each in its own folder, so that make -j runs corners side by side.
+# The raw file of a sweep is large, so it is removed once its table is written.
+SWEEP := design/tables.toml
+TABLE_DIR := build/tables
+TABLE_RUNS := build/runs/tables
+TABLE_CORNERS := tt slow_hot fast_cold sf fs
+TABLE_SOURCES := hootir/tables.py hootir/templates/tables.sp.j2
+SPICEINIT := $(KIT)/libs.tech/ngspice/.spiceinit
+
+tables: $(TABLE_CORNERS:%=$(TABLE_DIR)/%.npz)
+
+.PRECIOUS: $(TABLE_RUNS)/%/sweep.sp
+
+$(TABLE_RUNS)/%/sweep.sp: $(SWEEP) $(TABLE_SOURCES) | $(VENV)
+	$(PYTHON) -m hootir tables-deck --sweep $(SWEEP) --corner $* --out $@
+	cp $(SPICEINIT) $(@D)/.spiceinit
+
+$(TABLE_DIR)/%.npz: $(TABLE_RUNS)/%/sweep.sp
+	rm -f $(<D)/sweep.raw $(<D)/ngspice.log
+	cd $(<D) && ngspice -b sweep.sp > ngspice.log 2>&1
+	$(PYTHON) -m hootir tables-pack --sweep $(SWEEP) --corner $* --raw $(<D)/sweep.raw \
+		--log $(<D)/ngspice.log --out $@
+	rm -f $(<D)/sweep.raw
+
+# The small table of the unit tests is committed; this remakes it after a change of format.
+test-table:
+	$(MAKE) tables SWEEP=tests/cases/tables_small.toml TABLE_DIR=tests/cases/tables_small \
+		TABLE_RUNS=build/runs/tables_small TABLE_CORNERS=tt
+
+plots: tables | $(VENV)
+	$(PYTHON) -m hootir plot --tables $(TABLE_DIR) --out build/plots
+
 # SIGN-OFF
 signoff: all
 	signoff run signoff/irlna.toml
@@ -81,7 +114,7 @@ signoff: all
 build/extracted/notch_core.spice: build/layout/notch_core.gds build/xschem/notch_core.spice signoff/irlna.toml
 	signoff extract signoff/irlna.toml notch_core
 
-test: build/extracted/notch_core.spice | $(VENV)
+test: build/extracted/notch_core.spice tables | $(VENV)
 	$(PYTHON) -m pytest -q
 
 clean:

@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from hootir import form, render
+from hootir import form, render, tables
 from hootir.sizes import SizesError, layout_params, read_sizes
 
 
@@ -44,8 +44,29 @@ def _form(arguments):
     return 1 if differences else 0
 
 
+def _tables_deck(arguments):
+    sweep = tables.read_sweep(arguments.sweep)
+    text = tables.render_deck(sweep, arguments.corner, arguments.raw)
+    _write_whole(Path(arguments.out), text)
+
+
+def _tables_pack(arguments):
+    sweep = tables.read_sweep(arguments.sweep)
+    tables.check_log(arguments.log)
+    meta, axes, arrays = tables.pack(sweep, arguments.corner, arguments.raw)
+    tables.write_table(arguments.out, meta, axes, arrays)
+
+
+def _plot(arguments):
+    from hootir import plot
+
+    for path in plot.plot_tables(tables.Tables(arguments.tables), arguments.out,
+                                 corners=arguments.corners, lengths=arguments.lengths):
+        print(path)
+
+
 def _parser():
-    parser = argparse.ArgumentParser(prog="hootir", description="Views of notch_core from its sizes.")
+    parser = argparse.ArgumentParser(prog="hootir", description="Sizing tool of the image-reject LNA.")
     commands = parser.add_subparsers(dest="command", required=True)
 
     command = commands.add_parser("schematic", help="write notch_core.sch and notch_core.sym")
@@ -71,6 +92,29 @@ def _parser():
     command.add_argument("schematic", help="netlist of the schematic")
     command.add_argument("extracted", help="netlist extracted from the layout")
     command.set_defaults(run=_form)
+
+    command = commands.add_parser("tables-deck", help="write the ngspice sweep of one corner")
+    command.add_argument("--sweep", default="design/tables.toml")
+    command.add_argument("--corner", required=True)
+    command.add_argument("--raw", default="sweep.raw", help="raw file that the deck writes")
+    command.add_argument("--out", required=True, help="deck to write")
+    command.set_defaults(run=_tables_deck)
+
+    command = commands.add_parser("tables-pack", help="turn the raw file of a sweep into a table")
+    command.add_argument("--sweep", default="design/tables.toml")
+    command.add_argument("--corner", required=True)
+    command.add_argument("--raw", required=True, help="raw file of the sweep")
+    command.add_argument("--log", required=True, help="what ngspice printed in the sweep")
+    command.add_argument("--out", required=True, help="table to write (.npz)")
+    command.set_defaults(run=_tables_pack)
+
+    command = commands.add_parser("plot", help="draw gm/ID and fT against current density")
+    command.add_argument("--tables", default="build/tables", help="folder of the tables")
+    command.add_argument("--corners", nargs="+", default=["tt", "slow_hot", "fast_cold"])
+    command.add_argument("--lengths", nargs="+", type=float, default=[0.13, 0.5, 1.0],
+                         help="lengths in um")
+    command.add_argument("--out", required=True, help="folder of the PNG files")
+    command.set_defaults(run=_plot)
     return parser
 
 
@@ -81,7 +125,8 @@ def main(argv=None):
     except SizesError as error:
         print(f"hootir: {_one_line(error)}", file=sys.stderr)
         return 2
-    except (render.TemplateError, render.NetlistError, form.FormError, OSError) as error:
+    except (render.TemplateError, render.NetlistError, form.FormError, tables.TableError,
+            OSError) as error:
         print(f"hootir: {_one_line(error)}", file=sys.stderr)
         return 1
 

@@ -10,22 +10,22 @@ One sizes file (design/sizes.toml) drives the xschem schematics and the Magic la
 |---|---|---|
 | notch_core | schematic, symbol, netlist, layout | Mn, the If mirror Mr and Mt, and the Cf bank |
 
-Everything else of the plan is listed, with its reason, in signoff/pending.
+The tool so far reads the sizes, writes the views of notch_core, and builds the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at five corners (doc/tables.md). Everything else of the plan is listed, with its reason, in signoff/pending.
 
 ## Tools
 
 The project needs the tools of the `chip` machine: ngspice, xschem, Magic, Netgen and KLayout, the IHP SG13G2 kit under PDK_ROOT (/opt/pdk), Python 3.11, GNU make, and the sign-off command `signoff`. `signoff` judges DRC, LVS, extraction and the specification rows on what the build made. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending.
 
-The Makefile makes a Python venv in .venv with numpy, scipy, scikit-rf, jinja2 and pytest on first use.
+The Makefile makes a Python venv in .venv with numpy, scipy, scikit-rf, jinja2, matplotlib and pytest on first use.
 
 ## Commands
 
 On a fresh machine, from the repository root:
 
     make signoff    # builds every view and runs the sign-off
-    make test       # runs the tests
+    make test       # builds the device tables and runs the tests
 
-`make views` copies the rebuilt schematic views over the committed ones after a change of the sizes. CI runs .ci/run, which installs what it needs, runs both commands and prints signoff/pending.
+`make tables` builds the device tables alone (about 80 s a corner, so `make -j2 tables` on two cores), and `make plots` draws them to build/plots. `make views` copies the rebuilt schematic views over the committed ones after a change of the sizes. CI runs .ci/run, which installs what it needs, runs both commands and prints signoff/pending.
 
 ## Layout of the repository
 
