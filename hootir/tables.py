@@ -116,7 +116,8 @@ def read_sweep(path):
         raise TableError(f"{path}: kit: must be {KIT!r}, got {document['kit']!r}")
 
     models = document["models"]
-    if not isinstance(models, list) or not models or any(model not in MODELS for model in models):
+    if (not isinstance(models, list) or not models or len(set(models)) != len(models)
+            or any(model not in MODELS for model in models)):
         raise TableError(f"{path}: models: must be a list of {', '.join(MODELS)}")
     frequency = document["frequency_hz"]
     if not _number(frequency) or frequency <= 0:
@@ -162,7 +163,7 @@ def read_sweep(path):
 # DECK
 
 def _volts(value):
-    return f"{value:.4f}".rstrip("0").rstrip(".") if value else "0"
+    return f"{value:.9g}" if value else "0"
 
 
 def sweep_sets(sweep):
@@ -196,7 +197,7 @@ def render_deck(sweep, corner_name, raw_name):
 # RAW FILE
 
 def read_raw(path):
-    """Plots of an ngspice raw file, binary or ASCII, as (names, complex values) pairs."""
+    """Plots of a binary ngspice raw file, as (names, values) pairs."""
     path = Path(path)
     try:
         data = path.read_bytes()
@@ -205,74 +206,55 @@ def read_raw(path):
     plots = []
     position = 0
     while position < len(data):
+        where = f"{path}: plot {len(plots) + 1}"
         header = {}
         names = []
+        line, position = _line(data, position, where)
+        if not line.startswith("Title:"):
+            raise TableError(f"{where}: does not begin with a title")
         while True:
-            end = data.find(b"\n", position)
-            if end < 0:
-                raise TableError(f"{path}: plot {len(plots) + 1}: header is cut off")
-            line = data[position:end].decode("ascii", "replace")
-            position = end + 1
+            line, position = _line(data, position, where)
             key, _, value = line.partition(":")
-            if key in ("Binary", "Values"):
+            if key == "Binary":
                 break
+            if key == "Values":
+                raise TableError(f"{where}: is ASCII, and the sweep writes binary")
             if key == "Variables":
-                count = _header_count(path, header, "No. Variables", len(plots))
-                for _ in range(count):
-                    end = data.find(b"\n", position)
-                    fields = data[position:end].decode("ascii", "replace").split()
-                    position = end + 1
-                    if len(fields) < 2:
-                        raise TableError(f"{path}: plot {len(plots) + 1}: garbled variable line")
+                for index in range(_count(header, "No. Variables", where)):
+                    line, position = _line(data, position, where)
+                    fields = line.split()
+                    if len(fields) < 2 or fields[0] != str(index):
+                        raise TableError(f"{where}: garbled variable line {line!r}")
                     names.append(fields[1])
                 continue
             header[key] = value.strip()
-        count = _header_count(path, header, "No. Variables", len(plots))
-        points = _header_count(path, header, "No. Points", len(plots))
-        complex_values = "complex" in header.get("Flags", "")
+        count = _count(header, "No. Variables", where)
+        points = _count(header, "No. Points", where)
         if len(names) != count:
-            raise TableError(f"{path}: plot {len(plots) + 1}: {len(names)} names for {count} variables")
-        width = 2 if complex_values else 1
-        if key == "Binary":
-            size = count * points * width * 8
-            if position + size > len(data):
-                raise TableError(f"{path}: plot {len(plots) + 1}: data is cut off")
-            values = np.frombuffer(data, "<f8", count * points * width, position)
-            position += size
-        else:
-            values, position = _ascii_values(path, data, position, count * points, width, len(plots))
+            raise TableError(f"{where}: {len(names)} names for {count} variables")
+        width = 2 if "complex" in header.get("Flags", "") else 1
+        size = count * points * width * 8
+        if position + size > len(data):
+            raise TableError(f"{where}: data is cut off")
+        values = np.frombuffer(data, "<f8", count * points * width, position)
         values = values.reshape(points, count, width)
-        values = values[..., 0] + 1j * values[..., 1] if complex_values else values[..., 0]
-        plots.append((names, values))
-        while position < len(data) and data[position:position + 1] in (b"\n", b" "):
-            position += 1
+        plots.append((names, values[..., 0] + 1j * values[..., 1] if width == 2 else values[..., 0]))
+        position += size
     return plots
 
 
-def _header_count(path, header, key, index):
+def _line(data, position, where):
+    end = data.find(b"\n", position)
+    if end < 0:
+        raise TableError(f"{where}: header is cut off")
+    return data[position:end].decode("ascii", "replace"), end + 1
+
+
+def _count(header, key, where):
     try:
         return int(header[key])
     except (KeyError, ValueError):
-        raise TableError(f"{path}: plot {index + 1}: no readable '{key}'") from None
-
-
-def _ascii_values(path, data, position, count, width, index):
-    values = []
-    while len(values) < count * width:
-        end = data.find(b"\n", position)
-        end = len(data) if end < 0 else end
-        fields = data[position:end].decode("ascii", "replace").split()
-        position = end + 1
-        if not fields and position >= len(data):
-            raise TableError(f"{path}: plot {index + 1}: values are cut off")
-        if not fields:
-            continue
-        text = fields[-1]
-        try:
-            values.extend(float(part) for part in text.split(","))
-        except ValueError:
-            raise TableError(f"{path}: plot {index + 1}: garbled value {text!r}") from None
-    return np.array(values, dtype=float), position
+        raise TableError(f"{where}: no readable '{key}'") from None
 
 
 # PACKING

@@ -204,6 +204,7 @@ def sweep_edit(tmp_path, old, new):
     ("rfmode = 0", "rfmode = 2", "form.rfmode: must be 0 or 1"),
     ("frequency_hz = 1.0e7", "frequency_hz = -1.0", "frequency_hz: must be a number greater"),
     ('"sg13_lv_pmos"]', '"sg13_hv_pmos"]', "models: must be a list of"),
+    ('"sg13_lv_pmos"]', '"sg13_lv_nmos"]', "models: must be a list of"),
     ("[form]", "extra = 1\n[form]", "extra: unknown key"),
     ("frequency_hz = 1.0e7", "frequency_hz = 1.0e7 x", "not valid TOML"),
 ])
@@ -312,17 +313,26 @@ def test_pack_refuses_another_sweep(tiny, tmp_path):
         pack(read_sweep(SWEEP), "tt", folder / "sweep.raw")
 
 
-def test_ascii_raw_file():
-    (names, values), = read_raw(CASES / "raw_ascii.txt")
-    assert names == ["frequency", "i(vd)"]
-    assert values[0, 1] == pytest.approx(-8.5e-05 - 4.2e-07j)
+@pytest.mark.parametrize("old, new, message", [
+    (b"No. Variables: ", b"No. Variables: x", "no readable 'No. Variables'"),
+    (b"No. Points: 1", b"No. Points: 2", "plot 2: does not begin with a title"),
+    (b"Binary:", b"Values:", "is ASCII, and the sweep writes binary"),
+    (b"Variables:\n\t0\t", b"Variables:\n\t0", "garbled variable line"),
+    (b"\t1\trg_0\t", b"\t1\n", "garbled variable line"),
+])
+def test_garbled_raw_file(tiny, tmp_path, old, new, message):
+    data = (tiny[1] / "sweep.raw").read_bytes()
+    assert old in data
+    (tmp_path / "sweep.raw").write_bytes(data.replace(old, new, 1))
+    with pytest.raises(TableError, match=re.escape(message)):
+        read_raw(tmp_path / "sweep.raw")
 
 
-def test_garbled_ascii_raw_file(tmp_path):
-    path = tmp_path / "garbled.raw"
-    path.write_text((CASES / "raw_ascii.txt").read_text().replace("-8.5e-05", "-8.5x-05"))
-    with pytest.raises(TableError, match="garbled value"):
-        read_raw(path)
+def test_raw_file_cut_in_its_header(tiny, tmp_path):
+    data = (tiny[1] / "sweep.raw").read_bytes()
+    (tmp_path / "sweep.raw").write_bytes(data[:data.index(b"Variables:") + 20])
+    with pytest.raises(TableError, match="plot 1: header is cut off"):
+        read_raw(tmp_path / "sweep.raw")
 
 
 def test_missing_raw_file(tmp_path):
