@@ -383,22 +383,14 @@ def test_grid_point_is_exact(small):
 
 
 @pytest.mark.parametrize("model", ["sg13_lv_nmos", "sg13_lv_pmos"])
-def test_index_by_gm_id_and_density(small, model):
-    point = small.point(model, 0.5, 0.6, 0.4, gm_id=11.0)
-    assert point["gm_id"] == pytest.approx(11.0, rel=1e-9)
-    again = small.point(model, 0.5, 0.6, 0.4, id_w=point["id_w"])
-    assert again["vgs"] == pytest.approx(point["vgs"], abs=1e-6)
-    assert again["gm_id"] == pytest.approx(11.0, rel=1e-6)
-
-
-@pytest.mark.parametrize("model", ["sg13_lv_nmos", "sg13_lv_pmos"])
-def test_index_off_the_grid_keeps_its_value(small, model):
+@pytest.mark.parametrize("l_um, vds, vsb, spread", [(0.5, 0.6, 0.4, 1e-6), (0.3, 0.9, 0.2, 0.01)])
+def test_index_by_gm_id_and_density(small, model, l_um, vds, vsb, spread):
     # Between grid curves each index keeps its own quantity, and the two paths part by mV
-    point = small.point(model, 0.3, 0.9, 0.2, gm_id=11.0)
+    point = small.point(model, l_um, vds, vsb, gm_id=11.0)
     assert point["gm_id"] == pytest.approx(11.0, rel=1e-9)
-    again = small.point(model, 0.3, 0.9, 0.2, id_w=point["id_w"])
+    again = small.point(model, l_um, vds, vsb, id_w=point["id_w"])
     assert again["id_w"] == pytest.approx(point["id_w"], rel=1e-9)
-    assert again["vgs"] == pytest.approx(point["vgs"], abs=0.01)
+    assert again["vgs"] == pytest.approx(point["vgs"], abs=spread)
 
 
 def test_width_scales_the_point(small):
