@@ -39,12 +39,11 @@ def plot_tables(tables, out, corners, lengths):
 
         for axes, name in ((left, "gm/ID (1/V)"), (right, "fT (GHz), total gate capacitance")):
             axes.set_xscale("log")
-            if axes is right:
-                axes.set_yscale("log")
-                axes.set_ylim(bottom=FT_FLOOR)
             axes.set_xlabel("drain current density (uA/um)")
             axes.set_ylabel(name)
             axes.grid(True, which="both", alpha=0.3)
+        right.set_yscale("log")
+        right.set_ylim(bottom=FT_FLOOR)
         right.legend(fontsize=7)
         figure.suptitle(f"{model}, Vds {VDS:g} V, Vsb {VSB:g} V, "
                         f"{loaded[0][1].meta['ng']} fingers of "

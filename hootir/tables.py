@@ -1,6 +1,7 @@
 import json
 import math
 import tomllib
+import zipfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -408,9 +409,7 @@ class CornerTable:
                 data = {name: contents[name] for name in contents.files}
         except FileNotFoundError:
             raise TableError(f"{self.path}: no such table (build it with make tables)") from None
-        except (OSError, ValueError, EOFError) as error:
-            raise TableError(f"{self.path}: not a readable table ({error})") from None
-        except Exception as error:  # zipfile raises its own kinds on a damaged archive
+        except (OSError, ValueError, EOFError, zipfile.BadZipFile) as error:
             raise TableError(f"{self.path}: not a readable table ({error})") from None
 
         try:
@@ -439,7 +438,10 @@ class CornerTable:
         if not self.models:
             raise TableError(f"{self.path}: the table names no model")
         self.corner = self.meta.get("corner")
-        self.w_um = float(self.meta["w_um"])
+        width = self.meta.get("w_um")
+        if not (_number(width) and width > 0):
+            raise TableError(f"{self.path}: w_um must be a number greater than 0, got {width!r}")
+        self.w_um = float(width)
 
     def _neighbours(self, model, l_um, vds, vsb):
         """Grid curves around one length, Vsb and Vds, with their interpolation weights."""

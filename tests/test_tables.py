@@ -470,6 +470,7 @@ def small_copy(tmp_path, edit_meta=None, drop=None):
 @pytest.mark.parametrize("edit_meta, drop, message", [
     ({"kit": "nokit"}, None, "kit must be 'ihp-sg13g2', got 'nokit'"),
     ({"format": 0}, None, "table format 0"),
+    ({"w_um": "10u"}, None, "w_um must be a number greater than 0, got '10u'"),
     (None, "sg13_lv_pmos.cgd", "sg13_lv_pmos.cgd is missing"),
     (None, "axis.vds", "no 'axis.vds'"),
 ])
