@@ -5,6 +5,7 @@ export OMP_NUM_THREADS := 1
 KIT := $(PDK_ROOT)/$(PDK)
 XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 SIZES := design/sizes.toml
 
 # ENVIRONMENT
@@ -17,13 +18,14 @@ $(VENV): pyproject.toml
 	.venv/bin/pip install -q --no-deps -e .
 	touch $@
 
-.PHONY: all schematics layout benches tables test-table plots signoff test clean
+.PHONY: all schematics layout extraction models benches tables test-table plots signoff test clean
 
-all: schematics layout benches
+all: schematics layout extraction models benches
 
 # SCHEMATICS
 XSCHEM_BUILD := build/xschem
-VIEWS := notch_core.sch notch_core.sym notch_core.spice
+CELLS := notch_core notch
+VIEWS := $(foreach cell,$(CELLS),$(cell).sch $(cell).sym $(cell).spice)
 VIEW_SOURCES := $(SIZES) $(wildcard xschem/templates/*.j2) $(wildcard hootir/*.py)
 XSCHEM_HOME := $(or $(HOME),$(CURDIR)/build/home)
 
@@ -31,42 +33,78 @@ XSCHEM_HOME := $(or $(HOME),$(CURDIR)/build/home)
 
 schematics: $(addprefix $(XSCHEM_BUILD)/,$(VIEWS)) build/layout/sizes.tcl
 
-$(XSCHEM_BUILD)/notch_core.sch $(XSCHEM_BUILD)/notch_core.sym &: $(VIEW_SOURCES) | $(VENV)
+$(addprefix $(XSCHEM_BUILD)/,$(foreach cell,$(CELLS),$(cell).sch $(cell).sym)) &: $(VIEW_SOURCES) | $(VENV)
 	$(PYTHON) -m hootir schematic --sizes $(SIZES) --out $(XSCHEM_BUILD)
 
 # xschem stops without a word when HOME is unset or names a folder not made yet, as a fresh
 # CI home may, so $HOME/.xschem is made first. Its raw netlist names this machine, so
-# tidy-netlist rewrites it and checks the device lines against the sizes.
-$(XSCHEM_BUILD)/notch_core.spice: $(XSCHEM_BUILD)/notch_core.sch $(XSCHEM_BUILD)/notch_core.sym | $(VENV)
+# tidy-netlist rewrites it and checks the device lines against the sizes. The built
+# folder joins the library path, so that a cell finds the views of the cells below it.
+$(XSCHEM_BUILD)/notch.spice: $(XSCHEM_BUILD)/notch_core.sch $(XSCHEM_BUILD)/notch_core.sym
+
+$(XSCHEM_BUILD)/%.spice: $(XSCHEM_BUILD)/%.sch $(XSCHEM_BUILD)/%.sym | $(VENV)
 	mkdir -p "$(XSCHEM_HOME)/.xschem" $(XSCHEM_BUILD)/raw
-	rm -f $(XSCHEM_BUILD)/raw/notch_core.spice
-	HOME="$(XSCHEM_HOME)" xschem --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
-		-n -s -q -x -o $(XSCHEM_BUILD)/raw $(XSCHEM_BUILD)/notch_core.sch
-	$(PYTHON) -m hootir tidy-netlist $(XSCHEM_BUILD)/raw/notch_core.spice \
-		--source xschem/notch_core.sch --sizes $(SIZES) --out $@
+	rm -f $(XSCHEM_BUILD)/raw/$*.spice
+	HOME="$(XSCHEM_HOME)" xschem --rcfile $(XSCHEMRC) \
+		--tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/$(XSCHEM_BUILD)' \
+		-n -s -q -x -o $(XSCHEM_BUILD)/raw $(XSCHEM_BUILD)/$*.sch
+	$(PYTHON) -m hootir tidy-netlist $(XSCHEM_BUILD)/raw/$*.spice \
+		--source xschem/$*.sch --sizes $(SIZES) --cell $* --out $@
 
 build/layout/sizes.tcl: $(SIZES) hootir/sizes.py | $(VENV)
 	$(PYTHON) -m hootir layout-params --sizes $(SIZES) --out $@
 
-views: $(addprefix $(XSCHEM_BUILD)/,$(VIEWS))
-	cp $^ xschem/
+views: $(addprefix $(XSCHEM_BUILD)/,$(VIEWS)) build/models/inductor2.lib
+	cp $(addprefix $(XSCHEM_BUILD)/,$(VIEWS)) xschem/
+	cp build/models/inductor2.lib models/
 
 check-views: $(addprefix $(XSCHEM_BUILD)/,$(VIEWS))
 	for view in $(VIEWS); do cmp $(XSCHEM_BUILD)/$$view xschem/$$view || exit 1; done
 
 # LAYOUT
-layout: build/layout/notch_core.gds
+layout: build/layout/notch_core.gds build/layout/notch.gds
 
-build/layout/notch_core.gds: layout/notch_core.tcl build/layout/sizes.tcl
+build/layout/notch_core.gds build/layout/notch_core.pins.tcl &: layout/notch_core.tcl layout/common.tcl \
+		build/layout/sizes.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/notch_core.tcl </dev/null
 
+# Lf is drawn by the kit's KLayout PCell, which Magic then reads as it is.
+build/layout/lf.gds build/layout/lf.pins.tcl &: layout/inductor2.py build/layout/sizes.tcl
+	$(KLAYOUT_PYTHON) layout/inductor2.py --sizes build/layout/sizes.tcl --spiral lf \
+		--out build/layout/lf.gds --pins build/layout/lf.pins.tcl
+
+build/layout/notch.gds: layout/notch.tcl layout/common.tcl build/layout/sizes.tcl \
+		build/layout/notch_core.gds build/layout/notch_core.pins.tcl build/layout/lf.gds build/layout/lf.pins.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/notch.tcl </dev/null
+
+# EXTRACTION
+# The project's own netlist of notch: Magic's devices and wiring without the spiral,
+# with one inductor2 instance and the spiral's metal capacitance at its ends.
+build/extraction/notch.wiring.spice: layout/extract_notch.tcl layout/common.tcl build/layout/notch.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract_notch.tcl </dev/null
+
+build/extraction/notch.spice: build/extraction/notch.wiring.spice build/layout/lf.pins.tcl \
+		$(wildcard hootir/*.py) | $(VENV)
+	$(PYTHON) -m hootir extract-notch --wiring $< --pins build/layout/lf.pins.tcl --out $@
+
+extraction: build/extraction/notch.spice
+
+# MODELS
+# The spiral model is generated from the sizes and committed. signoff reads every .lib of
+# a [[rebuilt]] entry as Liberty, so test_committed_model_matches_sizes compares the two.
+build/models/inductor2.lib: $(SIZES) hootir/model_lib.py hootir/inductor.py \
+		hootir/templates/inductor2.lib.j2 | $(VENV)
+	$(PYTHON) -m hootir model-lib --sizes $(SIZES) --out $@
+
+models: build/models/inductor2.lib
+
 # BENCHES
-BENCHES := build/benches/tb_core.spice
+BENCHES := build/benches/tb_core.spice build/benches/tb_zin.spice
 
 benches: $(BENCHES)
 
 # The testbench finds the cell symbols in xschem/, so that folder joins xschem's library path.
-build/benches/%.spice: xschem/%.sch xschem/notch_core.sym
+build/benches/%.spice: xschem/%.sch xschem/notch_core.sym xschem/notch.sym
 	mkdir -p "$(XSCHEM_HOME)/.xschem" $(@D)
 	rm -f $@
 	HOME="$(XSCHEM_HOME)" xschem --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
@@ -114,7 +152,15 @@ signoff: all
 build/extracted/notch_core.spice: build/layout/notch_core.gds build/xschem/notch_core.spice signoff/irlna.toml
 	signoff extract signoff/irlna.toml notch_core
 
-test: build/extracted/notch_core.spice tables | $(VENV)
+# The tests of R4 and R5 read what the sign-off measured on notch: the d that the kit's
+# LVS deck finds and Magic's own extraction. A full sign-off run leaves both too.
+SIGNOFF_REPORT := build/signoff/irlna/report.json
+
+$(SIGNOFF_REPORT): build/layout/notch.gds build/extraction/notch.spice build/xschem/notch.spice \
+		signoff/irlna.toml
+	signoff run signoff/irlna.toml --only lvs,pex
+
+test: build/extracted/notch_core.spice $(SIGNOFF_REPORT) tables | $(VENV)
 	$(PYTHON) -m pytest -q
 
 clean:

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This is the project's table of the design-review findings. It has one row for every finding of the design review (R1 to R15) and for the four cases of its second review (S1 to S4). Each row gives the failing case, the fix that the plan now carries and the test or run that covers the finding. The state column tells how far that test is. A *part built* finding has one part under test, and the rest waits for the step named in its row. A *not built* finding waits for the step named in its row, and it stands in signoff/pending under the row named there. A *known miss* is a test that runs and is marked as an expected failure, listed under Known misses below.
+This is the project's table of the design-review findings. It has one row for every finding of the design review (R1 to R15) and for the four cases of its second review (S1 to S4). Each row gives the failing case, the fix that the plan now carries and the test or run that covers the finding. The state column tells how far that test is. A *built* finding has its test in place. A *part built* finding has one part under test, and the rest waits for the step named in its row. A *not built* finding waits for the step named in its row, and it stands in signoff/pending under the row named there. A *known miss* is a test that runs and is marked as an expected failure, listed under Known misses below.
 
 Severity uses two grades. A finding is *high* when the block fails its specification or a result is silently wrong. It is *medium* when a figure is wrong but a later check would catch it.
 
@@ -40,20 +40,20 @@ Findings
      - The kit's PCell, Magic's generator and the LVS deck read inductor2's d as the inner opening. A 5 nH spiral of 3 turns, 10 um wide at 2.1 um spacing, is 315 um outside and 247 um inside, and 315 um written as d draws about 6.7 nH and moves the notch to about 3.7 GHz.
      - high
      - design/sizes.toml stores the kit's d. One function converts between inner and outer diameter for the tool, the layout generator and the model.
-     - Not built. The inductor model step builds the test, a 5 nH Lf through the sizes, the schematic line and the drawn d, with the model giving 5 nH within 2 % (row ``hootir:tool:inductor``).
-     - not built
+     - ``tests/test_model_lib.py::test_r4_lf_through_sizes_schematic_and_layout`` takes the 5 nH Lf from design/sizes.toml (d 259.97 um, from ``hootir spiral``), finds the same d on the XLf line of xschem/notch.spice, reads the d that the kit's LVS deck measured in the sign-off run (260.022 um), and runs the committed model at that d in ngspice: 5.0008 nH, within 2 % of 5 nH. ``tests/test_inductor.py::test_first_cut_diameters`` holds the conversion (247 um inside is 315.4 um outside), and ``tests/test_layout.py::test_bad_spiral_sizes_stop_without_gds`` stops a d that the PCell would silently raise.
+     - built
    * - R5
-     - A 5 nH TopMetal2 spiral has about 265 fF of metal capacitance to substrate. If the spirals are cut out and their capacitance lives only in the model, the extracted netlist holds roughly a quarter of what Magic finds and pex fails.
+     - A 5 nH TopMetal2 spiral has about 265 fF of metal capacitance to substrate. If the spirals are cut out and their capacitance lives only in the model, the extracted netlist holds roughly a quarter of what Magic finds and pex fails. Magic in fact finds far less on the kit's cell: it takes the PCell's no-fill layers as blockages of the edge fields and counts the area alone (96 fF for the first-cut spiral, 236 fF on the metal alone).
      - medium
      - The project's extraction keeps each spiral's metal capacitance as wiring capacitors at its terminals, and the extracted inductor2 instances turn the model's own oxide capacitance off to avoid counting it twice. The extraction must hold at least half of the capacitance that Magic finds.
-     - Not built. The inductor model step builds a test of the summed capacitance against Magic's wiring figure, and the cell notch brings the first ``signoff run --only drc,lvs,pex`` on a layout with a spiral (rows ``hootir:tool:inductor`` and ``hootir:cell:notch``).
-     - not built
+     - The sign-off's pex item passes on notch with the project's netlist (343.9 fF against Magic's 152.4 fF). ``tests/test_extraction.py::test_r5_extraction_against_magic_from_the_signoff_run`` reads Magic's netlist from the sign-off run and holds the difference to the model's edge term within 3 fF. ``tests/test_model_lib.py::test_end_capacitance_against_hand_value`` checks the model's end capacitors. Which edge term is right (290 fF by hootir against what Magic's rules give on the metal alone) stays open under ``hootir:tool:inductor``.
+     - part built
    * - R6
      - With k = 0.02 between Lg and Lo, S11 at 5.25 GHz moves from -13.5 dB to -8.8 dB. Two 180 um spirals 250 um apart have k near 0.9 %.
      - high
      - The tool computes k for every pair of drawn spirals by the partial-inductance sum that also gives L, and the floorplan keeps every k under 0.2 %. The sizing report shows the rows again with the computed couplings in a schematic run.
-     - Not built. The inductor model step builds the test of the coupling code against the closed form for two coaxial circular loops. The layout build of the whole LNA prints the floorplan's largest k (rows ``hootir:tool:coupling`` and ``hootir:cell:irlna``).
-     - not built
+     - ``tests/test_inductor.py::test_coaxial_loops`` holds the coupling code against Maxwell's formula within 1 % (0.06 % found) at three geometries, and ``test_coupling_of_spirals`` runs it on two drawn spirals. The figure of the failing case is not reproduced: two 2-turn spirals of 180 um outside give k of -1.41 % at 250 um between centres. The layout build of the whole LNA prints the floorplan's largest k (rows ``hootir:tool:coupling`` and ``hootir:cell:irlna``).
+     - part built
    * - R7
      - M1 mirrored 1:20 from a diode at 15 uA/um draws 4.14 mA at tt and 4.27 mA at fast_cold instead of 3 mA, because its drain is at vdd and the reference's is near 0.5 V. With stage 2, If and the references the total is 8.0 to 8.4 mA at fast_cold.
      - high
@@ -106,8 +106,8 @@ Findings
      - The 5 nH Lf of the first cut (3 turns of 10 um TopMetal2 at 2.1 um spacing, inner opening 247 um) is 5.00 nH by the current-sheet expression and about 6 % less by a filament sum with the metal's 3 um thickness. A Cf sized on the expression puts the drawn null about 120 MHz above the image, where the passing window is about +-65 MHz.
      - high
      - L, the leads and the couplings all come from one partial-inductance sum of the drawn geometry with the metal's thickness. The current-sheet expression is the first guess of the inverse and is reported beside the sum.
-     - Not built. The inductor model step builds the tests of the sum against the closed form for a circular loop and against the current-sheet expression at zero thickness within 3 %, and the 5 nH Lf of R4 (row ``hootir:tool:inductor``).
-     - not built
+     - ``tests/test_inductor.py::test_circular_loop_of_round_wire`` holds the sum within 1 % of the closed form (0.05 % found). ``test_sum_against_current_sheet`` holds the first-cut Lf at zero thickness within 3 % of the expression (4.857 against 4.999 nH, 2.84 %) and prints the two at 3 um (4.706 nH). The drawn Lf takes its d from the sum, and R4's test covers it. The null of the drawn notch against the image waits for the centring (row ``hootir:tool:centring``).
+     - built
    * - S1
      - A loop at -8 ohm net grows from a 10 mV kick to a 300 mV limit cycle in 8 ns. Both windows then read 300 mV and the ratio is 1.00, which meets the limit (ratios of 1.0003 and 1.00001 in the study `Ring-down ratio of a limit cycle <studies/ring_ratio_limit_cycle.md>`__).
      - high
@@ -118,14 +118,14 @@ Findings
      - The cancelling If of the bare branch at fast_cold falls from 0.251 mA to 0.14 mA between Q = 10 and Q = 14, and cold metal has less resistance still, so a 20 % margin on If_osc at Q = 10 is used up. The study `Bare notch branch against spiral Q and lead inductance <studies/notch_branch_q.md>`__ shows the fall of 44 % in its section Spiral Q.
      - high
      - If_osc is solved also at Q = 14 with the spiral resistance scaled to the cold corner by the metal's temperature coefficient, and the maximum setting is set from the least If_osc.
-     - Not built. The notch equations step solves If_osc at both Q, and the inductor model step gives the spiral resistance its temperature coefficient. The stability bench with spirals better than Q = 10 is a study (rows ``hootir:tool:notch_solve``, ``hootir:tool:inductor`` and ``hootir:study:stability_q``).
-     - not built
+     - The spiral resistance carries the DC temperature coefficient of TopMetal2 (3800 ppm/K) in hootir.inductor and in the model file. ``tests/test_inductor.py::test_resistance_at`` and ``tests/test_model_lib.py::test_series_resistance_follows_the_metal`` hold it at -40 C and 85 C against hand values. Solving If_osc at both Q waits for the notch equations step, and the stability bench with spirals better than Q = 10 is a study (rows ``hootir:tool:notch_solve`` and ``hootir:study:stability_q``).
+     - part built
    * - S3
      - A lead of 0.2 nH in the Lf branch moves the null about 80 MHz down and leaves the interstage rejection near 17 dB, while every simulated view shows a null at 4.25 GHz. The study `Bare notch branch against spiral Q and lead inductance <studies/notch_branch_q.md>`__ shows the move in its section Lead inductance.
      - high
      - Each spiral's leads and ground returns count in its L and R, from the drawn geometry, in sizing and extraction alike.
-     - Not built. The inductor model step builds the leads into the sum and the extraction, together with their test (row ``hootir:tool:inductor``).
-     - not built
+     - The sum takes every lead that the PCell draws, and ``tests/test_inductor.py::test_outside_leads_join_the_pins`` adds leads drawn outside it. The leads outside the PCell are not yet in the model file or the extraction (7.7 pH in notch), and the ground returns wait for the stage cells (row ``hootir:tool:inductor``).
+     - part built
    * - S4
      - The sp bench runs at If_c (0.215 mA at fast_cold), while If_max must reach 0.51 mA, so a sample at 7.8 mA in the bench draws over 8.09 mA at an allowed setting. This rests on reasoning, because no sp bench exists yet.
      - high

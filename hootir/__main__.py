@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from hootir import form, render, tables
+from hootir import extraction, form, inductor, model_lib, render, tables
 from hootir.sizes import SizesError, layout_params, read_sizes
 
 
@@ -21,7 +21,10 @@ def _one_line(error):
 
 def _schematic(arguments):
     sizes = read_sizes(arguments.sizes)
-    views = render.render_views(sizes, Path(arguments.sizes).as_posix(), arguments.templates)
+    views = {}
+    for cell in render.PORTS:
+        views.update(render.render_views(sizes, Path(arguments.sizes).as_posix(),
+                                         arguments.templates, cell))
     render.write_views(views, arguments.out)
 
 
@@ -31,9 +34,15 @@ def _layout_params(arguments):
 
 
 def _tidy_netlist(arguments):
-    expected = render.netlist_lines(read_sizes(arguments.sizes)) if arguments.sizes else None
+    expected = None
+    if arguments.sizes:
+        # A cell's netlist holds the subcircuits of the cells below it
+        sizes = read_sizes(arguments.sizes)
+        expected = render.netlist_lines(sizes, arguments.cell)
+        if arguments.cell == "notch":
+            expected += render.netlist_lines(sizes, "notch_core")
     text = render.tidy_netlist(Path(arguments.raw).read_text(encoding="utf-8"), arguments.source,
-                               expected)
+                               expected, arguments.cell)
     _write_whole(Path(arguments.out), text)
 
 
@@ -57,6 +66,37 @@ def _tables_pack(arguments):
     tables.write_table(arguments.out, meta, axes, arrays)
 
 
+def _spiral(arguments):
+    found = inductor.design(arguments.l_nh * 1e-9, arguments.w_um, arguments.s_um, arguments.turns,
+                            arguments.steps)
+    spiral = found.spiral
+    print(f"inductor2 for {arguments.l_nh:g} nH: w {spiral.width_um:g} um, s {spiral.space_um:g} um, "
+          f"{spiral.turns} turns, d {spiral.inner_um:.2f} um (outer {spiral.outer_um:.2f} um)")
+    print(f"  L by the sum {found.l_sum_h * 1e9:.4f} nH, by the current-sheet expression "
+          f"{found.l_sheet_h * 1e9:.4f} nH, after {found.steps} steps")
+    print(f"  R {inductor.series_resistance(found.l_sum_h):.3f} ohm at Q {inductor.Q_DEFAULT:g}, "
+          f"substrate capacitance {inductor.oxide_capacitance(spiral) * 1e15:.1f} fF")
+
+
+def _model_lib(arguments):
+    spirals = model_lib.drawn_spirals(read_sizes(arguments.sizes))
+    text = model_lib.render_library(spirals, Path(arguments.sizes).as_posix())
+    _write_whole(Path(arguments.out), text)
+
+
+def _extract_notch(arguments):
+    pins = Path(arguments.pins)
+    drawn = extraction.read_spiral_pins(pins.read_text(encoding="utf-8"), arguments.pins)
+    spiral = inductor.Spiral(drawn["w_um"], drawn["s_um"], drawn["d_um"], drawn["turns"])
+    capacitance = inductor.oxide_capacitance(spiral)
+    text = extraction.own_extraction(
+        Path(arguments.wiring).read_text(encoding="utf-8"), "notch", ["x", "inotch", "vdd", "vss"],
+        [("Lf", ("x", "gate"), "vss", drawn, capacitance)])
+    _write_whole(Path(arguments.out), text)
+    print(f"notch: Lf metal to substrate {capacitance * 1e15:.1f} fF, "
+          f"wiring in all {extraction.wiring_capacitance(text) * 1e15:.1f} fF")
+
+
 def _plot(arguments):
     from hootir import plot
 
@@ -69,7 +109,7 @@ def _parser():
     parser = argparse.ArgumentParser(prog="hootir", description="Sizing tool of the image-reject LNA.")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    command = commands.add_parser("schematic", help="write notch_core.sch and notch_core.sym")
+    command = commands.add_parser("schematic", help="write the .sch and .sym of notch_core and notch")
     command.add_argument("--sizes", default="design/sizes.toml")
     command.add_argument("--out", required=True, help="folder of the views")
     command.add_argument("--templates", help="folder of the jinja2 templates "
@@ -85,6 +125,7 @@ def _parser():
     command.add_argument("raw", help="netlist as xschem wrote it")
     command.add_argument("--source", required=True, help="schematic, as named in the project")
     command.add_argument("--sizes", help="sizes file whose device lines the netlist must hold")
+    command.add_argument("--cell", default=render.CELL, choices=tuple(render.PORTS))
     command.add_argument("--out", required=True)
     command.set_defaults(run=_tidy_netlist)
 
@@ -108,6 +149,27 @@ def _parser():
     command.add_argument("--out", required=True, help="table to write (.npz)")
     command.set_defaults(run=_tables_pack)
 
+    command = commands.add_parser("spiral", help="pick the d of an inductor2 for a wanted L")
+    command.add_argument("--l-nh", type=float, required=True)
+    command.add_argument("--w-um", type=float, default=10.0)
+    command.add_argument("--s-um", type=float, default=2.1)
+    command.add_argument("--turns", type=int, help="default: the fewest that reach L")
+    command.add_argument("--steps", type=int, default=inductor.DESIGN_STEPS,
+                         help="most sums of the secant search")
+    command.set_defaults(run=_spiral)
+
+    command = commands.add_parser("model-lib", help="write the inductor2 model of the drawn spirals")
+    command.add_argument("--sizes", default="design/sizes.toml")
+    command.add_argument("--out", required=True)
+    command.set_defaults(run=_model_lib)
+
+    command = commands.add_parser("extract-notch",
+                                  help="add Lf to Magic's extraction of notch without its spiral")
+    command.add_argument("--wiring", required=True, help="Magic's netlist of notch without Lf")
+    command.add_argument("--pins", required=True, help="pin file of Lf from layout/inductor2.py")
+    command.add_argument("--out", required=True)
+    command.set_defaults(run=_extract_notch)
+
     command = commands.add_parser("plot", help="draw gm/ID and fT against current density")
     command.add_argument("--tables", default="build/tables", help="folder of the tables")
     command.add_argument("--corners", nargs="+", default=["tt", "slow_hot", "fast_cold"])
@@ -126,6 +188,7 @@ def main(argv=None):
         print(f"hootir: {_one_line(error)}", file=sys.stderr)
         return 2
     except (render.TemplateError, render.NetlistError, form.FormError, tables.TableError,
+            extraction.ExtractionError, inductor.InductorError, model_lib.ModelError,
             OSError) as error:
         print(f"hootir: {_one_line(error)}", file=sys.stderr)
         return 1

@@ -7,7 +7,9 @@ import jinja2
 from hootir.sizes import cap_array, cap_dummies, finger_um
 
 CELL = "notch_core"
-PORTS = (("gate", "ipin"), ("inotch", "ipin"), ("vdd", "iopin"), ("vss", "iopin"))
+PORTS = {"notch_core": (("gate", "ipin"), ("inotch", "ipin"), ("vdd", "iopin"), ("vss", "iopin")),
+         "notch": (("x", "iopin"), ("inotch", "ipin"), ("vdd", "iopin"), ("vss", "iopin"))}
+DIRECTIONS = {"ipin": "in", "opin": "out", "iopin": "inout"}
 XSCHEM_VERSION = "3.4.7"
 KIT_LIBRARY = "sg13g2_pr"
 
@@ -15,6 +17,8 @@ KIT_LIBRARY = "sg13g2_pr"
 MOS_PINS = {"nmos": {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
             "pmos": {"D": (20, 30), "G": (-20, 0), "S": (20, -30), "B": (20, 0)}}
 CAP_PINS = {"c0": (0, -30), "c1": (0, 30)}
+SPIRAL_PINS = {"p": (0, -30), "m": (0, 30), "sub": (30, 30)}
+CORE_PINS = {"gate": (-100, -20), "inotch": (-100, 20), "vdd": (0, -80), "vss": (0, 80)}
 
 # Drawing pitch
 DEVICE_PITCH = 220
@@ -73,11 +77,11 @@ def _mos(name, transistor, nets, x, y, w_um=None, ng=None):
             "labels": labels, "line": line}
 
 
-def _cap(name, cf, nets, x, y):
+def _cap(name, w_um, l_um, nets, x, y):
     properties = [("name", name),
                   ("model", "cap_cmim"),
-                  ("w", micrometres(cf["unit_w_um"])),
-                  ("l", micrometres(cf["unit_l_um"])),
+                  ("w", micrometres(w_um)),
+                  ("l", micrometres(l_um)),
                   ("m", "1"),
                   ("spiceprefix", "X")]
     labels = [(x + dx, y + dy, nets[pin], True) for pin, (dx, dy) in CAP_PINS.items()]
@@ -87,8 +91,48 @@ def _cap(name, cf, nets, x, y):
             "attributes": _attributes(properties), "labels": labels, "line": line}
 
 
-def placement(sizes):
+def _spiral(name, spiral, nets, x, y):
+    properties = [("name", name),
+                  ("w", micrometres(spiral["w_um"])),
+                  ("s", micrometres(spiral["s_um"])),
+                  ("d", micrometres(spiral["d_um"])),
+                  ("nr_r", str(spiral["turns"])),
+                  ("m", "1"),
+                  ("device", "inductor2"),
+                  ("spiceprefix", "X")]
+    labels = [(x + dx, y + dy, nets[pin], dx >= 0) for pin, (dx, dy) in SPIRAL_PINS.items()]
+    values = dict(properties)
+    line = (f"X{name} {nets['p']} {nets['m']} {nets['sub']} inductor2 w={values['w']} "
+            f"s={values['s']} d={values['d']} nr_r={values['nr_r']} m=1")
+    return {"symbol": f"{KIT_LIBRARY}/inductor.sym", "x": x, "y": y,
+            "attributes": _attributes(properties), "labels": labels, "line": line}
+
+
+def _core(name, nets, x, y):
+    labels = [(x + dx, y + dy, nets[pin], dx >= 0) for pin, (dx, dy) in CORE_PINS.items()]
+    line = f"x{name} {nets['gate']} {nets['inotch']} {nets['vdd']} {nets['vss']} notch_core"
+    return {"symbol": "notch_core.sym", "x": x, "y": y,
+            "attributes": _attributes([("name", f"x{name}")]), "labels": labels, "line": line}
+
+
+def _notch_placement(sizes):
+    lf, cn = sizes["lf"], sizes["cn"]
+    return [{"caption": "Lf from node X to the gate of Mn, and Cn at node X", "y": 0,
+             "instances": [
+                 _spiral("Lf", lf, {"p": "x", "m": "gate", "sub": "vss"}, 0, 0),
+                 _cap("Cn", cn["w_um"], cn["l_um"], {"c0": "x", "c1": "vss"}, DEVICE_PITCH, 0)]},
+            {"caption": "Notch core: Mn, Cf and the If mirror", "y": ROW_PITCH,
+             "instances": [
+                 _core("core", {"gate": "gate", "inotch": "inotch", "vdd": "vdd", "vss": "vss"},
+                       DEVICE_PITCH, ROW_PITCH + 40)]}]
+
+
+def placement(sizes, cell=CELL):
     """Groups of instances of the schematic, each with a caption and its place."""
+    if cell == "notch":
+        return _notch_placement(sizes)
+    if cell != CELL:
+        raise TemplateError(f"{cell}: no such cell")
     mn, mr, mt, cf = sizes["mn"], sizes["mr"], sizes["mt"], sizes["cf"]
     shorted = {pin: "vss" for pin in ("D", "G", "S", "B", "c0", "c1")}
     groups = []
@@ -122,22 +166,23 @@ def placement(sizes):
         instances = []
         for index in range(count):
             row, column = divmod(index, CAPS_PER_ROW)
-            instances.append(_cap(f"{prefix}{index + 1}", cf, nets,
-                                  column * CAP_PITCH, y + row * ROW_PITCH))
+            instances.append(_cap(f"{prefix}{index + 1}", cf["unit_w_um"], cf["unit_l_um"],
+                                  nets, column * CAP_PITCH, y + row * ROW_PITCH))
         groups.append({"caption": caption, "y": y, "instances": instances})
         y += (count - 1) // CAPS_PER_ROW * ROW_PITCH
 
     return groups
 
 
-def netlist_lines(sizes):
-    """Device lines that xschem should write for the schematic, in its order."""
-    return [instance["line"] for group in placement(sizes) for instance in group["instances"]]
+def netlist_lines(sizes, cell=CELL):
+    """Device lines that xschem should write for the schematic of cell, in its order."""
+    return [instance["line"] for group in placement(sizes, cell)
+            for instance in group["instances"]]
 
 
 # RENDERING
 
-def _environment(templates):
+def template_environment(templates):
     templates = Path(templates)
     if not templates.is_dir():
         raise TemplateError(f"{templates}: no such template folder")
@@ -150,25 +195,32 @@ def _environment(templates):
     return environment
 
 
-def render_views(sizes, source, templates=None):
-    """Text of notch_core.sch and notch_core.sym, by file name.
+def render_views(sizes, source, templates=None, cell=CELL):
+    """Text of CELL.sch and CELL.sym, by file name.
 
     source is the sizes file as it should be named in the views (a path
     relative to the project's root, so that the views are reproducible).
     """
-    environment = _environment(templates or default_templates())
-    context = {"cell": CELL,
+    environment = template_environment(templates or default_templates())
+    if cell not in PORTS:
+        raise TemplateError(f"{cell}: no such cell")
+    ports = PORTS[cell]
+    sides = [name for name, _ in ports if name not in ("vdd", "vss")]
+    context = {"cell": cell,
                "version": XSCHEM_VERSION,
                "notice": f"Generated by hootir from {source}. Do not edit.",
                "origin": f"Sizes: {sizes['origin']}",
-               "ports": [{"name": name, "symbol": f"{kind}.sym"} for name, kind in PORTS],
-               "groups": placement(sizes)}
+               "ports": [{"name": name, "symbol": f"{kind}.sym", "dir": DIRECTIONS[kind],
+                          "y": 40 * sides.index(name) - 20 * (len(sides) - 1)
+                          if name in sides else None}
+                         for name, kind in ports],
+               "groups": placement(sizes, cell)}
     views = {}
-    for name in (f"{CELL}.sch", f"{CELL}.sym"):
+    for view in ("sch", "sym"):
         try:
-            views[name] = environment.get_template(f"{name}.j2").render(context)
+            views[f"{cell}.{view}"] = environment.get_template(f"cell.{view}.j2").render(context)
         except jinja2.TemplateError as error:
-            raise TemplateError(f"{name}.j2: {error}") from None
+            raise TemplateError(f"cell.{view}.j2: {error}") from None
     return views
 
 
@@ -192,19 +244,21 @@ class NetlistError(Exception):
 def tidy_netlist(text, source, expected=None, cell=CELL):
     """The netlist xschem wrote, without lines that name this machine.
 
-    xschem starts with `** sch_path:` and the absolute path of the schematic;
-    that line goes, and a first comment names the schematic by its path in the
-    project. Any other absolute path left over is an error. Given expected
+    xschem starts with `** sch_path:` and the absolute path of the schematic,
+    and repeats it with `** sym_path:` for every cell below; those lines go, and
+    a first comment names the schematic by its path in the project. Any other absolute path left over is an error. Given expected
     device lines, the netlist must hold those and no others, in any order.
     """
     lines = [f"* netlisted by xschem from {source}"]
     for number, line in enumerate(text.splitlines(), 1):
-        if line.startswith("** sch_path:"):
+        if line.startswith(("** sch_path:", "** sym_path:")):
             continue
         if ABSOLUTE_PATH.search(line):
             raise NetlistError(f"line {number}: absolute path left in the netlist: {line}")
         lines.append(line.rstrip())
 
+    while lines and not lines[-1]:
+        lines.pop()
     words = [line.split() for line in lines]
     if not any(w[:2] == [".subckt", cell] for w in words):
         raise NetlistError(f"no .subckt {cell} line; was top_is_subckt set?")

@@ -2,6 +2,8 @@ import math
 import tomllib
 from pathlib import Path
 
+from hootir.inductor import outer_diameter
+
 KIT = "ihp-sg13g2"
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 MIRROR_TOLERANCE = 0.01  # relative, on If / Iref against the width ratio
@@ -58,6 +60,19 @@ BIAS_KEYS = {
     "iref_ma": (_positive_number, "a number greater than 0"),
 }
 
+SPIRAL_KEYS = {
+    "w_um": (_positive_number, "a number greater than 0"),
+    "s_um": (_positive_number, "a number greater than 0"),
+    "d_um": (_positive_number, "a number greater than 0"),   # the kit's d, the inner opening
+    "turns": (_positive_integer, "a positive integer"),
+    "l_nh": (_positive_number, "a number greater than 0"),   # the L that d was picked for
+}
+
+PLATE_KEYS = {
+    "w_um": (_positive_number, "a number greater than 0"),
+    "l_um": (_positive_number, "a number greater than 0"),
+}
+
 TOP_KEYS = {
     "kit": (_text, "a string"),
     "origin": (_text, "a string"),
@@ -65,6 +80,10 @@ TOP_KEYS = {
 
 SECTIONS = {"mn": TRANSISTOR_KEYS, "mr": TRANSISTOR_KEYS, "mt": TRANSISTOR_KEYS,
             "cf": CAP_KEYS, "bias": BIAS_KEYS}
+
+NOTCH_SECTIONS = {"lf": SPIRAL_KEYS, "cn": PLATE_KEYS}
+
+CELLS = {"notch_core": SECTIONS, "notch": NOTCH_SECTIONS}
 
 
 # CHECKS
@@ -132,7 +151,8 @@ def read_sizes(path):
     """Read and check a sizes file; return a dict of plain values or raise SizesError.
 
     The result holds kit, origin and the tables mn, mr, mt, cf and bias
-    (the entries below notch_core), numbers in um and mA as floats.
+    (the entries below notch_core) and lf and cn (below notch), numbers in
+    um, mA and nH as floats.
     """
     path = Path(path)
     try:
@@ -144,22 +164,23 @@ def read_sizes(path):
     except tomllib.TOMLDecodeError as error:
         raise SizesError(f"{path}: not valid TOML ({error})") from None
 
-    sizes = _check_table(path, "", document, TOP_KEYS, tables=("notch_core",))
+    sizes = _check_table(path, "", document, TOP_KEYS, tables=tuple(CELLS))
     if sizes["kit"] != KIT:
         raise SizesError(f"{path}: kit: must be {KIT!r}, got {sizes['kit']!r}")
 
-    if "notch_core" not in document:
-        raise SizesError(f"{path}: notch_core: missing")
-    cell = document["notch_core"]
-    if not isinstance(cell, dict):
-        raise SizesError(f"{path}: notch_core: must be a table")
-    unknown = sorted(set(cell) - set(SECTIONS))
-    if unknown:
-        raise SizesError(f"{path}: notch_core.{unknown[0]}: unknown key")
-    for name, keys in SECTIONS.items():
-        if name not in cell:
-            raise SizesError(f"{path}: notch_core.{name}: missing")
-        sizes[name] = _check_table(path, f"notch_core.{name}.", cell[name], keys)
+    for cell_name, sections in CELLS.items():
+        if cell_name not in document:
+            raise SizesError(f"{path}: {cell_name}: missing")
+        cell = document[cell_name]
+        if not isinstance(cell, dict):
+            raise SizesError(f"{path}: {cell_name}: must be a table")
+        unknown = sorted(set(cell) - set(sections))
+        if unknown:
+            raise SizesError(f"{path}: {cell_name}.{unknown[0]}: unknown key")
+        for name, keys in sections.items():
+            if name not in cell:
+                raise SizesError(f"{path}: {cell_name}.{name}: missing")
+            sizes[name] = _check_table(path, f"{cell_name}.{name}.", cell[name], keys)
 
     _check_mirror(path, sizes)
     return sizes
@@ -168,9 +189,17 @@ def read_sizes(path):
 # TCL EXPORT
 
 def layout_params(sizes):
-    """Text of build/layout/sizes.tcl, one `set size(...)` a line."""
+    """Text of build/layout/sizes.tcl, one `set size(...)` a line.
+
+    Each spiral also gets its outer diameter, so that the layout checks what
+    the kit drew with the tool's own conversion.
+    """
     lines = []
-    for section, keys in SECTIONS.items():
+    for section, keys in {**SECTIONS, **NOTCH_SECTIONS}.items():
         for name in keys:
             lines.append(f"set size({section}.{name}) {sizes[section][name]}")
+        if keys is SPIRAL_KEYS:
+            spiral = sizes[section]
+            outer = outer_diameter(spiral["d_um"], spiral["w_um"], spiral["s_um"], spiral["turns"])
+            lines.append(f"set size({section}.outer_um) {outer:.3f}")
     return "\n".join(lines) + "\n"

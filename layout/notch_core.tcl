@@ -1,58 +1,19 @@
 set sizes_file [expr {[info exists env(NOTCH_SIZES)] ? $env(NOTCH_SIZES) : "build/layout/sizes.tcl"}]
 set gds_file [expr {[info exists env(NOTCH_GDS)] ? $env(NOTCH_GDS) : "build/layout/notch_core.gds"}]
-
-proc fail {message} {
-    puts stderr "notch_core: $message"
-    exit 1
-}
+set pins_file [file rootname $gds_file].pins.tcl
+set cell_name notch_core
+source [file join [file dirname [info script]] common.tcl]
 
 # SIZES
 
-# Lines of set size(KEY) VALUE, blanks and comments
-proc read_sizes {path} {
-    global size
-    if {[catch {open $path r} channel]} {
-        fail "cannot read $path"
-    }
-    set number 0
-    while {[gets $channel line] >= 0} {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        if {![regexp {^set size\(([a-z0-9_]+\.[a-z0-9_]+)\) +([^ ]+)$} $line -> key value]} {
-            close $channel
-            fail "$path:$number: cannot read \"$line\""
-        }
-        if {[info exists size($key)]} {
-            close $channel
-            fail "$path:$number: size($key) is set twice"
-        }
-        set size($key) $value
-    }
-    close $channel
-
-    set expected {}
-    foreach device {mn mr mt} {
-        lappend expected $device.model word $device.w_um double $device.l_um double \
-            $device.ng integer $device.rfmode integer
-    }
-    lappend expected cf.unit_w_um double cf.unit_l_um double cf.units integer \
-        bias.if_ma double bias.iref_ma double
-    foreach {key kind} $expected {
-        if {![info exists size($key)]} {
-            fail "$path has no size($key)"
-        }
-        if {$kind ne "word" && ![string is $kind -strict $size($key)]} {
-            fail "$path: size($key) = $size($key) is not of type $kind"
-        }
-    }
+# Keys this cell reads
+set expected {}
+foreach device {mn mr mt} {
+    lappend expected $device.model word $device.w_um double $device.l_um double \
+        $device.ng integer $device.rfmode integer
 }
-
-proc on_grid {value step} {
-    expr {abs($value / $step - round($value / $step)) < 1e-6}
-}
+lappend expected cf.unit_w_um double cf.unit_l_um double cf.units integer \
+    bias.if_ma double bias.iref_ma double
 
 # Finger size of one transistor
 proc finger {device} {
@@ -79,54 +40,11 @@ proc finger {device} {
     return [list $model $w $l $ng]
 }
 
-# DRAWING HELPERS
-
-proc um {value} {
-    format "%.3fum" [expr {round($value * 200.0) / 200.0}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc centred {layer x y width height} {
-    rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
-        [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
-}
-
-proc device_cell {gencell args} {
-    set parameters [dict merge [sg13g2::${gencell}_defaults] [dict create {*}$args]]
-    set parameters [sg13g2::${gencell}_check $parameters]
-    foreach key {w l nf} {
-        if {[dict exists $args $key] &&
-            abs([dict get $parameters $key] - [dict get $args $key]) > 1e-9} {
-            fail "$gencell: the kit changed $key to [dict get $parameters $key]"
-        }
-    }
-    return [magic::gencell_makecell sg13g2::$gencell {*}$parameters]
-}
-
-proc place {cell x y} {
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent [um $x] [um $y]
-}
-
 # Gate contacts stay on M1, which leaves M2 free for the drain and source
 # strips. The cells carry no port labels, since names such as D0 would repeat
 # in every instance of the flattened GDS.
 proc mos_cell {model w l nf} {
     device_cell $model w $w l $l nf $nf viagate 0 doports 0
-}
-
-proc port_label {name layer x y} {
-    box values [um $x] [um $y] [um $x] [um $y]
-    label $name c $layer
-    select clear
-    select area label
-    port make
-    select clear
 }
 
 # Mirror unit order, a palindrome
@@ -326,18 +244,6 @@ proc strip_bus {rows net y1 y2} {
         [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] $y2
 }
 
-# Stacked vias between two metals
-proc via_stack {x y size from to} {
-    set metals {m1 m2 m3 m4 m5 m6 m7}
-    set vias {via1 via2 via3 via4 via5 via6}
-    for {set i [expr {$from - 1}]} {$i < $to} {incr i} {
-        centred [lindex $metals $i] $x $y [expr {$size + 0.2}] [expr {$size + 0.2}]
-    }
-    for {set i [expr {$from - 1}]} {$i < $to - 1} {incr i} {
-        centred [lindex $vias $i] $x $y $size $size
-    }
-}
-
 # CAPACITOR BANK GEOMETRY
 
 set plane_margin 1.2         ;# M5 plane beyond the outer unit bottom plates
@@ -346,8 +252,8 @@ set src_stub 1.0             ;# own TopMetal2 wire of each active unit
 
 if {[catch {
 
-    file delete -force $gds_file
-    read_sizes $sizes_file
+    file delete -force $gds_file $pins_file
+    read_sizes $sizes_file $expected
     drc off
 
     lassign [finger mn] model_n w_n l_n ng_n
@@ -589,10 +495,12 @@ if {[catch {
 
     # PORTS
 
-    port_label gate m2 {*}$gate_pin
-    port_label inotch m2 {*}$inotch_pin
-    port_label vdd m3 [expr {$pitch_n / 2.0}] [expr {-$w_n - $bus_low - $bus_width / 2.0}]
-    port_label vss m1 [expr {$ring_left - 0.2}] [expr {-$w_n / 2.0}]
+    set pins [dict create gate [list m2 {*}$gate_pin] inotch [list m2 {*}$inotch_pin] \
+        vdd [list m3 [expr {$pitch_n / 2.0}] [expr {-$w_n - $bus_low - $bus_width / 2.0}]] \
+        vss [list m1 [expr {$ring_left - 0.2}] [expr {-$w_n / 2.0}]]]
+    dict for {name place} $pins {
+        port_label $name {*}$place
+    }
 
     # OUTPUT
 
@@ -606,6 +514,20 @@ if {[catch {
     if {![file exists $gds_file]} {
         fail "Magic wrote no $gds_file"
     }
+
+    # Pin places and the gate pad's width, for the cell above
+    set channel [open $pins_file w]
+    dict for {name place} $pins {
+        lassign $place metal x y
+        puts $channel [list set core($name) [list $metal [format %.3f $x] [format %.3f $y]]]
+    }
+    set straps [dict get $row_n straps]
+    puts $channel "set core(gate_pad_width) [format %.3f [expr {[tcl::mathfunc::max {*}$straps] -
+        [tcl::mathfunc::min {*}$straps] + [strap_width $pitch_n]}]]"
+    puts $channel [list set core(bounds) $bounds]
+    puts $channel [list set core(plane) [list [format %.3f $plane_x1] [format %.3f $plane_bottom] \
+        [format %.3f $plane_x2] [format %.3f $plane_top]]]
+    close $channel
 
 } problem]} {
     fail $problem

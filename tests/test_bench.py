@@ -17,9 +17,10 @@ def bench_value(schematic, name):
     return found[0]
 
 
-def test_core_bench_reference_follows_sizes():
+@pytest.mark.parametrize("bench", ["tb_core", "tb_zin"])
+def test_bench_reference_follows_sizes(bench):
     sizes = read_sizes(ROOT / "design" / "sizes.toml")
-    schematic = (ROOT / "xschem" / "tb_core.sch").read_text()
+    schematic = (ROOT / "xschem" / f"{bench}.sch").read_text()
     iref_ma = parse_number(bench_value(schematic, "Iref")) * 1e3
     assert iref_ma == pytest.approx(sizes["bias"]["iref_ma"], rel=1e-9)
 

@@ -57,3 +57,103 @@ def test_missing_sizes_stop_without_gds(tmp_path):
     assert done.returncode != 0
     assert "cannot read" in done.stderr
     assert not gds.exists()
+
+
+# NOTCH
+# The notch generator reads the parts from the folder of its GDS, as built by make layout.
+
+BUILT = ROOT / "build" / "layout"
+PARTS = ("notch_core.gds", "notch_core.pins.tcl", "lf.gds", "lf.pins.tcl", "sizes.tcl")
+KLAYOUT_PYTHON = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
+
+
+def draw_notch(tmp_path, edit=None):
+    for part in PARTS:
+        assert (BUILT / part).exists(), f"build/layout/{part} is missing: run make layout"
+        (tmp_path / part).write_bytes((BUILT / part).read_bytes())
+    if edit:
+        name, old, new = edit
+        text = (tmp_path / name).read_text()
+        assert old in text
+        (tmp_path / name).write_text(text.replace(old, new, 1))
+    gds = tmp_path / "notch.gds"
+    environment = dict(os.environ, NOTCH_SIZES=str(tmp_path / "sizes.tcl"), NOTCH_GDS=str(gds))
+    done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC),
+                           str(ROOT / "layout" / "notch.tcl")],
+                          cwd=tmp_path, env=environment, stdin=subprocess.DEVNULL,
+                          capture_output=True, text=True, timeout=300)
+    return done, gds
+
+
+def test_notch_draws_from_its_parts(tmp_path):
+    done, gds = draw_notch(tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert gds.stat().st_size > 0
+    assert "notch: " in done.stdout and "Cn 16.0 x 16.0 um" in done.stdout
+
+
+@pytest.mark.parametrize("edit, message", [
+    (("lf.pins.tcl", "set spiral(lb_x)", "set spiral(lb_far)"), "has no spiral(lb_x)"),
+    (("lf.pins.tcl", "set spiral(pin_metal) m6", "set spiral(pin_metal) m7"), "TopMetal1 pins only"),
+    (("notch_core.pins.tcl", "set core(gate)", "core(gate)"), "cannot read"),
+    (("sizes.tcl", "set size(cn.w_um) 16.0", "set size(cn.w_um) 16u"), "is not of type double"),
+])
+def test_bad_notch_parts_stop_without_gds(tmp_path, edit, message):
+    done, gds = draw_notch(tmp_path, edit)
+    assert done.returncode != 0
+    assert message in done.stderr
+    assert not gds.exists()
+
+
+def test_notch_without_its_spiral_stops(tmp_path):
+    (tmp_path / "lf.gds").write_bytes(b"")
+    for part in PARTS:
+        if part != "lf.gds":
+            (tmp_path / part).write_bytes((BUILT / part).read_bytes())
+    environment = dict(os.environ, NOTCH_SIZES=str(tmp_path / "sizes.tcl"),
+                       NOTCH_GDS=str(tmp_path / "notch.gds"))
+    done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC),
+                           str(ROOT / "layout" / "notch.tcl")],
+                          cwd=tmp_path, env=environment, stdin=subprocess.DEVNULL,
+                          capture_output=True, text=True, timeout=300)
+    assert done.returncode != 0
+    assert "no cell inductor2 was read" in done.stderr
+    assert not (tmp_path / "notch.gds").exists()
+
+
+# SPIRAL
+
+def draw_spiral(tmp_path, sizes_text):
+    sizes = tmp_path / "sizes.tcl"
+    sizes.write_text(sizes_text)
+    out, pins = tmp_path / "lf.gds", tmp_path / "lf.pins.tcl"
+    done = subprocess.run([KLAYOUT_PYTHON, str(ROOT / "layout" / "inductor2.py"), "--sizes",
+                           str(sizes), "--spiral", "lf", "--out", str(out), "--pins", str(pins)],
+                          cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    return done, out, pins
+
+
+def test_spiral_pins_and_geometry(tmp_path, good_text):
+    done, out, pins = draw_spiral(tmp_path, good_text)
+    assert done.returncode == 0, done.stderr
+    text = pins.read_text()
+    for line in ("set spiral(d_um) 247", "set spiral(turns) 3", "set spiral(la_x) -26.110",
+                 "set spiral(lb_x) 26.110", "set spiral(pin_metal) m6"):
+        assert line in text.splitlines()
+
+
+@pytest.mark.parametrize("edit, message", [
+    # Below the PCell's least opening for three turns, which it raises without a word
+    (("set size(lf.d_um) 247.0\nset size(lf.turns) 3\nset size(lf.l_nh) 5.0\nset size(lf.outer_um) 315.400",
+      "set size(lf.d_um) 120.0\nset size(lf.turns) 3\nset size(lf.l_nh) 5.0\nset size(lf.outer_um) 188.400"),
+     "the PCell drew a keep-out"),
+    (("set size(lf.outer_um) 315.400\n", ""), "has no size(lf.outer_um)"),
+    (("set size(lf.turns) 3", "set size(lf.turns) 3x"), "is not a number"),
+])
+def test_bad_spiral_sizes_stop_without_gds(tmp_path, good_text, edit, message):
+    old, new = edit
+    assert old in good_text
+    done, out, pins = draw_spiral(tmp_path, good_text.replace(old, new, 1))
+    assert done.returncode != 0
+    assert message in done.stderr
+    assert not out.exists() and not pins.exists()

@@ -102,10 +102,48 @@ def test_rf_device_and_larger_bank():
     assert lines[0] == "XMn vdd gate src vss sg13_lv_nmos w=50u l=1u ng=8 m=1 rfmode=1"
 
 
-def test_schematic_command_writes_both(tmp_path):
+def test_schematic_command_writes_both_cells(tmp_path):
     out = tmp_path / "views"
     assert main(["schematic", "--sizes", str(CASES / "sizes_good.toml"), "--out", str(out)]) == 0
-    assert sorted(path.name for path in out.iterdir()) == ["notch_core.sch", "notch_core.sym"]
+    assert sorted(path.name for path in out.iterdir()) == [
+        "notch.sch", "notch.sym", "notch_core.sch", "notch_core.sym"]
+
+
+# NOTCH
+
+NOTCH_LINES = [
+    "XLf x gate vss inductor2 w=10u s=2.1u d=247u nr_r=3 m=1",
+    "XCn x vss cap_cmim w=16u l=16u m=1",
+    "xcore gate inotch vdd vss notch_core",
+]
+
+
+def test_notch_lines_carry_the_spiral_and_cn():
+    assert render.netlist_lines(read_sizes(CASES / "sizes_good.toml"), "notch") == NOTCH_LINES
+
+
+def test_notch_spiral_uses_the_kit_symbol():
+    views = render.render_views(read_sizes(CASES / "sizes_good.toml"), "x.toml", cell="notch")
+    spiral = instances(views["notch.sch"])["Lf"]
+    assert spiral["symbol"] == "sg13g2_pr/inductor.sym" and spiral["device"] == "inductor2"
+    assert (spiral["w"], spiral["s"], spiral["d"], spiral["nr_r"]) == ("10u", "2.1u", "247u", "3")
+    pins = re.findall(r"^B 5 .*\{name=(\w+) dir=(\w+)\}$", views["notch.sym"], re.M)
+    assert pins == [("x", "inout"), ("inotch", "in"), ("vdd", "inout"), ("vss", "inout")]
+
+
+def test_unknown_cell_is_refused():
+    sizes = read_sizes(CASES / "sizes_good.toml")
+    with pytest.raises(render.TemplateError, match="nokit_cell: no such cell"):
+        render.render_views(sizes, "x.toml", cell="nokit_cell")
+    with pytest.raises(render.TemplateError, match="nokit_cell: no such cell"):
+        render.netlist_lines(sizes, "nokit_cell")
+
+
+def test_symbol_paths_of_lower_cells_are_dropped():
+    raw = ("** sch_path: /home/a/notch.sch\n.subckt notch x inotch vdd vss\nXCn x vss cap_cmim w=16u l=16u m=1\n"
+           ".ends\n** sym_path: /home/a/notch_core.sym\n** sch_path: /home/a/notch_core.sch\n")
+    tidy = render.tidy_netlist(raw, "xschem/notch.sch", cell="notch")
+    assert "/home" not in tidy and tidy.startswith("* netlisted by xschem from xschem/notch.sch")
 
 
 def test_missing_templates_write_nothing(tmp_path, capsys):
@@ -125,12 +163,18 @@ def test_committed_views_match_sizes():
         assert (ROOT / "xschem" / name).read_text() == text, f"xschem/{name} is stale: make views"
 
 
-def test_committed_netlist_form():
-    lines = (ROOT / "xschem" / "notch_core.spice").read_text().splitlines()
-    assert lines[0] == "* netlisted by xschem from xschem/notch_core.sch"
-    assert lines[1] == ".subckt notch_core gate inotch vdd vss"
+@pytest.mark.parametrize("cell, ports, below", [
+    ("notch_core", "gate inotch vdd vss", ()), ("notch", "x inotch vdd vss", ("notch_core",))])
+def test_committed_netlist_form(cell, ports, below):
+    sizes = read_sizes(ROOT / "design" / "sizes.toml")
+    lines = (ROOT / "xschem" / f"{cell}.spice").read_text().splitlines()
+    assert lines[0] == f"* netlisted by xschem from xschem/{cell}.sch"
+    assert lines[1] == f".subckt {cell} {ports}"
     assert lines[-1] == ".ends"
-    assert sorted(line for line in lines if line[0] not in "*.") == sorted(DEVICE_LINES)
+    expected = render.netlist_lines(sizes, cell)
+    for lower in below:
+        expected += render.netlist_lines(sizes, lower)
+    assert sorted(line for line in lines if line and line[0] not in "*.") == sorted(expected)
 
 
 def test_xschem_netlist_reproduces_committed(tmp_path):

@@ -32,6 +32,14 @@ set size(cf.unit_l_um) 9.0
 set size(cf.units) 4
 set size(bias.if_ma) 0.34
 set size(bias.iref_ma) 0.085
+set size(lf.w_um) 10.0
+set size(lf.s_um) 2.1
+set size(lf.d_um) 247.0
+set size(lf.turns) 3
+set size(lf.l_nh) 5.0
+set size(lf.outer_um) 315.400
+set size(cn.w_um) 16.0
+set size(cn.l_um) 16.0
 """
 
 # Bad files and the key each message must name
@@ -41,6 +49,8 @@ BAD_FILES = [
     ("sizes_nokit.toml", "kit: must be 'ihp-sg13g2', got 'nokit'"),
     ("sizes_unknown.toml", "notch_core.cf.guard: unknown key"),
     ("sizes_broken.toml", "not valid TOML"),
+    ("sizes_no_notch.toml", "notch: missing"),
+    ("sizes_turns.toml", "notch.lf.turns: must be a positive integer, got 2.5"),
 ]
 
 # Edits of the good file, each out of range

@@ -30,3 +30,14 @@ units = 4
 [notch_core.bias]
 if_ma = 0.34
 iref_ma = 0.085
+
+[notch.lf]
+w_um = 10.0
+s_um = 2.1
+d_um = 247.0
+turns = 3
+l_nh = 5.0
+
+[notch.cn]
+w_um = 16.0
+l_um = 16.0

@@ -1,0 +1,140 @@
+import re
+
+from hootir.render import micrometres
+
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+SUBCKT = re.compile(r"^\.subckt\s+(\S+)(.*)$", re.I)
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkgt])?$", re.I)
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6,
+          "g": 1e9, "t": 1e12}
+
+
+class ExtractionError(Exception):
+    """A Magic netlist that cannot be turned into the cell's extraction."""
+
+
+def spice_number(word):
+    """Value of a SPICE number with no unit after its scale (6.25f, 1e-15); None if none."""
+    match = NUMBER.match(word)
+    if not match:
+        return None
+    return float(match.group(1)) * SCALES.get((match.group(2) or "").lower(), 1.0)
+
+
+def _cap_value(word):
+    if spice_number(word) is None:
+        raise ExtractionError(f"capacitance {word!r} is not a number")
+    return word
+
+
+def spiral_lines(name, ends, sub, spiral, capacitance_f):
+    """The inductor2 instance with its own oxide capacitance off, and the spiral's
+    metal capacitance split between its two ends as wiring capacitors."""
+    if not capacitance_f > 0:
+        raise ExtractionError(f"spiral {name}: metal capacitance {capacitance_f!r} is not positive")
+    first, second = ends
+    half = capacitance_f / 2.0
+    return [f"X{name} {first} {second} {sub} inductor2 w={micrometres(spiral['w_um'])} "
+            f"s={micrometres(spiral['s_um'])} d={micrometres(spiral['d_um'])} "
+            f"nr_r={spiral['turns']} m=1 oxide=0",
+            f"C{name}a {first} {sub} {half:.6g}",
+            f"C{name}b {second} {sub} {half:.6g}"]
+
+
+def own_extraction(magic_text, cell, ports, spirals):
+    """The cell's netlist from Magic's flat extraction of its layout without spirals.
+
+    spirals is a list of (name, (end, end), sub, spiral, capacitance_f). Every
+    net that a spiral or a port names must be in Magic's netlist, since a net
+    that Magic did not find would leave the spiral unconnected.
+    """
+    body, nets, header = [], set(), None
+    for number, line in enumerate(magic_text.splitlines(), 1):
+        stripped = line.split("$")[0].strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        match = SUBCKT.match(stripped)
+        if match:
+            if header is not None:
+                raise ExtractionError(f"line {number}: a second .subckt")
+            header = match.group(1)
+            continue
+        if stripped.lower().startswith(".ends"):
+            continue
+        if stripped.startswith("."):
+            raise ExtractionError(f"line {number}: unexpected control line {stripped!r}")
+        words = stripped.split()
+        kind = words[0][0].upper()
+        if kind == "X" and len(words) >= 4:
+            model = next((word for word in words[1:] if "=" not in word and
+                          word in MOS_MODELS + ("cap_cmim",)), None)
+            if model is None:
+                raise ExtractionError(f"line {number}: device of no known model: {stripped!r}")
+            pins = words[1:words.index(model)]
+            nets.update(pins)
+            if model in MOS_MODELS:
+                # The kit adds estimated parasitics unless the instance is marked as extracted
+                words = [word for word in words if not word.startswith("pre_layout=")]
+                words.append("pre_layout=0")
+            body.append(" ".join(words))
+        elif kind == "C" and len(words) == 4:
+            nets.update(words[1:3])
+            body.append(" ".join(["Cw" + words[0][1:], words[1], words[2], _cap_value(words[3])]))
+        else:
+            raise ExtractionError(f"line {number}: cannot read {stripped!r}")
+    if header is None:
+        raise ExtractionError("no .subckt line")
+    if not body:
+        raise ExtractionError("no devices")
+
+    for port in ports:
+        if port not in nets:
+            raise ExtractionError(f"port {port} is on no device or capacitor of the layout")
+    for name, ends, sub, spiral, capacitance_f in spirals:
+        for net in (*ends, sub):
+            if net not in nets:
+                raise ExtractionError(f"spiral {name}: net {net} is not in the layout")
+        body += spiral_lines(name, ends, sub, spiral, capacitance_f)
+
+    lines = [f"* {cell}, extracted by Magic without its spirals, which hootir adds",
+             f".subckt {cell} {' '.join(ports)}", *body, ".ends"]
+    return "\n".join(lines) + "\n"
+
+
+def wiring_capacitance(text):
+    """Sum of the capacitors of a netlist, in farads."""
+    total = 0.0
+    for line in text.splitlines():
+        words = line.split("$")[0].split()
+        if words and words[0][0].upper() == "C":
+            if len(words) != 4 or spice_number(words[3]) is None:
+                raise ExtractionError(f"cannot read capacitor line {line!r}")
+            total += spice_number(words[3])
+    return total
+
+
+PIN_LINE = re.compile(r"^set spiral\(([a-z0-9_]+)\) (\S+)$")
+
+
+def read_spiral_pins(text, path="pins"):
+    """The drawn geometry from the pin file of layout/inductor2.py, in the sizes' keys."""
+    values = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        match = PIN_LINE.match(line.strip())
+        if not match:
+            raise ExtractionError(f"{path}:{number}: cannot read {line.strip()!r}")
+        values[match.group(1)] = match.group(2)
+    spiral = {}
+    for key in ("w_um", "s_um", "d_um", "turns"):
+        if key not in values:
+            raise ExtractionError(f"{path}: no spiral({key})")
+        value = spice_number(values[key])
+        if value is None or not value > 0:
+            raise ExtractionError(f"{path}: spiral({key}) = {values[key]} is not a positive number")
+        spiral[key] = value
+    if spiral["turns"] != int(spiral["turns"]):
+        raise ExtractionError(f"{path}: spiral(turns) = {values['turns']} is not a whole number")
+    spiral["turns"] = int(spiral["turns"])
+    return spiral

@@ -1,0 +1,11 @@
+set spiral(w_um) 10
+set spiral(s_um) 2.1
+set spiral(d_um) 247
+set spiral(turns) 3
+set spiral(outer_um) 315.400
+set spiral(la_x) -26.110
+set spiral(la_y) 0.000
+set spiral(lb_x) 26.110
+set spiral(lb_y) 0.000
+set spiral(pin_width) 10.000
+set spiral(pin_metal) m6

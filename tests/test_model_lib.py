@@ -1,0 +1,150 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from hootir import inductor, model_lib
+from hootir.sizes import read_sizes
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+W0 = 2 * math.pi * 5.25e9
+SPIRAL = inductor.Spiral(10.0, 2.1, 247.0, 3)
+
+
+@pytest.fixture(scope="module")
+def library(tmp_path_factory):
+    path = tmp_path_factory.mktemp("model") / "inductor2.lib"
+    path.write_text(model_lib.render_library({"lf": SPIRAL}, "test"))
+    return path
+
+
+def impedance(folder, library, line, temp=27.0, frequency=5.25e9):
+    """Impedance into node 1 of one inductor2 line (its LA on node 1) from an ngspice .ac run."""
+    shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    deck = folder / "model.sp"
+    deck.write_text(f"""model check
+.include {library}
+.temp {temp}
+{line}
+I1 0 1 dc 0 ac 1
+.control
+ac lin 1 {frequency} {frequency}
+let zr = real(v(1))
+let zi = imag(v(1))
+print zr
+print zi
+.endc
+.end
+""")
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True,
+                          text=True, timeout=120, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    values = dict(re.findall(r"^(zr|zi) = (\S+)$", done.stdout, re.M))
+    if done.returncode != 0 or sorted(values) != ["zi", "zr"]:
+        raise RuntimeError(f"ngspice failed: {done.stdout[-400:]} {done.stderr[-400:]}")
+    return complex(float(values["zr"]), float(values["zi"]))
+
+
+# MODEL AGAINST HAND VALUES
+
+def test_series_branch_against_hand_value(tmp_path, library):
+    z = impedance(tmp_path, library, "X1 1 0 0 inductor2 w=10u s=2.1u d=247u nr_r=3 m=1 oxide=0")
+    l_h = inductor.inductance(SPIRAL)
+    hand = complex(inductor.series_resistance(l_h), W0 * l_h)
+    assert abs(z / hand - 1) < 0.01
+
+
+def test_end_capacitance_against_hand_value(tmp_path, library):
+    # LB and the substrate grounded: C/2 at LA across the series branch
+    z = impedance(tmp_path, library, "X1 1 0 0 inductor2 w=10u s=2.1u d=247u nr_r=3 m=1")
+    l_h = inductor.inductance(SPIRAL)
+    series = complex(inductor.series_resistance(l_h), W0 * l_h)
+    shunt = 1 / (1j * W0 * inductor.oxide_capacitance(SPIRAL) / 2)
+    hand = series * shunt / (series + shunt)
+    assert abs(z / hand - 1) < 0.01
+
+
+@pytest.mark.parametrize("temp", [-40.0, 85.0])
+def test_series_resistance_follows_the_metal(tmp_path, library, temp):
+    z = impedance(tmp_path, library, "X1 1 0 0 inductor2 w=10u s=2.1u d=247u nr_r=3 m=1 oxide=0",
+                  temp=temp)
+    r27 = inductor.series_resistance(inductor.inductance(SPIRAL))
+    assert z.real == pytest.approx(r27 * (1 + 3.8e-3 * (temp - 27.0)), rel=0.01)
+
+
+@pytest.mark.parametrize("line", [
+    "X1 1 0 0 inductor2 w=10u s=2.1u d=400u nr_r=3 m=1",    # d outside the fit
+    "X1 1 0 0 inductor2 w=12u s=2.1u d=247u nr_r=3 m=1",    # a width not drawn
+    "X1 1 0 0 inductor2 w=10u s=2.1u d=247u nr_r=4 m=1",    # a turn count not drawn
+    "X1 1 0 0 inductor2 w=10u s=2.1u d=247u nr_r=3 m=2",    # m other than 1
+])
+def test_spiral_not_drawn_stops_ngspice(tmp_path, library, line):
+    with pytest.raises(RuntimeError, match="ngspice failed"):
+        impedance(tmp_path, library, line)
+
+
+# GENERATOR
+
+def test_fit_follows_the_sum_between_its_samples():
+    fit = model_lib.fit_family(SPIRAL)
+    assert fit["worst"] < model_lib.FIT_LIMIT
+    assert fit["low_um"] <= 247.0 <= fit["high_um"]
+
+
+def test_fit_just_past_its_limit(monkeypatch):
+    worst = model_lib.fit_family(SPIRAL)["worst"]
+    monkeypatch.setattr(model_lib, "FIT_LIMIT", worst * 1.01)
+    model_lib.fit_family(SPIRAL)
+    monkeypatch.setattr(model_lib, "FIT_LIMIT", worst * 0.99)
+    with pytest.raises(model_lib.ModelError, match="misses the sum"):
+        model_lib.fit_family(SPIRAL)
+
+
+def test_spirals_too_far_apart_for_one_fit():
+    wide = inductor.Spiral(10.0, 2.1, 300.0, 3)
+    narrow = inductor.Spiral(10.0, 2.1, 160.0, 3)
+    for spirals in ({"a": wide, "b": narrow}, {"a": narrow, "b": wide}):
+        with pytest.raises(model_lib.ModelError, match="too far apart"):
+            model_lib.render_library(spirals, "test")
+
+
+def test_no_spirals_is_an_error():
+    with pytest.raises(model_lib.ModelError, match="no spirals"):
+        model_lib.render_library({}, "test")
+
+
+def test_committed_model_matches_sizes():
+    # Stands in for the [[rebuilt]] entry that signoff cannot read (a pending 'tool:' row)
+    sizes = read_sizes(ROOT / "design" / "sizes.toml")
+    fresh = model_lib.render_library(model_lib.drawn_spirals(sizes), "design/sizes.toml")
+    assert (ROOT / "models" / "inductor2.lib").read_text() == fresh, \
+        "models/inductor2.lib is stale: make views"
+
+
+# R4: 5 NH THROUGH THE SIZES, THE SCHEMATIC AND THE DRAWN D
+
+def test_r4_lf_through_sizes_schematic_and_layout(tmp_path):
+    lf = read_sizes(ROOT / "design" / "sizes.toml")["lf"]
+    assert lf["l_nh"] == 5.0
+
+    netlist = (ROOT / "xschem" / "notch.spice").read_text()
+    line = re.search(r"^XLf (.*)$", netlist, re.M).group(1)
+    assert f"d={lf['d_um']:g}u" in line.split()
+
+    # The kit's LVS deck measures the drawn spiral in the sign-off run
+    deck = ROOT / "build" / "signoff" / "irlna" / "cells" / "notch" / "deck" / "layout.cir"
+    assert deck.exists(), "build/signoff/irlna/cells/notch/deck/layout.cir is missing: run make signoff"
+    found = re.findall(r" inductor w=(\S+)u s=(\S+)u d=(\S+)u nr_r=(\d+)", deck.read_text())
+    assert len(found) == 1, found
+    drawn_d = float(found[0][2])
+    assert drawn_d == pytest.approx(lf["d_um"], rel=1e-3)
+
+    z = impedance(tmp_path, ROOT / "models" / "inductor2.lib",
+                  f"X1 1 0 0 inductor2 w=10u s=2.1u d={drawn_d}u nr_r=3 m=1 oxide=0")
+    print(f"R4: d {lf['d_um']:g} um in the sizes and {drawn_d:g} um drawn, "
+          f"model {z.imag / W0 * 1e9:.4f} nH")
+    assert z.imag / W0 == pytest.approx(5e-9, rel=0.02)

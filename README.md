@@ -9,8 +9,9 @@ One sizes file (design/sizes.toml) drives the xschem schematics and the Magic la
 | Cell | Views | State |
 |---|---|---|
 | notch_core | schematic, symbol, netlist, layout | Mn, the If mirror Mr and Mt, and the Cf bank |
+| notch | schematic, symbol, netlist, layout, own extraction | notch_core with the spiral Lf and Cn at node X |
 
-The tool so far reads the sizes, writes the views of notch_core, and builds the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at five corners (doc/tables.md). Everything else of the plan is listed, with its reason, in signoff/pending.
+The tool so far reads the sizes, writes the views of both cells, builds the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at five corners (doc/tables.md), and models the kit's spiral inductor2 from its drawn geometry (doc/inductor.md). Everything else of the plan is listed, with its reason, in signoff/pending.
 
 ## Tools
 
@@ -25,7 +26,7 @@ On a fresh machine, from the repository root:
     make signoff    # builds every view and runs the sign-off
     make test       # builds the device tables and runs the tests
 
-`make tables` builds the device tables alone (about 80 s a corner, so `make -j2 tables` on two cores), and `make plots` draws them to build/plots. `make views` copies the rebuilt schematic views over the committed ones after a change of the sizes. CI runs .ci/run, which installs what it needs, runs both commands and prints signoff/pending.
+`make tables` builds the device tables alone (about 80 s a corner, so `make -j2 tables` on two cores), and `make plots` draws them to build/plots. `make views` copies the rebuilt schematic views and the spiral model (models/inductor2.lib) over the committed ones after a change of the sizes. `.venv/bin/hootir spiral --l-nh 5 --turns 3` picks the d of a spiral for a wanted L and prints L by the partial-inductance sum and by the current-sheet expression. CI runs .ci/run, which installs what it needs, runs both commands and prints signoff/pending.
 
 ## Layout of the repository
 
@@ -34,7 +35,8 @@ On a fresh machine, from the repository root:
 | hootir/ | the sizing tool |
 | design/ | design inputs and the sizes |
 | xschem/ | schematic templates, generated schematics and symbols, testbenches |
-| layout/ | Magic Tcl generators |
+| layout/ | Magic Tcl generators, and the KLayout script that draws spirals with the kit's PCell |
+| models/ | the generated spiral model |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest, with cases/ for inputs written here, fixtures/ for files from elsewhere and faults/ for planted patches |
 | doc/ | design notes, studies and the design review table |
