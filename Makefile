@@ -73,19 +73,21 @@ build/layout/lf.gds build/layout/lf.pins.tcl &: layout/inductor2.py build/layout
 	$(KLAYOUT_PYTHON) layout/inductor2.py --sizes build/layout/sizes.tcl --spiral lf \
 		--out build/layout/lf.gds --pins build/layout/lf.pins.tcl
 
-build/layout/notch.gds: layout/notch.tcl layout/common.tcl build/layout/sizes.tcl \
+build/layout/notch.gds build/layout/notch.leads.tcl &: layout/notch.tcl layout/common.tcl build/layout/sizes.tcl \
 		build/layout/notch_core.gds build/layout/notch_core.pins.tcl build/layout/lf.gds build/layout/lf.pins.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/notch.tcl </dev/null
 
 # EXTRACTION
 # The project's own netlist of notch: Magic's devices and wiring without the spiral,
-# with one inductor2 instance and the spiral's metal capacitance at its ends.
+# with one inductor2 instance, its outside leads and the spiral's metal capacitance
+# at its ends.
 build/extraction/notch.wiring.spice: layout/extract_notch.tcl layout/common.tcl build/layout/notch.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract_notch.tcl </dev/null
 
 build/extraction/notch.spice: build/extraction/notch.wiring.spice build/layout/lf.pins.tcl \
-		$(wildcard hootir/*.py) | $(VENV)
-	$(PYTHON) -m hootir extract-notch --wiring $< --pins build/layout/lf.pins.tcl --out $@
+		build/layout/notch.leads.tcl $(wildcard hootir/*.py) | $(VENV)
+	$(PYTHON) -m hootir extract-notch --wiring $< --pins build/layout/lf.pins.tcl \
+		--leads build/layout/notch.leads.tcl --out $@
 
 extraction: build/extraction/notch.spice
 

@@ -46,7 +46,7 @@ Findings
      - A 5 nH TopMetal2 spiral has about 265 fF of metal capacitance to substrate. If the spirals are cut out and their capacitance lives only in the model, the extracted netlist holds roughly a quarter of what Magic finds and pex fails. Magic in fact finds far less on the kit's cell: it takes the PCell's no-fill layers as blockages of the edge fields and counts the area alone (96 fF for the first-cut spiral, 236 fF on the metal alone).
      - medium
      - The project's extraction keeps each spiral's metal capacitance as wiring capacitors at its terminals, and the extracted inductor2 instances turn the model's own oxide capacitance off to avoid counting it twice. The extraction must hold at least half of the capacitance that Magic finds.
-     - The sign-off's pex item passes on notch with the project's netlist (343.9 fF against Magic's 152.4 fF). ``tests/test_extraction.py::test_r5_extraction_against_magic_from_the_signoff_run`` reads Magic's netlist from the sign-off run and holds the difference to the model's edge term within 3 fF. ``tests/test_model_lib.py::test_end_capacitance_against_hand_value`` checks the model's end capacitors. Which edge term is right (290 fF by hootir against what Magic's rules give on the metal alone) stays open under ``hootir:tool:inductor``.
+     - The sign-off's pex item passes on notch with the project's netlist (343.8 fF against Magic's 152.4 fF). ``tests/test_extraction.py::test_r5_extraction_against_magic_from_the_signoff_run`` reads Magic's netlist from the sign-off run and holds the difference to the model's edge term within 3 fF. ``tests/test_model_lib.py::test_end_capacitance_against_hand_value`` checks the model's end capacitors. Which edge term is right (290 fF by hootir against what Magic's rules give on the metal alone) stays open under ``hootir:tool:inductor``.
      - part built
    * - R6
      - With k = 0.02 between Lg and Lo, S11 at 5.25 GHz moves from -13.5 dB to -8.8 dB. Two 180 um spirals 250 um apart have k near 0.9 %.
@@ -124,7 +124,7 @@ Findings
      - A lead of 0.2 nH in the Lf branch moves the null about 80 MHz down and leaves the interstage rejection near 17 dB, while every simulated view shows a null at 4.25 GHz. The study `Bare notch branch against spiral Q and lead inductance <studies/notch_branch_q.md>`__ shows the move in its section Lead inductance.
      - high
      - Each spiral's leads and ground returns count in its L and R, from the drawn geometry, in sizing and extraction alike.
-     - The sum takes every lead that the PCell draws, and ``tests/test_inductor.py::test_outside_leads_join_the_pins`` adds leads drawn outside it. The leads outside the PCell are not yet in the model file or the extraction (7.7 pH in notch), and the ground returns wait for the stage cells (row ``hootir:tool:inductor``).
+     - The sum takes every lead that the PCell draws, and ``tests/test_inductor.py::test_outside_leads_join_the_pins`` adds leads drawn outside it. The project's extraction of notch writes its outside leads (6.5 pH) on the inductor2 line, which the model adds to L (``tests/test_extraction.py::test_command_adds_the_outside_leads`` and ``tests/test_model_lib.py::test_outside_lead_joins_the_series_branch``). The sizing's count of leads and the ground returns wait for the stage cells (row ``hootir:tool:inductor``).
      - part built
    * - S4
      - The sp bench runs at If_c (0.215 mA at fast_cold), while If_max must reach 0.51 mA, so a sample at 7.8 mA in the bench draws over 8.09 mA at an allowed setting. This rests on reasoning, because no sp bench exists yet.

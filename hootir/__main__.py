@@ -89,12 +89,17 @@ def _extract_notch(arguments):
     drawn = extraction.read_spiral_pins(pins.read_text(encoding="utf-8"), arguments.pins)
     spiral = inductor.Spiral(drawn["w_um"], drawn["s_um"], drawn["d_um"], drawn["turns"])
     capacitance = inductor.oxide_capacitance(spiral)
+    leads = extraction.read_leads(Path(arguments.leads).read_text(encoding="utf-8"), arguments.leads)
+    z_um, thickness_um = inductor.LAYERS["TopMetal1"]
+    pieces = [inductor.Segment((x0, y0, z_um), (x1, y1, z_um), width, thickness_um, "TopMetal1")
+              for end in ("la", "lb") for x0, y0, x1, y1, width in leads[end]]
+    lead_h = inductor.inductance(spiral, pieces) - inductor.inductance(spiral)
     text = extraction.own_extraction(
         Path(arguments.wiring).read_text(encoding="utf-8"), "notch", ["x", "inotch", "vdd", "vss"],
-        [("Lf", ("x", "gate"), "vss", drawn, capacitance)])
+        [("Lf", ("x", "gate"), "vss", drawn, capacitance, lead_h)])
     _write_whole(Path(arguments.out), text)
-    print(f"notch: Lf metal to substrate {capacitance * 1e15:.1f} fF, "
-          f"wiring in all {extraction.wiring_capacitance(text) * 1e15:.1f} fF")
+    print(f"notch: Lf metal to substrate {capacitance * 1e15:.1f} fF, outside leads "
+          f"{lead_h * 1e12:.2f} pH, wiring in all {extraction.wiring_capacitance(text) * 1e15:.1f} fF")
 
 
 def _plot(arguments):
@@ -167,6 +172,7 @@ def _parser():
                                   help="add Lf to Magic's extraction of notch without its spiral")
     command.add_argument("--wiring", required=True, help="Magic's netlist of notch without Lf")
     command.add_argument("--pins", required=True, help="pin file of Lf from layout/inductor2.py")
+    command.add_argument("--leads", required=True, help="lead file of Lf from layout/notch.tcl")
     command.add_argument("--out", required=True)
     command.set_defaults(run=_extract_notch)
 

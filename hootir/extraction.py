@@ -3,7 +3,7 @@ import re
 from hootir.render import micrometres
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
-SUBCKT = re.compile(r"^\.subckt\s+(\S+)(.*)$", re.I)
+SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.I)
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkgt])?$", re.I)
 SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6,
           "g": 1e9, "t": 1e12}
@@ -27,16 +27,19 @@ def _cap_value(word):
     return word
 
 
-def spiral_lines(name, ends, sub, spiral, capacitance_f):
-    """The inductor2 instance with its own oxide capacitance off, and the spiral's
-    metal capacitance split between its two ends as wiring capacitors."""
+def spiral_lines(name, ends, sub, spiral, capacitance_f, lead_h=0.0):
+    """The inductor2 instance with its own oxide capacitance off and the inductance of
+    its outside leads, and the spiral's metal capacitance split between its two ends
+    as wiring capacitors."""
     if not capacitance_f > 0:
         raise ExtractionError(f"spiral {name}: metal capacitance {capacitance_f!r} is not positive")
+    if not lead_h >= 0:
+        raise ExtractionError(f"spiral {name}: lead inductance {lead_h!r} is negative or not a number")
     first, second = ends
     half = capacitance_f / 2.0
     return [f"X{name} {first} {second} {sub} inductor2 w={micrometres(spiral['w_um'])} "
             f"s={micrometres(spiral['s_um'])} d={micrometres(spiral['d_um'])} "
-            f"nr_r={spiral['turns']} m=1 oxide=0",
+            f"nr_r={spiral['turns']} m=1 oxide=0 lead={lead_h:.4g}",
             f"C{name}a {first} {sub} {half:.6g}",
             f"C{name}b {second} {sub} {half:.6g}"]
 
@@ -44,7 +47,7 @@ def spiral_lines(name, ends, sub, spiral, capacitance_f):
 def own_extraction(magic_text, cell, ports, spirals):
     """The cell's netlist from Magic's flat extraction of its layout without spirals.
 
-    spirals is a list of (name, (end, end), sub, spiral, capacitance_f). Every
+    spirals is a list of (name, (end, end), sub, spiral, capacitance_f, lead_h). Every
     net that a spiral or a port names must be in Magic's netlist, since a net
     that Magic did not find would leave the spiral unconnected.
     """
@@ -90,11 +93,11 @@ def own_extraction(magic_text, cell, ports, spirals):
     for port in ports:
         if port not in nets:
             raise ExtractionError(f"port {port} is on no device or capacitor of the layout")
-    for name, ends, sub, spiral, capacitance_f in spirals:
+    for name, ends, sub, spiral, capacitance_f, lead_h in spirals:
         for net in (*ends, sub):
             if net not in nets:
                 raise ExtractionError(f"spiral {name}: net {net} is not in the layout")
-        body += spiral_lines(name, ends, sub, spiral, capacitance_f)
+        body += spiral_lines(name, ends, sub, spiral, capacitance_f, lead_h)
 
     lines = [f"* {cell}, extracted by Magic without its spirals, which hootir adds",
              f".subckt {cell} {' '.join(ports)}", *body, ".ends"]
@@ -138,3 +141,31 @@ def read_spiral_pins(text, path="pins"):
         raise ExtractionError(f"{path}: spiral(turns) = {values['turns']} is not a whole number")
     spiral["turns"] = int(spiral["turns"])
     return spiral
+
+
+LEAD_LINE = re.compile(r"^set lead\((la|lb)\) \{(.*)\}$")
+
+
+def read_leads(text, path="leads"):
+    """Leads drawn outside the PCell, from the lead file of layout/notch.tcl.
+
+    Each line is set lead(la) or lead(lb) {x0 y0 x1 y1 width}, in um on
+    TopMetal1, from the PCell's pin outward. Returns {"la": [...], "lb": [...]}
+    of (x0, y0, x1, y1, width) tuples.
+    """
+    leads = {"la": [], "lb": []}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        match = LEAD_LINE.match(line.strip())
+        if not match:
+            raise ExtractionError(f"{path}:{number}: cannot read {line.strip()!r}")
+        words = match.group(2).split()
+        values = [spice_number(word) for word in words]
+        if len(values) != 5 or any(value is None for value in values) or not values[4] > 0:
+            raise ExtractionError(f"{path}:{number}: a lead is x0 y0 x1 y1 and a positive width, "
+                                  f"got {match.group(2)!r}")
+        leads[match.group(1)].append(tuple(values))
+    if not leads["la"] or not leads["lb"]:
+        raise ExtractionError(f"{path}: no lead at {'la' if not leads['la'] else 'lb'}")
+    return leads

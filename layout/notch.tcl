@@ -4,7 +4,7 @@ set build [file dirname $gds_file]
 set cell_name notch
 source [file join [file dirname [info script]] common.tcl]
 
-set expected {cn.w_um double cn.l_um double lf.w_um double}
+set expected {cn.w_um double cn.l_um double}
 
 # Pin files of the parts, lines of set NAME(KEY) VALUE
 proc read_pins {path} {
@@ -33,7 +33,7 @@ set link_width 3.0       ;# M5 from the bottom plate of Cn to the core's plane
 
 if {[catch {
 
-    file delete -force $gds_file
+    file delete -force $gds_file [file join $build notch.leads.tcl]
     read_sizes $sizes_file $expected
     read_pins [file join $build notch_core.pins.tcl]
     read_pins [file join $build lf.pins.tcl]
@@ -133,6 +133,14 @@ if {[catch {
     if {![file exists $gds_file]} {
         fail "Magic wrote no $gds_file"
     }
+
+    # Leads outside the PCell, from its pins to Cn and to the via stack, for the extraction
+    set channel [open [file join $build notch.leads.tcl] w]
+    foreach {name x end} [list la $spiral(la_x) [expr {$pin_low - $gap}] lb $spiral(lb_x) $stack_y] {
+        puts $channel [list set lead($name) [list [format %.3f $x] [format %.3f $pin_low] \
+            [format %.3f $x] [format %.3f $end] [format %.3f $spiral(pin_width)]]]
+    }
+    close $channel
 
 } problem]} {
     fail $problem

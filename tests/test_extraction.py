@@ -13,9 +13,9 @@ PORTS = ["x", "inotch", "vdd", "vss"]
 LF = {"w_um": 10.0, "s_um": 2.1, "d_um": 247.0, "turns": 3}
 
 
-def extract(text, capacitance_f=150e-15, ends=("x", "gate")):
+def extract(text, capacitance_f=150e-15, ends=("x", "gate"), lead_h=6.5e-12):
     return extraction.own_extraction(text, "notch", PORTS,
-                                     [("Lf", ends, "vss", LF, capacitance_f)])
+                                     [("Lf", ends, "vss", LF, capacitance_f, lead_h)])
 
 
 @pytest.fixture(scope="module")
@@ -28,7 +28,7 @@ def wiring():
 def test_spiral_and_its_capacitance_join_the_wiring(wiring):
     lines = extract(wiring).splitlines()
     assert lines[1] == ".subckt notch x inotch vdd vss"
-    assert "XLf x gate vss inductor2 w=10u s=2.1u d=247u nr_r=3 m=1 oxide=0" in lines
+    assert "XLf x gate vss inductor2 w=10u s=2.1u d=247u nr_r=3 m=1 oxide=0 lead=6.5e-12" in lines
     assert "CLfa x vss 7.5e-14" in lines and "CLfb gate vss 7.5e-14" in lines
     assert lines[-1] == ".ends"
 
@@ -71,6 +71,12 @@ def test_spiral_capacitance_must_be_positive(wiring, value):
         extract(wiring, capacitance_f=value)
 
 
+@pytest.mark.parametrize("value", [-1e-15, float("nan")])
+def test_lead_inductance_must_not_be_negative(wiring, value):
+    with pytest.raises(extraction.ExtractionError, match="negative or not a number"):
+        extract(wiring, lead_h=value)
+
+
 def test_wiring_sum_refuses_garbled_capacitor():
     with pytest.raises(extraction.ExtractionError, match="cannot read capacitor"):
         extraction.wiring_capacitance("C1 a b 5x\n")
@@ -97,12 +103,56 @@ def test_bad_pin_file_is_refused(edit, message):
         extraction.read_spiral_pins(text.replace(old, new, 1))
 
 
+# LEAD FILE
+
+LEADS = "set lead(la) {-26.110 -1.000 -26.110 -7.000 10.000}\nset lead(lb) {26.110 -1.000 26.110 -3.500 10.000}\n"
+
+
+def test_lead_file_gives_both_leads():
+    leads = extraction.read_leads(LEADS)
+    assert leads == {"la": [(-26.11, -1.0, -26.11, -7.0, 10.0)], "lb": [(26.11, -1.0, 26.11, -3.5, 10.0)]}
+
+
+@pytest.mark.parametrize("edit, message", [
+    (("set lead(lb) {26.110 -1.000 26.110 -3.500 10.000}\n", ""), "no lead at lb"),
+    (("-3.500 10.000", "-3.500"), "a lead is x0 y0 x1 y1 and a positive width"),
+    (("-3.500 10.000", "-3.500 -10.000"), "a lead is x0 y0 x1 y1 and a positive width"),
+    (("-3.500 10.000", "-3.5x 10.000"), "a lead is x0 y0 x1 y1 and a positive width"),
+    (("set lead(la)", "set lead(lc)"), "cannot read"),
+])
+def test_bad_lead_file_is_refused(edit, message):
+    old, new = edit
+    assert old in LEADS
+    with pytest.raises(extraction.ExtractionError, match=message):
+        extraction.read_leads(LEADS.replace(old, new, 1))
+
+
+def test_command_adds_the_outside_leads(tmp_path, capsys):
+    leads = tmp_path / "leads.tcl"
+    leads.write_text(LEADS)
+    out = tmp_path / "notch.spice"
+    assert main(["extract-notch", "--wiring", str(CASES / "wiring_small.spice"),
+                 "--pins", str(CASES / "lf_pins.tcl"), "--leads", str(leads), "--out", str(out)]) == 0
+    spiral = inductor.Spiral(10.0, 2.1, 247.0, 3)
+    z, thickness = inductor.LAYERS["TopMetal1"]
+    pieces = [inductor.Segment((-26.11, -1.0, z), (-26.11, -7.0, z), 10.0, thickness, "TopMetal1"),
+              inductor.Segment((26.11, -1.0, z), (26.11, -3.5, z), 10.0, thickness, "TopMetal1")]
+    wanted = inductor.inductance(spiral, pieces) - inductor.inductance(spiral)
+    line = next(line for line in out.read_text().splitlines() if line.startswith("XLf"))
+    lead = float(line.split("lead=")[1])
+    # Two straight strips of 6 and 2.5 um, 52 um apart, carry a few pH
+    assert 2e-12 < wanted < 20e-12
+    assert lead == pytest.approx(wanted, rel=1e-3)
+
+
 def test_command_writes_nothing_on_a_bad_pin_file(tmp_path, capsys):
     pins = tmp_path / "pins.tcl"
     pins.write_text((CASES / "lf_pins.tcl").read_text().replace("set spiral(turns) 3\n", ""))
+    leads = tmp_path / "leads.tcl"
+    leads.write_text(LEADS)
     out = tmp_path / "notch.spice"
     assert main(["extract-notch", "--wiring", str(CASES / "wiring_small.spice"),
-                 "--pins", str(pins), "--out", str(out)]) == 1
+                 "--pins", str(pins), "--leads", str(leads), "--out", str(out)]) == 1
     assert not out.exists()
     assert "no spiral(turns)" in capsys.readouterr().err
 

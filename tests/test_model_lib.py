@@ -58,6 +58,14 @@ def test_series_branch_against_hand_value(tmp_path, library):
     assert abs(z / hand - 1) < 0.01
 
 
+def test_outside_lead_joins_the_series_branch(tmp_path, library):
+    z = impedance(tmp_path, library,
+                  "X1 1 0 0 inductor2 w=10u s=2.1u d=247u nr_r=3 m=1 oxide=0 lead=0.2n")
+    l_h = inductor.inductance(SPIRAL) + 0.2e-9
+    hand = complex(inductor.series_resistance(l_h), W0 * l_h)
+    assert abs(z / hand - 1) < 0.01
+
+
 def test_end_capacitance_against_hand_value(tmp_path, library):
     # LB and the substrate grounded: C/2 at LA across the series branch
     z = impedance(tmp_path, library, "X1 1 0 0 inductor2 w=10u s=2.1u d=247u nr_r=3 m=1")

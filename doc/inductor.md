@@ -51,11 +51,11 @@ Magic takes the PCell's no-fill layers over the spiral (126/23 and 134/23) as bl
 
 | Element | Value |
 |---|---|
-| L1 | the fitted L |
-| R1 | 2 pi 5.25 GHz L / 10, with tc1 of TopMetal2 |
+| L1 | the fitted L, plus lead |
+| R1 | 2 pi 5.25 GHz L / 10 over the same L, with tc1 of TopMetal2 |
 | C1, C2 | half the substrate capacitance at each end, times oxide |
 
-The instance parameter oxide (default 1) scales both capacitors. The project's extraction sets oxide=0, because its netlist holds the same capacitance as wiring capacitors (R5). The sign-off configuration loads the file through spice.include.
+The instance parameter oxide (default 1) scales both capacitors. The project's extraction sets oxide=0, because its netlist holds the same capacitance as wiring capacitors (R5). The instance parameter lead (default 0) adds the inductance of the leads drawn outside the PCell, which the project's extraction takes from the same sum with those leads joined to the pins. The sign-off configuration loads the file through spice.include.
 
 ## Coupling
 
@@ -79,5 +79,5 @@ The PCell figures in tests/cases/inductor_pcell.toml come from tests/cases/induc
 
 - L is the low-frequency inductance. Skin and proximity effects take a few percent off at 5 GHz and are not modelled, nor are the vertical vias.
 - Q is constant with frequency, and the capacitance between turns is not modelled.
-- The leads drawn outside the PCell are not in the model or in the extraction yet. In notch they are about 7 um of TopMetal1 at each pin and add 7.7 pH (0.15 %) by the sum.
+- The leads drawn outside the PCell count in the extraction (6.5 pH in notch, 6 um and 2.5 um of TopMetal1 from the pins), but the via stack and the M2 piece down to the gate pad do not. The schematic and the sizing do not count them yet.
 - A round wire takes one filament a segment, so segments must be long against the wire. This matters only for the loop test.

@@ -35,9 +35,9 @@ The cell is 388.4 um by 446.8 um, nearly all of it the spiral and its keep-out.
 Magic cannot extract inductor2. It reads the spiral as metal from x to the gate, so the sign-off names the project's own netlist as the cell's `extracted`, and the sign-off's LVS of notch goes through the kit's KLayout deck.
 
 1. layout/extract_notch.tcl reads notch.gds, deletes the one inductor2 use, flattens the rest and extracts it with the settings of the sign-off's own Magic run (devices, coupling and substrate capacitance, no resistance).
-2. `hootir extract-notch` marks every transistor pre_layout=0 as the sign-off does, and adds one inductor2 instance with oxide=0 and the spiral's substrate capacitance (hootir.inductor, 290.5 fF) as two wiring capacitors of 145.2 fF at x and at the gate. It stops when a port or a spiral end is not a net of Magic's netlist.
+2. `hootir extract-notch` marks every transistor pre_layout=0 as the sign-off does, and adds one inductor2 instance with oxide=0 and the spiral's substrate capacitance (hootir.inductor, 290.5 fF) as two wiring capacitors of 145.2 fF at x and at the gate. The instance also carries the TopMetal1 leads that layout/notch.tcl draws from the pins (build/layout/notch.leads.tcl), 6.5 pH by the sum with the spiral. It stops when a port or a spiral end is not a net of Magic's netlist.
 
-The sign-off's pex item compares this netlist with the schematic (devices, nets and the spiral's w, s, d and nr_r) and requires at least half of the capacitance that Magic finds. The project's netlist holds 343.9 fF against Magic's 152.4 fF, because Magic counts the spiral's area alone (see [Spiral inductor model](inductor.md), section Capacitance to the substrate). tests/test_extraction.py holds the difference to the model's edge term within 3 fF (R5).
+The sign-off's pex item compares this netlist with the schematic (devices, nets and the spiral's w, s, d and nr_r) and requires at least half of the capacitance that Magic finds. The project's netlist holds 343.8 fF against Magic's 152.4 fF, because Magic counts the spiral's area alone (see [Spiral inductor model](inductor.md), section Capacitance to the substrate). tests/test_extraction.py holds the difference to the model's edge term within 3 fF (R5).
 
 ## Bench zin
 
@@ -55,12 +55,12 @@ The three rows are stretch rows without bounds. The figures below come from `mak
 
 | Corner | If | f_zero_mhz | r_zero_ohm | f_pole_mhz | Schematic f_zero_mhz, r_zero_ohm |
 |---|---|---|---|---|---|
-| tt | 0.356 mA | 4150.0 | 7.98 | 5192.4 | 4262.3, 7.25 |
-| slow_hot | 0.329 mA | 4124.5 | 12.13 | 5160.0 | 4236.4, 11.65 |
-| fast_cold | 0.385 mA | 4171.4 | 1.60 | 5243.2 | 4284.0, 0.51 |
+| tt | 0.356 mA | 4147.3 | 7.99 | 5189.2 | 4262.3, 7.25 |
+| slow_hot | 0.329 mA | 4121.7 | 12.14 | 5156.8 | 4236.4, 11.65 |
+| fast_cold | 0.385 mA | 4168.8 | 1.60 | 5240.0 | 4284.0, 0.51 |
 
 ## Findings for the sizing
 
-- The null sits 79 to 126 MHz below the image in the extraction, about 112 MHz lower than in the schematic at every corner, from the wiring capacitance and the split fingers of Mn. It moves by only 47 MHz over the three corners, because the MIM and gate capacitances drift against each other here.
+- The null sits 81 to 128 MHz below the image in the extraction, about 115 MHz lower than in the schematic at every corner, from the wiring capacitance, the split fingers of Mn and the outside leads. It moves by only 47 MHz over the three corners, because the MIM and gate capacitances drift against each other here.
 - The net real part at the null stays positive at every corner, so the loss of Lf is not cancelled at If = 0.33 to 0.39 mA. The core bench shows -31.5 ohm at the gate of Mn at tt, but the 145 fF of spiral metal at the gate divides it down as seen through Lf.
 - The spiral's capacitance is the largest single term at node X and at the gate of Mn. The open question of its edge term (290 fF by the model against 236 fF that Magic's rules give on the metal alone, on the first-cut spiral) moves the null by tens of MHz.
