@@ -119,16 +119,20 @@ def wiring_capacitance(text):
 PIN_LINE = re.compile(r"^set spiral\(([a-z0-9_]+)\) (\S+)$")
 
 
-def read_spiral_pins(text, path="pins"):
-    """The drawn geometry from the pin file of layout/inductor2.py, in the sizes' keys."""
-    values = {}
+def _matches(text, pattern, path):
+    """Matches of every line that is not blank; any other line is an error."""
     for number, line in enumerate(text.splitlines(), 1):
         if not line.strip():
             continue
-        match = PIN_LINE.match(line.strip())
+        match = pattern.match(line.strip())
         if not match:
             raise ExtractionError(f"{path}:{number}: cannot read {line.strip()!r}")
-        values[match.group(1)] = match.group(2)
+        yield number, match
+
+
+def read_spiral_pins(text, path="pins"):
+    """The drawn geometry from the pin file of layout/inductor2.py, in the sizes' keys."""
+    values = {match.group(1): match.group(2) for _, match in _matches(text, PIN_LINE, path)}
     spiral = {}
     for key in ("w_um", "s_um", "d_um", "turns"):
         if key not in values:
@@ -154,12 +158,7 @@ def read_leads(text, path="leads"):
     of (x0, y0, x1, y1, width) tuples.
     """
     leads = {"la": [], "lb": []}
-    for number, line in enumerate(text.splitlines(), 1):
-        if not line.strip():
-            continue
-        match = LEAD_LINE.match(line.strip())
-        if not match:
-            raise ExtractionError(f"{path}:{number}: cannot read {line.strip()!r}")
+    for number, match in _matches(text, LEAD_LINE, path):
         words = match.group(2).split()
         values = [spice_number(word) for word in words]
         if len(values) != 5 or any(value is None for value in values) or not values[4] > 0:
