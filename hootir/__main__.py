@@ -90,10 +90,7 @@ def _extract_notch(arguments):
     spiral = inductor.Spiral(drawn["w_um"], drawn["s_um"], drawn["d_um"], drawn["turns"])
     capacitance = inductor.oxide_capacitance(spiral)
     leads = extraction.read_leads(Path(arguments.leads).read_text(encoding="utf-8"), arguments.leads)
-    z_um, thickness_um = inductor.LAYERS["TopMetal1"]
-    pieces = [inductor.Segment((x0, y0, z_um), (x1, y1, z_um), width, thickness_um, "TopMetal1")
-              for end in ("la", "lb") for x0, y0, x1, y1, width in leads[end]]
-    lead_h = inductor.inductance(spiral, pieces) - inductor.inductance(spiral)
+    lead_h = extraction.lead_inductance(spiral, leads)
     text = extraction.own_extraction(
         Path(arguments.wiring).read_text(encoding="utf-8"), "notch", ["x", "inotch", "vdd", "vss"],
         [("Lf", ("x", "gate"), "vss", drawn, capacitance, lead_h)])

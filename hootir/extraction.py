@@ -1,5 +1,6 @@
 import re
 
+from hootir import inductor
 from hootir.render import micrometres
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -168,3 +169,11 @@ def read_leads(text, path="leads"):
     if not leads["la"] or not leads["lb"]:
         raise ExtractionError(f"{path}: no lead at {'la' if not leads['la'] else 'lb'}")
     return leads
+
+
+def lead_inductance(spiral, leads):
+    """What the TopMetal1 leads of read_leads add to the spiral's L by the sum, H."""
+    z_um, thickness_um = inductor.LAYERS["TopMetal1"]
+    pieces = [inductor.Segment((x0, y0, z_um), (x1, y1, z_um), width, thickness_um, "TopMetal1")
+              for end in ("la", "lb") for x0, y0, x1, y1, width in leads[end]]
+    return inductor.inductance(spiral, pieces) - inductor.inductance(spiral)

@@ -20,7 +20,7 @@ def control_script():
     text = (ROOT / "xschem" / "tb_zin.sch").read_text()
     found = re.search(r"(\.control\n.*?\n\.endc)", text, re.S)
     assert found, "xschem/tb_zin.sch holds no .control block"
-    return found.group(1).replace("\\\\", "\\")
+    return found.group(1)
 
 
 def run_bench(folder, branch):
