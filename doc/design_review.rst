@@ -22,19 +22,19 @@ Findings
      - The operating-point cgg of sg13_lv_nmos (W 10 um, L 0.13 um, ng 5, Vgs 0.55 V, Vds 0.6 V) is 3.25 fF where an .ac run gives 12.4 fF, and fT is near 21 GHz rather than 80 GHz. An Lc resonated with the operating-point value of M2 (55 fF) is 17 nH and leaves S21 at 8.4 dB.
      - high
      - The tables hold the total small-signal capacitances (Cgs, Cgd, Cgb, Csb and Cdb) kept apart, taken from .ac currents in the same ngspice process. fT comes from the total, and the first cut uses it.
-     - ``tests/test_tables.py::test_r1_gate_capacitance_against_ac_deck`` holds one table point (sg13_lv_nmos, W 10 um, L 0.13 um, ng 5, Vgs 0.55 V, Vds 0.6 V, tt) against a one-device .ac deck within 5 %. ``tests/test_tables.py::test_r1_op_cgg_leaves_out_overlap`` checks that the operating-point cgg is under a third of the table's total. The input capacitance of stage 2 against the tool is not built and waits for the stage sizing (row ``hootir:tool:sizing``).
+     - ``tests/test_tables.py::test_r1_gate_capacitance_against_ac_deck`` holds one table point (sg13_lv_nmos, the table device of W 40 um in 20 fingers, L 0.13 um, Vgs 0.55 V, Vds 0.6 V, tt) against a one-device .ac deck within 1 %, and the plan's device of W 10 um in 5 fingers at 12.4 fF within 1 %. ``tests/test_tables.py::test_r1_op_cgg_leaves_out_overlap`` checks that the operating-point cgg is under a third of the table's total. The input capacitance of stage 2 against the tool is not built and waits for the stage sizing (row ``hootir:tool:sizing``).
      - part built
    * - R2
      - Cgd and Cgb of Mn shunt the gate instead of sitting in series with Cf, because its drain is at AC ground, and the null falls at 3.79 GHz where Eqs. (2) and (4) put 4.25 GHz (400 um Mn, Cf 0.93 pF, If 0.35 mA). The follower's capacitances are not reciprocal (Cgs 316 fF against Csg 187 fF for 50 um, L 1 um), and Eq. (5) gives 5.03 GHz for a null at 4.235 GHz while Eq. (2) predicts 28 ohm of negative resistance where 16.5 ohm is cancelled.
      - high
      - Eqs. (2) to (6) are reported beside the branch model with their error and size nothing. Sizing uses the admittance of the real branch, built from the tables' small-signal data of Mn with Cf, the tail and the end capacitances of Lf, and corrected once against an ngspice .ac run of the drawn branch.
-     - Not built. The notch equations step builds the test, which runs the bare branch from design/sizes.toml at the three corners and holds the tool's image frequency within 0.5 % of the simulated null and its net resistance within 1 ohm (rows ``hootir:tool:equations`` and ``hootir:tool:correction``).
-     - not built
+     - ``tests/test_notch.py::test_r2_branch_against_ngspice`` runs the bare branch from design/sizes.toml with its tail at the tool's If_c in ngspice at tt, slow_hot and fast_cold, and holds the tool's null within 0.5 % (it reads 0.19 to 0.20 % low) and the simulated real part within 1 ohm (-0.024 to -0.031 ohm). ``test_drain_choice_against_ngspice`` does the same for both drain choices at tt, null and null impedance. ``test_equations_against_hand_values`` holds Eqs. (2) to (6) against a hand calculation. `hootir notch` reports the paper's model beside the branch (doc/notch.md). The correction from the drawn branch is not built (row ``hootir:tool:correction``).
+     - part built
    * - R3
      - The same branch at 0.34 mA has its null at 4.235 GHz and -0.02 ohm as one ng 8 device, at 4.295 GHz and +82 ohm with rfmode 1, and at 4.225 GHz and +40 ohm as eight single-finger RF instances.
      - high
      - Every transistor has one form in the tables, the schematic and the layout (rfmode 0, one instance with ng fingers, and dummies as separate shorted instances). Magic's extraction still splits each device into single-finger instances. This stands as a known miss, and the correction from the drawn branch sizes against the extracted form.
-     - ``tests/test_form.py`` reads the extracted notch_core that the sign-off simulates and compares each transistor's form with the schematic. ``test_extraction_differs_only_in_split_fingers`` checks that split fingers are the only difference, and ``test_extraction_keeps_schematic_form`` is the known miss below. The predicted notch against the extracted one within 20 MHz and 1 ohm is not built and waits for the notch equations step (rows ``hootir:tool:equations`` and ``hootir:form:notch_core``).
+     - ``tests/test_form.py`` reads the extracted notch_core that the sign-off simulates and compares each transistor's form with the schematic. ``test_extraction_differs_only_in_split_fingers`` checks that split fingers are the only difference, and ``test_extraction_keeps_schematic_form`` is the known miss below. ``tests/test_notch.py::test_r3_extracted_core_against_the_branch_model`` holds the branch model against the extracted notch_core at tt within 20 MHz and 1 ohm, and is a known miss below (row ``hootir:form:notch_core``).
      - known miss
    * - R4
      - The kit's PCell, Magic's generator and the LVS deck read inductor2's d as the inner opening. A 5 nH spiral of 3 turns, 10 um wide at 2.1 um spacing, is 315 um outside and 247 um inside, and 315 um written as d draws about 6.7 nH and moves the notch to about 3.7 GHz.
@@ -88,8 +88,8 @@ Findings
      - With the metal's temperature coefficient, If_c is 0.130 mA at fast_cold and 0.749 mA at slow_hot, while the loop oscillates at fast_cold near 0.35 to 0.40 mA at Q = 10 and 0.20 to 0.25 mA at Q = 14. The rule needs If_osc of at least 0.94 mA, so the tool stops and nothing builds.
      - high
      - If comes from the on-chip generator notch_bias, scaled by the binary setting nset[2:0]. The tool picks the generator's law, and the range is checked in setting units. No law alone opens the range on the first cut (at best 1.45 is needed at slow_hot against 0.63 allowed, in tt units). The tool therefore searches the law together with damping inside the loop, partial cancellation and the branch itself. Where no combination opens the range, the stability and image-rejection rows stay pending with the best range found.
-     - Not built. The notch bias step builds the search, the cell notch_bias and its bias bench, which prints the nominal and maximum currents at every corner. The range itself is judged by the image_rejection row at the nominal setting and by the notch_settling row at the maximum setting (rows ``hootir:tool:notch_bias_search``, ``hootir:cell:notch_bias`` and ``hootir:bench:bias``).
-     - not built
+     - If_c at every corner with the metal's temperature coefficient is built: `hootir notch` gives 0.185 mA at fast_cold, 0.404 mA at tt and 0.755 mA at slow_hot at Q = 10 on the present sizes, and R2's test holds it against ngspice. If_osc, the search, the cell notch_bias and its bias bench, which prints the nominal and maximum currents at every corner, wait for the notch bias step. The range itself is judged by the image_rejection row at the nominal setting and by the notch_settling row at the maximum setting (rows ``hootir:tool:notch_solve``, ``hootir:tool:notch_bias_search``, ``hootir:cell:notch_bias`` and ``hootir:bench:bias``).
+     - part built
    * - R13
      - With If at each corner's If_c the null falls at 4.142 GHz at slow_hot and 4.397 GHz at fast_cold, and image rejection is 14.8 and 17.5 dB (16.8 and 21.0 dB at the best If). Counting Lf's end capacitance at the gate instead pushes If_c to 2.17 mA at slow_hot and the fast_cold supply to 8.57 mA.
      - high
@@ -144,5 +144,8 @@ Known misses
      - What it shows
      - Why it stays in
    * - ``tests/test_form.py::test_extraction_keeps_schematic_form``
-     - Magic's extraction of notch_core holds Mn as 8 single-finger instances with drawn diffusion areas, Mr as 2 and Mt as 8. The schematic and the plan's device form hold one instance with ng fingers.
+     - Magic's extraction of notch_core holds Mn as 72 single-finger instances with drawn diffusion areas, Mr as 2 and Mt as 8. The schematic and the plan's device form hold one instance with ng fingers.
      - The simulated netlist does not carry the chosen form, so R3 is open for notch_core. The test is marked as an expected failure (xfail, strict) and stands in signoff/pending as ``hootir:form:notch_core``.
+   * - ``tests/test_notch.py::test_r3_extracted_core_against_the_branch_model``
+     - At tt and the tool's If_c of 0.4042 mA, the extracted notch_core with the spiral model puts the null at 4067.4 MHz and +1.45 ohm, where the branch model puts it at 4309.0 MHz and 0 ohm. The limit is 20 MHz and 1 ohm.
+     - The extraction's 72 single-finger instances of Mn each carry the model's fixed capacitance, and the wiring adds about 50 fF at the gate. The correction from the drawn branch (row ``hootir:tool:correction``) is the step that sizes against this. The test is marked as an expected failure (xfail, strict) and stands in signoff/pending as ``hootir:form:notch_core``.

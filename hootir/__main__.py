@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from hootir import extraction, form, inductor, model_lib, render, tables
+from hootir import extraction, form, inductor, model_lib, notch, render, tables
 from hootir.sizes import SizesError, layout_params, read_sizes
 
 
@@ -99,6 +99,16 @@ def _extract_notch(arguments):
           f"{lead_h * 1e12:.2f} pH, wiring in all {extraction.wiring_capacitance(text) * 1e15:.1f} fF")
 
 
+def _notch(arguments):
+    corners = notch.read_corners(arguments.limits)
+    model = notch.Notch(tables.Tables(arguments.tables), read_sizes(arguments.sizes), corners,
+                        arguments.lead_ph * 1e-12)
+    text = notch.report(notch.solve_all(model, notch.cases(corners, arguments.q)))
+    print(text, end="")
+    if arguments.out:
+        _write_whole(Path(arguments.out), text)
+
+
 def _plot(arguments):
     from hootir import plot
 
@@ -173,6 +183,19 @@ def _parser():
     command.add_argument("--out", required=True)
     command.set_defaults(run=_extract_notch)
 
+    command = commands.add_parser("notch", help="solve If_c and the null of the notch branch at "
+                                  "every corner, beside Eqs. (2) to (6)")
+    command.add_argument("--sizes", default="design/sizes.toml")
+    command.add_argument("--tables", default="build/tables", help="folder of the tables")
+    command.add_argument("--limits", default="signoff/irlna.limits.toml",
+                         help="specification whose corners are solved")
+    command.add_argument("--q", nargs="+", type=float, default=list(notch.Q_CASES),
+                         help="Q of Lf at 5.25 GHz and 27 C")
+    command.add_argument("--lead-ph", type=float, default=0.0,
+                         help="inductance of leads outside the spiral's PCell")
+    command.add_argument("--out", help="markdown file of the table")
+    command.set_defaults(run=_notch)
+
     command = commands.add_parser("plot", help="draw gm/ID and fT against current density")
     command.add_argument("--tables", default="build/tables", help="folder of the tables")
     command.add_argument("--corners", nargs="+", default=["tt", "slow_hot", "fast_cold"])
@@ -192,7 +215,7 @@ def main(argv=None):
         return 2
     except (render.TemplateError, render.NetlistError, form.FormError, tables.TableError,
             extraction.ExtractionError, inductor.InductorError, model_lib.ModelError,
-            OSError) as error:
+            notch.NotchError, OSError) as error:
         print(f"hootir: {_one_line(error)}", file=sys.stderr)
         return 1
 

@@ -37,11 +37,13 @@ def run_deck(template, folder, **values):
     return {name: float(value.split(",")[0]) for name, value in printed.items()}
 
 
-def device_deck(model, l_um, vgs, vds, vsb, corner="tt", process="tt", temp=27):
-    # Magnitudes become node voltages of the right sign for each model
+def device_deck(model, l_um, vgs, vds, vsb, corner="tt", process="tt", temp=27, w_um=None, ng=None):
+    # Magnitudes become node voltages of the right sign for each model, on the table's form
     sign = -1 if model.endswith("pmos") else 1
+    form = read_sweep(SWEEP)
     return dict(process=process, temp=temp, vg=sign * vgs, vd=sign * vds, vb=-sign * vsb,
-                model=model, w_um=10, l_um=l_um, ng=5, frequency="1e8")
+                model=model, w_um=f"{w_um or form.w_um:g}", l_um=l_um, ng=ng or form.ng,
+                frequency="1e8")
 
 
 @pytest.fixture(scope="module")
@@ -56,8 +58,11 @@ def built():
 def test_r1_gate_capacitance_against_ac_deck(built, tmp_path):
     point = built.point("sg13_lv_nmos", 0.13, 0.6, 0.0, vgs=0.55)
     printed = run_deck("one_device.sp", tmp_path, **device_deck("sg13_lv_nmos", 0.13, 0.55, 0.6, 0.0))
-    assert point["cgg"] == pytest.approx(printed["cgg_ac"], rel=0.05)
-    assert point["cgg"] == pytest.approx(12.4e-15, rel=0.05)
+    assert point["cgg"] == pytest.approx(printed["cgg_ac"], rel=0.01)
+    # The plan's figure is for one device of 10 um in 5 fingers
+    plan = run_deck("one_device.sp", tmp_path / "plan",
+                    **device_deck("sg13_lv_nmos", 0.13, 0.55, 0.6, 0.0, w_um=10, ng=5))
+    assert plan["cgg_ac"] == pytest.approx(12.4e-15, rel=0.01)
 
 
 def test_r1_op_cgg_leaves_out_overlap(built, tmp_path):
@@ -200,7 +205,7 @@ def sweep_edit(tmp_path, old, new):
     ('process = "ss"', 'process = "xx"', "corner slow_hot: process must be one of"),
     ("temp = 85", "temp = 151", "corner slow_hot: temp must be a number from -55 to 150"),
     ('name = "sf"', 'name = "tt"', "corner.name: 'tt' must be a new plain name"),
-    ("ng = 5", "ng = 0", "form.ng: must be a positive integer"),
+    ("ng = 20", "ng = 0", "form.ng: must be a positive integer"),
     ("rfmode = 0", "rfmode = 2", "form.rfmode: must be 0 or 1"),
     ("frequency_hz = 1.0e7", "frequency_hz = -1.0", "frequency_hz: must be a number greater"),
     ('"sg13_lv_pmos"]', '"sg13_hv_pmos"]', "models: must be a list of"),
@@ -225,9 +230,9 @@ def test_deck_loads_the_corner_once():
     deck = render_deck(sweep, "slow_hot", "sweep.raw")
     assert re.findall(r"^\.lib .*$", deck, re.MULTILINE) == [".lib cornerMOSlv.lib mos_ss"]
     assert ".temp 85.0\n" in deck
-    instances = re.findall(r"^x\d+[gdb] .* (sg13_lv_\w+) w=10u l=(\S+) ng=5 rfmode=0$", deck,
+    instances = re.findall(r"^x\d+[gdb] .* (sg13_lv_\w+) w=40u l=(\S+) ng=20 rfmode=0$", deck,
                            re.MULTILINE)
-    assert len(instances) == 3 * len(sweep_sets(sweep)) == 3 * 2 * 10 * 5
+    assert len(instances) == 3 * len(sweep_sets(sweep)) == 3 * 2 * 10 * 6
     assert "set num_threads=1" in deck
 
 
@@ -244,7 +249,7 @@ def tiny(tmp_path_factory):
     folder = tmp_path_factory.mktemp("tiny")
     text = SWEEP.read_text()
     for old, new in (("l_um = [0.13, 0.16, 0.2, 0.25, 0.35, 0.5, 0.7, 1.0, 1.4, 2.0]", "l_um = [0.5]"),
-                     ("vsb = [0.0, 0.2, 0.4, 0.6, 0.8]", "vsb = [0.4]"),
+                     ("vsb = [0.0, 0.2, 0.4, 0.6, 0.8, 1.0]", "vsb = [0.4]"),
                      ("vds = [0.0, 0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, "
                       "1.1, 1.2, 1.32]", "vds = [0.3, 0.9]"),
                      ("vgs = { start = 0.0, stop = 1.32, step = 0.025 }", "vgs = [0.4, 0.7, 1.0]")):

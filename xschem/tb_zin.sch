@@ -11,7 +11,7 @@ C {devices/lab_pin.sym} 0 -30 0 0 {name=p1 lab=vdd}
 C {devices/vsource.sym} 100 0 0 0 {name=Vsense value=0}
 C {devices/lab_pin.sym} 100 -30 0 0 {name=p2 lab=vdd}
 C {devices/lab_pin.sym} 100 30 0 0 {name=p3 lab=vdut}
-C {devices/isource.sym} 200 0 0 0 {name=Iref value=85u}
+C {devices/isource.sym} 200 0 0 0 {name=Iref value=100u}
 C {devices/lab_pin.sym} 200 -30 0 0 {name=p4 lab=vdd}
 C {devices/lab_pin.sym} 200 30 0 0 {name=p5 lab=inotch}
 C {devices/ind.sym} 300 -150 0 0 {name=Lbias value=1 m=1}

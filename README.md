@@ -11,7 +11,7 @@ One sizes file (design/sizes.toml) drives the xschem schematics and the Magic la
 | notch_core | schematic, symbol, netlist, layout | Mn, the If mirror Mr and Mt, and the Cf bank |
 | notch | schematic, symbol, netlist, layout, own extraction | notch_core with the spiral Lf and Cn at node X |
 
-The tool so far reads the sizes, writes the views of both cells, builds the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at five corners (doc/tables.md), and models the kit's spiral inductor2 from its drawn geometry (doc/inductor.md). Everything else of the plan is listed, with its reason, in signoff/pending.
+The tool so far reads the sizes, writes the views of both cells, builds the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at five corners (doc/tables.md), models the kit's spiral inductor2 from its drawn geometry (doc/inductor.md), and solves the notch current If_c and the null of the notch branch at every corner beside the paper's Eqs. (2) to (6) (doc/notch.md). Everything else of the plan is listed, with its reason, in signoff/pending.
 
 ## Tools
 
@@ -26,7 +26,7 @@ On a fresh machine, from the repository root:
     make signoff    # builds every view and runs the sign-off
     make test       # builds the device tables and runs the tests
 
-`make tables` builds the device tables alone (about 80 s a corner, so `make -j2 tables` on two cores), and `make plots` draws them to build/plots. `make views` copies the rebuilt schematic views and the spiral model (models/inductor2.lib) over the committed ones after a change of the sizes. `.venv/bin/hootir spiral --l-nh 5 --turns 3` picks the d of a spiral for a wanted L and prints L by the partial-inductance sum and by the current-sheet expression. CI runs .ci/run, which installs what it needs, runs both commands and prints signoff/pending.
+`make tables` builds the device tables alone (about 80 s a corner, so `make -j2 tables` on two cores), and `make plots` draws them to build/plots. `make views` copies the rebuilt schematic views and the spiral model (models/inductor2.lib) over the committed ones after a change of the sizes. `.venv/bin/hootir spiral --l-nh 3 --turns 3` picks the d of a spiral for a wanted L and prints L by the partial-inductance sum and by the current-sheet expression. `.venv/bin/hootir notch` prints, after `make tables`, the image and wanted frequency, If_c, the net real part and its slope, and the null impedance at every corner and at Q = 7, 10 and 14, for the paper's model and for the branch with the drain of Mn at vdd and at node X. CI runs .ci/run, which installs what it needs, runs both commands and prints signoff/pending.
 
 ## Layout of the repository
 

@@ -24,17 +24,17 @@ The current-sheet expression of Mohan, Hershenson, Boyd and Lee ("Simple accurat
 | Spiral (w 10 um, s 2.1 um, 3 turns) | Sum, 3 um metal | Sum, zero thickness | Current sheet |
 |---|---|---|---|
 | d 247 um (first cut) | 4.706 nH | 4.857 nH | 4.999 nH |
-| d 259.97 um (drawn Lf) | 4.999 nH | | 5.310 nH |
+| d 167.5 um (drawn Lf, 3 nH) | 3.000 nH | | 3.184 nH |
 
-The sum reads 5.9 % below the expression for the first cut, and 2.8 % below it at zero thickness, which is within the expression's stated accuracy. The rest is the thickness that the expression leaves out (R15). The drawn Lf takes its d from the inverse, `hootir spiral --l-nh 5 --turns 3`. The expression gives the first opening, and secant steps on the sum settle it to 0.1 % within at most 6 sums (3 for Lf). The opening is then rounded to the 0.01 um grid.
+The sum reads 5.9 % below the expression for the first cut, and 2.8 % below it at zero thickness, which is within the expression's stated accuracy. The rest is the thickness that the expression leaves out (R15). The drawn Lf takes its d from the inverse, `hootir spiral --l-nh 3 --turns 3`. The expression gives the first opening, and secant steps on the sum settle it to 0.1 % within at most 6 sums (3 for Lf). The opening is then rounded to the 0.01 um grid.
 
 ## Loss
 
-The series resistance is w L / Q with Q = 10 at 5.25 GHz and 27 C, so 16.49 ohm for 5 nH. It follows the DC temperature coefficient of TopMetal2 (3800 ppm/K, no second-order term, from the SG13G2 process specification, section 2.13) applied to the whole resistance, which gives 12.29 ohm at -40 C and 20.13 ohm at 85 C.
+The series resistance is w L / Q with Q = 10 at 5.25 GHz and 27 C, so 9.895 ohm for the drawn 3 nH Lf. It follows the DC temperature coefficient of TopMetal2 (3800 ppm/K, no second-order term, from the SG13G2 process specification, section 2.13) applied to the whole resistance, which gives 7.376 ohm at -40 C and 12.076 ohm at 85 C.
 
 ## Capacitance to the substrate
 
-The model counts the metal's area and all of its edges at the rates of the kit's Magic extraction rules (TopMetal2 3.233 aF/um2 and 31.175 aF/um, TopMetal1 5.649 aF/um2 and 37.383 aF/um), and leaves out TopMetal2 where it lies over TopMetal1. The drawn Lf comes to 290.5 fF, split between its two ends. Magic itself gives three different figures for the same metal, which bracket the model:
+The model counts the metal's area and all of its edges at the rates of the kit's Magic extraction rules (TopMetal2 3.233 aF/um2 and 31.175 aF/um, TopMetal1 5.649 aF/um2 and 37.383 aF/um), and leaves out TopMetal2 where it lies over TopMetal1. The drawn Lf comes to 203.4 fF, split between its two ends (290.5 fF for the 5 nH spiral of d 259.97 um that stood before it). Magic itself gives three different figures for the same metal, which bracket the model:
 
 | Spiral (w 10, s 2.1, d 247, 3 turns) | Capacitance |
 |---|---|
@@ -59,7 +59,7 @@ The instance parameter oxide (default 1) scales both capacitors. The project's e
 
 ## Coupling
 
-`coupling` returns M / sqrt(La Lb) of two drawn spirals from the same sum, with the second spiral turned by a multiple of 90 degrees and moved. Two copies of the drawn Lf side by side give -2.4 % at 400 um between centres and -0.21 % at 800 um (`coupling` with offsets (400, 0) and (800, 0)). Side by side in one plane, k is negative. The design review's figure for two 180 um spirals 250 um apart (0.9 %) is not reproduced. Two 2-turn spirals of 180 um outside give -1.41 % at 250 um between centres and -0.23 % with a 250 um gap.
+`coupling` returns M / sqrt(La Lb) of two drawn spirals from the same sum, with the second spiral turned by a multiple of 90 degrees and moved. Two copies of the drawn Lf side by side give -2.05 % at 300 um between centres, -0.73 % at 400 um and -0.074 % at 800 um (`coupling` with offsets (300, 0), (400, 0) and (800, 0)). Side by side in one plane, k is negative. The design review's figure for two 180 um spirals 250 um apart (0.9 %) is not reproduced. Two 2-turn spirals of 180 um outside give -1.41 % at 250 um between centres and -0.23 % with a 250 um gap.
 
 ## Checks
 

@@ -1,6 +1,6 @@
 # Device tables
 
-Every sizing step of hootir looks devices up in the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos. The tables describe one device form, the one that the schematic and the layout draw: one instance with rfmode 0 and ng fingers. The table device is 10 um wide in 5 fingers of 2 um. A lookup scales currents, conductances, noise and capacitances with width and divides the gate resistance by it, so a wider device is read as more fingers of 2 um in parallel.
+Every sizing step of hootir looks devices up in the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos. The tables describe one device form, the one that the schematic and the layout draw: one instance with rfmode 0 and ng fingers. The table device is 40 um wide in 20 fingers of 2 um. A lookup scales currents, conductances, noise and capacitances with width and divides the gate resistance by it, so a wider device is read as more fingers of 2 um in parallel.
 
 `make tables` writes one table a corner into build/tables (CORNER.npz). The tables are never committed. The sweep is set by design/tables.toml.
 
@@ -9,7 +9,7 @@ Every sizing step of hootir looks devices up in the gm/ID tables of sg13_lv_nmos
 | Axis | Points |
 |---|---|
 | L | 0.13, 0.16, 0.2, 0.25, 0.35, 0.5, 0.7, 1.0, 1.4 and 2.0 um |
-| Vsb | 0 to 0.8 V in steps of 0.2 V |
+| Vsb | 0 to 1.0 V in steps of 0.2 V |
 | Vds | 0 to 0.2 V in steps of 0.05 V, then to 1.2 V in steps of 0.1 V, and 1.32 V |
 | Vgs | 0 to 1.3 V in steps of 0.025 V, and 1.32 V |
 
@@ -48,31 +48,31 @@ Reading a model parameter in ngspice costs about as much as one evaluation of th
 
 ## Figures
 
-These come from `python doc/studies/tables_figures.py` on the tables of `make tables` (2026-12-22, this commit's design/tables.toml). Each direct figure is a one-device ngspice run of tests/cases/one_device.sp.
+These come from `python doc/studies/tables_figures.py` on the tables of `make tables` (2026-12-23, this commit's design/tables.toml). Each direct figure is a one-device ngspice run of tests/cases/one_device.sp.
 
 | Check | Table | Direct run |
 |---|---|---|
-| Cgg of sg13_lv_nmos, W 10 um, L 0.13 um, ng 5, Vgs 0.55 V, Vds 0.6 V, tt (R1) | 12.399 fF | 12.399 fF from .ac, 3.249 fF as operating-point cgg |
-| fT at the same point | 18.70 GHz | |
-| rg at the same point | 10.019 ohm | 10.019 ohm from Re(Ygg) at 5 GHz |
-| sid at the same point | 1.999e-23 A^2/Hz | 2.052e-23 A^2/Hz from .noise at 1 GHz |
+| Cgg of sg13_lv_nmos, W 40 um, L 0.13 um, ng 20, Vgs 0.55 V, Vds 0.6 V, tt (R1) | 47.208 fF | 47.208 fF from .ac, 12.996 fF as operating-point cgg |
+| fT at the same point | 19.64 GHz | |
+| rg at the same point | 2.505 ohm | 2.505 ohm from Re(Ygg) at 5 GHz |
+| sid at the same point | 7.995e-23 A^2/Hz | 8.201e-23 A^2/Hz from .noise at 1 GHz |
 | Id(1.2 V) / Id(0.5 V) at Vgs 0.6 V, L 0.13 um (R7) | 1.3732 | 1.3732 |
 
-On grid lengths, Vds and Vsb, a point indexed by gm/ID = 12 matches a direct .op to better than 0.01 % in gm/ID, drain current and Cgg, for both models. Off the grid (L 0.6 um, Vds 0.62 V, Vsb 0.3 V) the direct gm/ID is 11.986 and 12.008, the drain current is off by -0.62 % and +0.02 %, and Cgg by +1.27 % and +1.31 % (sg13_lv_nmos and sg13_lv_pmos).
+On grid lengths, Vds and Vsb, a point indexed by gm/ID = 12 matches a direct .op to better than 0.01 % in gm/ID, drain current and Cgg, for both models. Off the grid (L 0.6 um, Vds 0.62 V, Vsb 0.3 V) the direct gm/ID is 11.986 and 12.008, the drain current is off by -0.62 % and +0.02 %, and Cgg by +1.29 % and +1.32 % (sg13_lv_nmos and sg13_lv_pmos).
 
 sg13_lv_nmos at L 0.13 um, Vds 0.6 V and 15 uA/um:
 
 | Corner | gm/ID (1/V) | Cgg/W (fF/um) | fT (GHz) |
 |---|---|---|---|
-| tt | 11.23 | 1.259 | 21.3 |
-| slow_hot | 10.60 | 1.206 | 21.0 |
-| fast_cold | 12.02 | 1.340 | 21.4 |
-| sf | 11.35 | 1.248 | 21.7 |
-| fs | 11.26 | 1.274 | 21.1 |
+| tt | 11.23 | 1.199 | 22.3 |
+| slow_hot | 10.60 | 1.146 | 22.1 |
+| fast_cold | 12.02 | 1.280 | 22.4 |
+| sf | 11.35 | 1.188 | 22.8 |
+| fs | 11.26 | 1.214 | 22.1 |
 
-The peak fT at tt and Vds 0.6 V is 80.1, 10.8 and 3.2 GHz for sg13_lv_nmos at L 0.13, 0.5 and 1 um, and 37.5, 2.8 and 0.8 GHz for sg13_lv_pmos.
+The peak fT at tt and Vds 0.6 V is 83.3, 10.9 and 3.2 GHz for sg13_lv_nmos at L 0.13, 0.5 and 1 um, and 38.3, 2.8 and 0.8 GHz for sg13_lv_pmos.
 
-Each table is 13.5 to 13.6 MB. One corner takes about 80 s in one ngspice process.
+Each table is 16.2 MB. One corner took 135 s in one ngspice process (fs, 2026-12-23, while the tests ran on the other core).
 
 ## Plots
 
@@ -80,7 +80,8 @@ Each table is 13.5 to 13.6 MB. One corner takes about 80 s in one ngspice proces
 
 ## Limits
 
-- Finger width. The tables hold fingers of 2 um. The junction and perimeter terms per width differ for other finger widths and for an even finger count, whose drain is shared. Mn (6.25 um fingers, ng 8) is read as 2 um fingers.
+- Finger width. The tables hold fingers of 2 um. Other finger widths differ in more than junction terms. At the bias of Mn at tt (Vgs 0.44 V, Vsb 0.76 V, L 0.5 um), 144 um in 4 um fingers carries 21 % more current than in 2 um fingers, so Mn is drawn in 2 um fingers. Mr and Mt have 4 um fingers, and the reference current that hootir.notch gives for them reads 0.4 to 0.9 % above ngspice.
+- Fixed part of an instance. The model adds to each instance's capacitances a part that does not grow with width (Cgg of sg13_lv_nmos at L 0.5 um is 3.174 fF/um times W plus 0.79 fF at the bias above), and a lookup scales it with width like the rest. The table device is 40 um wide, between the mirror's 8 um and Mn's 144 um, so that Mn reads about 0.5 % high in Cgg where a 10 um table device read it 2.3 % high. Magic's extraction splits each device into single-finger instances, each with its own fixed part (see the R3 check in [notch](notch.md)).
 - Noise. sid is the white drain noise that the model gives. Flicker noise is not tabulated (its corner is near 9 MHz at the R1 point), nor is the induced gate noise.
 - Quasi-static. The capacitances are taken at 10 MHz from the quasi-static rfmode 0 model.
 - The small table in tests/cases/tables_small serves the unit tests. It is generated by `make test-table` from tests/cases/tables_small.toml and is committed, and its own metadata names its generator.
