@@ -1,5 +1,4 @@
 import math
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -8,7 +7,7 @@ from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq, minimize_scalar
 
 from hootir import inductor
-from hootir.tables import TERMINALS, TableError
+from hootir.tables import TERMINALS, TableError, load_toml
 
 # KIT VALUES
 # cap_cmim as the kit's capacitor library states it: the area term follows the cap corner,
@@ -57,13 +56,7 @@ class Corner:
 def read_corners(path):
     """The corners of the specification, in its order."""
     path = Path(path)
-    try:
-        document = tomllib.loads(path.read_text(encoding="utf-8"))
-    except OSError as error:
-        raise NotchError(f"{path}: cannot be read ({error.strerror or error})") from None
-    except (UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise NotchError(f"{path}: not valid TOML ({error})") from None
-    entries = document.get("corner")
+    entries = load_toml(path, NotchError).get("corner")
     if not isinstance(entries, list) or not entries:
         raise NotchError(f"{path}: no [[corner]] entries")
     corners = []

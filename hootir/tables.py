@@ -97,14 +97,19 @@ def _grid(path, name, value, span):
     return tuple(float(point) for point in points)
 
 
+def load_toml(path, error_class):
+    """A TOML file as a dict; a file that cannot be read or parsed raises error_class."""
+    try:
+        return tomllib.loads(Path(path).read_text(encoding="utf-8"))
+    except OSError as error:
+        raise error_class(f"{path}: cannot be read ({error.strerror or error})") from None
+    except (UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise error_class(f"{path}: not valid TOML ({error})") from None
+
+
 def read_sweep(path):
     path = Path(path)
-    try:
-        document = tomllib.loads(path.read_text(encoding="utf-8"))
-    except OSError as error:
-        raise TableError(f"{path}: cannot be read ({error.strerror or error})") from None
-    except (UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise TableError(f"{path}: not valid TOML ({error})") from None
+    document = load_toml(path, TableError)
 
     known = {"kit", "models", "frequency_hz", "form", "grid", "corner"}
     unknown = sorted(set(document) - known)
