@@ -88,7 +88,7 @@ Findings
      - With the metal's temperature coefficient, If_c is 0.130 mA at fast_cold and 0.749 mA at slow_hot, while the loop oscillates at fast_cold near 0.35 to 0.40 mA at Q = 10 and 0.20 to 0.25 mA at Q = 14. The rule needs If_osc of at least 0.94 mA, so the tool stops and nothing builds.
      - high
      - If comes from the on-chip generator notch_bias, scaled by the binary setting nset[2:0]. The tool picks the generator's law, and the range is checked in setting units. No law alone opens the range on the first cut (at best 1.45 is needed at slow_hot against 0.63 allowed, in tt units). The tool therefore searches the law together with damping inside the loop, partial cancellation and the branch itself. Where no combination opens the range, the stability and image-rejection rows stay pending with the best range found.
-     - If_c at every corner with the metal's temperature coefficient is built: `hootir notch` gives 0.185 mA at fast_cold, 0.404 mA at tt and 0.755 mA at slow_hot at Q = 10 on the present sizes, and R2's test holds it against ngspice. If_osc, the search, the cell notch_bias and its bias bench, which prints the nominal and maximum currents at every corner, wait for the notch bias step. The range itself is judged by the image_rejection row at the nominal setting and by the notch_settling row at the maximum setting (rows ``hootir:tool:notch_solve``, ``hootir:tool:notch_bias_search``, ``hootir:cell:notch_bias`` and ``hootir:bench:bias``).
+     - If_c at every corner with the metal's temperature coefficient is built: `hootir notch` gives 0.185 mA at fast_cold, 0.404 mA at tt and 0.755 mA at slow_hot at Q = 10 on the present sizes, and ``tests/test_notch.py::test_r2_branch_against_ngspice`` holds it against ngspice at all three corners. ``test_spiral_resistance_follows_the_metal`` holds the spiral's loss at -40 C and 85 C against hand values. If_osc, the search, the cell notch_bias and its bias bench, which prints the nominal and maximum currents at every corner, wait for the notch bias step. The range itself is judged by the image_rejection row at the nominal setting and by the notch_settling row at the maximum setting (rows ``hootir:tool:notch_solve``, ``hootir:tool:notch_bias_search``, ``hootir:cell:notch_bias`` and ``hootir:bench:bias``).
      - part built
    * - R13
      - With If at each corner's If_c the null falls at 4.142 GHz at slow_hot and 4.397 GHz at fast_cold, and image rejection is 14.8 and 17.5 dB (16.8 and 21.0 dB at the best If). Counting Lf's end capacitance at the gate instead pushes If_c to 2.17 mA at slow_hot and the fast_cold supply to 8.57 mA.
