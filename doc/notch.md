@@ -145,7 +145,17 @@ tests/test_notch.py runs the bare branch (the schematic netlist of notch_core wi
 | Drain at node X, tt, 0.25 mA | 4409.3 MHz, 4.004 + 0.779j ohm | 4418.2 MHz, 3.958 + 0.775j ohm |
 | R3, extracted notch_core, tt, If_c 0.4042 mA | 4309.0 MHz, 0 ohm | 4067.4 MHz, +1.451 ohm (known miss) |
 
-The limits are 0.5 % on the null and 1 ohm on the real part. The tool reads 0.2 % low at every corner. The reference current that the tool gives for If_c (91.2, 190.1 and 34.9 uA) is 0.4 to 0.9 % above the one that the loop settles on. The same file holds Eqs. (2) to (6) against a hand calculation, the spiral resistance at -40 C and 85 C against hand values, the MIM values against the kit's capacitor library, and the error cases.
+The limits are 0.5 % on the null and 1 ohm on the real part. The tool reads 0.2 % low at every corner.
+
+`python doc/studies/notch_if_c.py` finds ngspice's own If_c on the same deck, by secant steps on the simulated real part at the null until it is below 2 mohm (one step at each corner, run of 2026-12-23 on the commit that adds the script):
+
+| Corner | If_c, tool | If_c, ngspice | Null at If_c, tool | Null at If_c, ngspice |
+|---|---|---|---|---|
+| tt | 0.4042 mA | 0.4026 mA | 4309.0 MHz | 4317.8 MHz |
+| slow_hot | 0.7552 mA | 0.7519 mA | 4212.9 MHz | 4221.5 MHz |
+| fast_cold | 0.1852 mA | 0.1844 mA | 4447.8 MHz | 4457.8 MHz |
+
+The tool's If_c reads 0.4 % high at every corner. The reference current that the tool gives for If_c (91.2, 190.1 and 34.9 uA) is 0.4 to 0.9 % above the one that the loop settles on. The same file holds Eqs. (2) to (6) against a hand calculation, the spiral resistance at -40 C and 85 C against hand values, the MIM values against the kit's capacitor library, and the error cases.
 
 The first runs of R2 missed by 0.9 to 1.3 %, for two causes in the device form. With 4 um fingers, Mn carried 21 % more current than the tables' 2 um fingers at the same bias, so Mn is now drawn in 2 um fingers. The model also adds a fixed part to every instance's capacitances (Cgg of sg13_lv_nmos at L 0.5 um is 3.174 fF/um times W plus 0.79 fF), which a lookup scaled up from a 10 um table device counted 14 times. The tables are therefore swept at 40 um in 20 fingers (see [Device tables](tables.md)).
 
