@@ -190,20 +190,19 @@ class OperatingPoints:
 
 class _MnPath:
     def __init__(self, table, mn, vdd):
-        self.mn = mn
         top = min(float(table.axes["vsb"][-1]), vdd - float(table.axes["vgs"][0]))
         count = int(math.floor(top / BIAS_STEP_V + 1e-9)) + 1
         self.vs = np.linspace(0.0, (count - 1) * BIAS_STEP_V, count)
         points = [table.point(mn["model"], mn["l_um"], vdd - vs, vs, vgs=vdd - vs, w_um=mn["w_um"])
                   for vs in self.vs]
-        self.names = [name for name in points[0] if isinstance(points[0][name], float)]
-        self.values = {name: np.array([point[name] for point in points]) for name in self.names}
-        current = self.values["id"]
+        values = {name: np.array([point[name] for point in points])
+                  for name, value in points[0].items() if isinstance(value, float)}
+        current = values["id"]
         if np.any(np.diff(current) >= 0) or np.any(current <= 0):
             raise NotchError(f"{table.path}: the current of Mn does not fall steadily with its "
                              "source voltage")
         self.log_id = PchipInterpolator(self.vs, np.log(current))
-        self.splines = {name: PchipInterpolator(self.vs, self.values[name]) for name in self.names}
+        self.splines = {name: PchipInterpolator(self.vs, array) for name, array in values.items()}
         self.span_a = (float(current[-1]), float(current[0]))
 
     def at(self, if_a):

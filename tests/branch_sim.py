@@ -7,26 +7,22 @@ from pathlib import Path
 
 import numpy as np
 
+from hootir import extraction
+from hootir.notch import read_corners
+
 ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 SPICEINIT = Path(PDK_ROOT) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
 CORE = ROOT / "xschem" / "notch_core.spice"
 NOTCH = ROOT / "xschem" / "notch.spice"
 SPIRAL_LIBRARY = ROOT / "models" / "inductor2.lib"
-
-CORNERS = {
-    "tt": {"name": "tt", "process": "tt", "vdd": 1.2, "temp": 27.0, "cap": "typ"},
-    "slow_hot": {"name": "slow_hot", "process": "ss", "vdd": 1.08, "temp": 85.0, "cap": "wcs"},
-    "fast_cold": {"name": "fast_cold", "process": "ff", "vdd": 1.32, "temp": -40.0, "cap": "bcs"},
-}
+CORNERS = {corner.name: corner for corner in read_corners(ROOT / "signoff" / "irlna.limits.toml")}
 
 TAIL_STEPS = 6
 TAIL_TOLERANCE = 1e-4
 TIMEOUT_S = 300
 NOT_CONVERGED = "branch_sim: tail current not converged"
 DATA_FILE = "branch.dat"
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
-            "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
 
 class SimulationError(Exception):
@@ -36,10 +32,10 @@ class SimulationError(Exception):
 # NETLIST READING
 
 def spice_number(text):
-    found = re.match(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?", text.lower())
-    if not found:
+    value = extraction.spice_number(text)
+    if value is None:
         raise SimulationError(f"not a number: {text!r}")
-    return float(found.group(1)) * SUFFIXES.get(found.group(2), 1.0)
+    return value
 
 
 def notch_line(name):
@@ -88,15 +84,15 @@ def write_deck(folder, corner, core, spiral_line, drain, with_cn, if_a, iref_a, 
     sense = "Vdrain" if drain == "vdd" else "Vchoke"
     cn_line = notch_line("XCn") + "\n" if with_cn else ""
     deck = folder / "branch.sp"
-    deck.write_text(f"""notch branch at {corner['name']}
-.lib cornerMOSlv.lib mos_{corner['process']}
-.lib cornerCAP.lib cap_{corner['cap']}
-.temp {corner['temp']}
+    deck.write_text(f"""notch branch at {corner.name}
+.lib cornerMOSlv.lib mos_{corner.process}
+.lib cornerCAP.lib cap_{corner.cap}
+.temp {corner.temp}
 .include "{SPIRAL_LIBRARY}"
 .include "{core}"
 
 * SUPPLY AND CHOKE
-Vdd vdd 0 {corner['vdd']}
+Vdd vdd 0 {corner.vdd}
 Vss vss 0 0
 Vchoke vdd choke 0
 Lchoke choke x 1

@@ -217,7 +217,7 @@ def test_r2_branch_against_ngspice(model, corners, corner_name, tmp_path):
     corner = corners[corner_name]
     solution = model.solve(notch.Case(corner, 10.0, corner.temp), "vdd")
     window = (solution.f_image_hz - 250e6, solution.f_image_hz + 250e6)
-    simulated = branch_sim.simulate_branch(tmp_path, branch_sim.CORNERS[corner_name],
+    simulated = branch_sim.simulate_branch(tmp_path, corner,
                                            solution.if_c_a, window_hz=window)
     print(f"R2 {corner_name}: If_c {solution.if_c_a * 1e3:.4f} mA, null {solution.f_image_hz / 1e6:.1f} "
           f"MHz by the tool, {simulated['f_null_hz'] / 1e6:.1f} MHz and "
@@ -232,7 +232,7 @@ def test_drain_choice_against_ngspice(model, corners, drain, tmp_path):
     corner = corners["tt"]
     if_a = 0.25e-3
     found = model.null(notch.Case(corner, 10.0, corner.temp), if_a, drain)
-    simulated = branch_sim.simulate_branch(tmp_path, branch_sim.CORNERS["tt"], if_a, drain=drain,
+    simulated = branch_sim.simulate_branch(tmp_path, corner, if_a, drain=drain,
                                            window_hz=(found.f_hz - 250e6, found.f_hz + 250e6))
     print(f"drain at {drain}: null {found.f_hz / 1e6:.1f} MHz, {found.z:.3f} ohm by the tool, "
           f"{simulated['f_null_hz'] / 1e6:.1f} MHz, {simulated['z_null']:.3f} ohm by ngspice")
@@ -249,7 +249,7 @@ def test_r3_extracted_core_against_the_branch_model(model, corners, tmp_path):
     assert EXTRACTED.exists(), f"{EXTRACTED} is missing: run make build/extracted/notch_core.spice"
     corner = corners["tt"]
     solution = model.solve(notch.Case(corner, 10.0, corner.temp), "vdd")
-    simulated = branch_sim.simulate_branch(tmp_path, branch_sim.CORNERS["tt"], solution.if_c_a,
+    simulated = branch_sim.simulate_branch(tmp_path, corner, solution.if_c_a,
                                            core=EXTRACTED, window_hz=(3.5e9, 5.0e9))
     print(f"R3 tt: null {solution.f_image_hz / 1e6:.1f} MHz by the tool at If_c "
           f"{solution.if_c_a * 1e3:.4f} mA, {simulated['f_null_hz'] / 1e6:.1f} MHz and "

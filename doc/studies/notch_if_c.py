@@ -25,8 +25,8 @@ for corner in corners:
     window = (solution.f_image_hz - 300e6, solution.f_image_hz + 300e6)
 
     def simulated(if_a, name):
-        return branch_sim.simulate_branch(work / f"{corner.name}_{name}", branch_sim.CORNERS[corner.name],
-                                          if_a, window_hz=window)
+        return branch_sim.simulate_branch(work / f"{corner.name}_{name}", corner, if_a,
+                                          window_hz=window)
 
     # Secant on the net real part at the simulated null, from the tool's If_c and 3 % below it
     currents = [solution.if_c_a, solution.if_c_a * 0.97]
