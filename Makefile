@@ -7,6 +7,11 @@ XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 SIZES := design/sizes.toml
+CAPACITANCE := models/spiral_capacitance.toml
+FAMILIES := design/spiral_families.toml
+ITF := $(KIT)/libs.tech/parasitics/itf/sg13g2_typ.itf
+CAPACITANCE_CHECKED := build/models/spiral_capacitance.checked
+JOBS ?= 1
 
 # ENVIRONMENT
 # A first run makes the venv, so that both README commands work on a fresh clone.
@@ -14,11 +19,12 @@ VENV := .venv/.installed
 
 $(VENV): pyproject.toml
 	python3 -m venv .venv
-	.venv/bin/pip install -q numpy scipy scikit-rf jinja2 matplotlib pytest
+	.venv/bin/pip install -q numpy scipy scikit-rf jinja2 fastcap2 matplotlib pytest
 	.venv/bin/pip install -q --no-deps -e .
 	touch $@
 
-.PHONY: all schematics layout extraction models benches tables test-table plots signoff test clean
+.PHONY: all schematics layout extraction models spiral-cap benches tables test-table plots signoff \
+	test clean
 
 all: schematics layout extraction models benches
 
@@ -54,9 +60,9 @@ $(XSCHEM_BUILD)/%.spice: $(XSCHEM_BUILD)/%.sch $(XSCHEM_BUILD)/%.sym | $(VENV)
 build/layout/sizes.tcl: $(SIZES) hootir/sizes.py | $(VENV)
 	$(PYTHON) -m hootir layout-params --sizes $(SIZES) --out $@
 
-views: $(addprefix $(XSCHEM_BUILD)/,$(VIEWS)) build/models/inductor2.lib
+views: $(addprefix $(XSCHEM_BUILD)/,$(VIEWS)) build/models/inductor2.spice
 	cp $(addprefix $(XSCHEM_BUILD)/,$(VIEWS)) xschem/
-	cp build/models/inductor2.lib models/
+	cp build/models/inductor2.spice models/
 
 check-views: $(addprefix $(XSCHEM_BUILD)/,$(VIEWS))
 	for view in $(VIEWS); do cmp $(XSCHEM_BUILD)/$$view xschem/$$view || exit 1; done
@@ -85,20 +91,32 @@ build/extraction/notch.wiring.spice: layout/extract_notch.tcl layout/common.tcl 
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract_notch.tcl </dev/null
 
 build/extraction/notch.spice: build/extraction/notch.wiring.spice build/layout/lf.pins.tcl \
-		build/layout/notch.leads.tcl $(wildcard hootir/*.py) | $(VENV)
+		build/layout/notch.leads.tcl $(CAPACITANCE_CHECKED) $(wildcard hootir/*.py) | $(VENV)
 	$(PYTHON) -m hootir extract-notch --wiring $< --pins build/layout/lf.pins.tcl \
-		--leads build/layout/notch.leads.tcl --out $@
+		--leads build/layout/notch.leads.tcl --capacitance $(CAPACITANCE) --out $@
 
 extraction: build/extraction/notch.spice
 
 # MODELS
-# The spiral model is generated from the sizes and committed. signoff reads every .lib of
-# a [[rebuilt]] entry as Liberty, so test_committed_model_matches_sizes compares the two.
-build/models/inductor2.lib: $(SIZES) hootir/model_lib.py hootir/inductor.py \
-		hootir/templates/inductor2.lib.j2 | $(VENV)
-	$(PYTHON) -m hootir model-lib --sizes $(SIZES) --out $@
+# The field solves of the spirals take about an hour, so their results are committed with
+# the stack and the mesh counts they were made with. The build only checks that they still
+# belong to the kit's stack, the mesh counts of hootir.capacitance, the families and the
+# drawn spirals; make spiral-cap solves them again.
+$(CAPACITANCE_CHECKED): $(CAPACITANCE) $(FAMILIES) $(SIZES) $(ITF) $(wildcard hootir/*.py) | $(VENV)
+	$(PYTHON) -m hootir check-spiral-cap --capacitance $(CAPACITANCE) --sizes $(SIZES) \
+		--families $(FAMILIES) --itf $(ITF)
+	mkdir -p $(@D)
+	touch $@
 
-models: build/models/inductor2.lib
+spiral-cap: | $(VENV)
+	$(PYTHON) -m hootir spiral-cap --sizes $(SIZES) --families $(FAMILIES) --itf $(ITF) \
+		--jobs $(JOBS) --out $(CAPACITANCE)
+
+build/models/inductor2.spice: $(SIZES) $(CAPACITANCE_CHECKED) hootir/model_lib.py hootir/inductor.py \
+		hootir/templates/inductor2.spice.j2 | $(VENV)
+	$(PYTHON) -m hootir model-lib --sizes $(SIZES) --capacitance $(CAPACITANCE) --out $@
+
+models: build/models/inductor2.spice
 
 # BENCHES
 BENCHES := build/benches/tb_core.spice build/benches/tb_zin.spice

@@ -2,8 +2,13 @@ import argparse
 import sys
 from pathlib import Path
 
-from hootir import extraction, form, inductor, model_lib, notch, render, tables
+from hootir import (capacitance, extraction, form, inductor, model_lib, notch, render,
+                    spiral_capacitance, stack, tables)
 from hootir.sizes import SizesError, layout_params, read_sizes
+
+
+CAPACITANCE = "models/spiral_capacitance.toml"
+FAMILIES = "design/spiral_families.toml"
 
 
 def _write_whole(path, text):
@@ -74,13 +79,64 @@ def _spiral(arguments):
           f"{spiral.turns} turns, d {spiral.inner_um:.2f} um (outer {spiral.outer_um:.2f} um)")
     print(f"  L by the sum {found.l_sum_h * 1e9:.4f} nH, by the current-sheet expression "
           f"{found.l_sheet_h * 1e9:.4f} nH, after {found.steps} steps")
-    print(f"  R {inductor.series_resistance(found.l_sum_h):.3f} ohm at Q {inductor.Q_DEFAULT:g}, "
-          f"substrate capacitance {inductor.oxide_capacitance(spiral) * 1e15:.1f} fF")
+    edges = inductor.oxide_capacitance(spiral)
+    print(f"  R {inductor.series_resistance(found.l_sum_h):.3f} ohm at Q {inductor.Q_DEFAULT:g}")
+    try:
+        solved = _solves(arguments).capacitance(spiral)
+        print(f"  substrate capacitance {solved * 1e15:.1f} fF by the field solves "
+              f"({edges * 1e15:.1f} fF by the edge count)")
+    except spiral_capacitance.SpiralCapacitanceError as error:
+        print(f"  substrate capacitance not solved ({_one_line(error)}); "
+              f"{edges * 1e15:.1f} fF by the edge count")
+
+
+def _solves(arguments):
+    """The committed field solves, refused when they no longer belong to the kit's stack,
+    the mesh counts, the families and the drawn spirals of the sizes."""
+    table = spiral_capacitance.load(arguments.capacitance)
+    sizes = getattr(arguments, "sizes", None) or "design/sizes.toml"
+    problems = spiral_capacitance.stale(
+        table, stack.read_itf(stack.kit_itf()), capacitance.Mesh(),
+        spiral_capacitance.read_families(FAMILIES), model_lib.drawn_spirals(read_sizes(sizes)))
+    if problems:
+        raise spiral_capacitance.SpiralCapacitanceError(
+            f"{arguments.capacitance} is stale ({problems[0]}): make spiral-cap")
+    return table
+
+
+def _spiral_cap(arguments):
+    itf = stack.read_itf(arguments.itf)
+    families = spiral_capacitance.read_families(arguments.families)
+    drawn = model_lib.drawn_spirals(read_sizes(arguments.sizes))
+    mesh = capacitance.Mesh()
+    data = spiral_capacitance.generate(families, drawn, itf, mesh, arguments.jobs)
+    sources = f"{Path(arguments.families).as_posix()} and {Path(arguments.sizes).as_posix()}"
+    _write_whole(Path(arguments.out), spiral_capacitance.render(data, itf, mesh, sources))
+    for entry in data["drawn"]:
+        print(f"{entry['name']}: {entry['capacitance_f'] * 1e15:.2f} fF solved, "
+              f"{entry['bound_f'] * 1e15:.2f} fF with oxide everywhere, "
+              f"{entry['edge_count_f'] * 1e15:.2f} fF by the edge count, "
+              f"{entry['change']:+.2%} with every mesh count doubled")
+
+
+def _check_spiral_cap(arguments):
+    table = spiral_capacitance.load(arguments.capacitance)
+    problems = spiral_capacitance.stale(
+        table, stack.read_itf(arguments.itf), capacitance.Mesh(),
+        spiral_capacitance.read_families(arguments.families),
+        model_lib.drawn_spirals(read_sizes(arguments.sizes)))
+    for problem in problems:
+        print(f"hootir: {arguments.capacitance}: {problem}", file=sys.stderr)
+    if problems:
+        print(f"hootir: {arguments.capacitance} is stale: make spiral-cap", file=sys.stderr)
+        return 1
+    print(f"{arguments.capacitance} belongs to this stack, these mesh counts, families and sizes")
+    return 0
 
 
 def _model_lib(arguments):
     spirals = model_lib.drawn_spirals(read_sizes(arguments.sizes))
-    text = model_lib.render_library(spirals, Path(arguments.sizes).as_posix())
+    text = model_lib.render_library(spirals, Path(arguments.sizes).as_posix(), _solves(arguments))
     _write_whole(Path(arguments.out), text)
 
 
@@ -88,7 +144,7 @@ def _extract_notch(arguments):
     pins = Path(arguments.pins)
     drawn = extraction.read_spiral_pins(pins.read_text(encoding="utf-8"), arguments.pins)
     spiral = inductor.Spiral(drawn["w_um"], drawn["s_um"], drawn["d_um"], drawn["turns"])
-    capacitance = inductor.oxide_capacitance(spiral)
+    capacitance = _solves(arguments).capacitance(spiral)
     leads = extraction.read_leads(Path(arguments.leads).read_text(encoding="utf-8"), arguments.leads)
     lead_h = extraction.lead_inductance(spiral, leads)
     text = extraction.own_extraction(
@@ -102,7 +158,7 @@ def _extract_notch(arguments):
 def _notch(arguments):
     corners = notch.read_corners(arguments.limits)
     model = notch.Notch(tables.Tables(arguments.tables), read_sizes(arguments.sizes), corners,
-                        arguments.lead_ph * 1e-12)
+                        _solves(arguments), arguments.lead_ph * 1e-12)
     text = notch.report(notch.solve_all(model, notch.cases(corners, arguments.q)))
     print(text, end="")
     if arguments.out:
@@ -168,10 +224,29 @@ def _parser():
     command.add_argument("--turns", type=int, help="default: the fewest that reach L")
     command.add_argument("--steps", type=int, default=inductor.DESIGN_STEPS,
                          help="most sums of the secant search")
+    command.add_argument("--capacitance", default=CAPACITANCE, help="committed field solves")
     command.set_defaults(run=_spiral)
+
+    command = commands.add_parser("spiral-cap", help="solve the spirals' capacitance to the "
+                                  "substrate with FastCap2 and write the committed file")
+    command.add_argument("--sizes", default="design/sizes.toml")
+    command.add_argument("--families", default=FAMILIES)
+    command.add_argument("--itf", default=str(stack.kit_itf()), help="the kit's ITF stack")
+    command.add_argument("--jobs", type=int, default=1, help="solves side by side")
+    command.add_argument("--out", required=True)
+    command.set_defaults(run=_spiral_cap)
+
+    command = commands.add_parser("check-spiral-cap", help="check that the committed field solves "
+                                  "belong to this stack, mesh, families and sizes")
+    command.add_argument("--capacitance", default=CAPACITANCE)
+    command.add_argument("--sizes", default="design/sizes.toml")
+    command.add_argument("--families", default=FAMILIES)
+    command.add_argument("--itf", default=str(stack.kit_itf()), help="the kit's ITF stack")
+    command.set_defaults(run=_check_spiral_cap)
 
     command = commands.add_parser("model-lib", help="write the inductor2 model of the drawn spirals")
     command.add_argument("--sizes", default="design/sizes.toml")
+    command.add_argument("--capacitance", default=CAPACITANCE, help="committed field solves")
     command.add_argument("--out", required=True)
     command.set_defaults(run=_model_lib)
 
@@ -180,6 +255,7 @@ def _parser():
     command.add_argument("--wiring", required=True, help="Magic's netlist of notch without Lf")
     command.add_argument("--pins", required=True, help="pin file of Lf from layout/inductor2.py")
     command.add_argument("--leads", required=True, help="lead file of Lf from layout/notch.tcl")
+    command.add_argument("--capacitance", default=CAPACITANCE, help="committed field solves")
     command.add_argument("--out", required=True)
     command.set_defaults(run=_extract_notch)
 
@@ -191,6 +267,7 @@ def _parser():
                          help="specification whose corners are solved")
     command.add_argument("--q", nargs="+", type=float, default=list(notch.Q_CASES),
                          help="Q of Lf at 5.25 GHz and 27 C")
+    command.add_argument("--capacitance", default=CAPACITANCE, help="committed field solves")
     command.add_argument("--lead-ph", type=float, default=0.0,
                          help="inductance of leads outside the spiral's PCell")
     command.add_argument("--out", help="markdown file of the table")
@@ -215,7 +292,8 @@ def main(argv=None):
         return 2
     except (render.TemplateError, render.NetlistError, form.FormError, tables.TableError,
             extraction.ExtractionError, inductor.InductorError, model_lib.ModelError,
-            notch.NotchError, OSError) as error:
+            notch.NotchError, capacitance.CapacitanceError, stack.StackError,
+            spiral_capacitance.SpiralCapacitanceError, OSError) as error:
         print(f"hootir: {_one_line(error)}", file=sys.stderr)
         return 1
 

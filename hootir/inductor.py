@@ -16,7 +16,9 @@ PIN_Y_UM = -1.0  # lower end of the PCell's leads, where outside leads start
 BASE_Y_UM = 30.0  # lower edge of the outer turn above that end
 
 # Heights above the substrate from the kit's BEOL stack for the KLayout 2.5D view
-# (TopMetal1 6.43 to 8.43 um, TopMetal2 11.23 to 14.23 um); its ITF stack agrees.
+# (TopMetal1 6.43 to 8.43 um, TopMetal2 11.23 to 14.23 um). The ITF stack puts both
+# 0.4 um higher, because it counts from the bottom of the trench; L depends only on
+# their distance, and hootir.capacitance takes its heights from the ITF stack.
 LAYERS = {  # centre height and thickness, um
     "TopMetal2": (12.73, 3.0),
     "TopMetal1": (7.43, 2.0),
@@ -451,6 +453,23 @@ def segments(spiral, leads=()):
     inward = [replace(segment, start=segment.end, end=segment.start)
               for segment in reversed(inward)]
     return inward + drawn + outward
+
+
+def turn_segments(spiral):
+    """Segments of the turns alone, on TopMetal2, without crossovers, underpasses and
+    leads. The bar that closes the outer turn counts as part of that turn."""
+    if not isinstance(spiral, Spiral):
+        raise InductorError(f"spiral must be a Spiral, got {spiral!r}")
+    z, thickness = LAYERS["TopMetal2"]
+    found = []
+    for layer, points, first, second in _pieces(spiral):
+        if layer != "TopMetal2" or first[0] == "pin" or first[1] != second[1]:
+            continue
+        for (x0, y0), (x1, y1) in zip(points, points[1:]):
+            if math.hypot(x1 - x0, y1 - y0) > JOIN_UM:
+                found.append(Segment((x0, y0, z), (x1, y1, z), spiral.width_um, thickness,
+                                     layer))
+    return _merge(found)
 
 
 def metal_area(segment_list):

@@ -7,6 +7,7 @@ from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq, minimize_scalar
 
 from hootir import inductor
+from hootir.spiral_capacitance import SpiralCapacitanceError
 from hootir.tables import TERMINALS, TableError, load_toml
 
 # KIT VALUES
@@ -24,7 +25,7 @@ Q_UPPER = 14.0  # also run with the spiral at the coldest corner's temperature
 DRAINS = ("vdd", "x")  # where the drain of Mn goes: the supply, or node X
 
 # SOLVER LIMITS
-NULL_WINDOW_HZ = (3.0e9, 5.5e9)
+NULL_WINDOW_HZ = (3.0e9, 7.0e9)  # reaches the null of the least current scanned
 POLE_TOP_HZ = 8.0e9
 GRID_POINTS = 101
 NULL_STEPS = 60  # evaluations of the bounded refinement
@@ -92,12 +93,17 @@ class Spiral:
     c_end_f: float  # substrate capacitance at each end
 
 
-def spiral_at(lf, q, temp_c, lead_h=0.0):
-    """Lf from its drawn geometry, with the loss of Q at 27 C taken to temp_c."""
+def spiral_at(lf, q, temp_c, capacitances, lead_h=0.0):
+    """Lf from its drawn geometry, with the loss of Q at 27 C taken to temp_c and the
+    substrate capacitance of the committed field solves (capacitances)."""
     shape = inductor.Spiral(lf["w_um"], lf["s_um"], lf["d_um"], lf["turns"])
     l_h = inductor.inductance(shape) + lead_h
     r_ohm = inductor.resistance_at(inductor.series_resistance(l_h, q), temp_c)
-    return Spiral(l_h, r_ohm, inductor.oxide_capacitance(shape) / 2)
+    try:
+        c_f = capacitances.capacitance(shape)
+    except SpiralCapacitanceError as error:
+        raise NotchError(str(error)) from None
+    return Spiral(l_h, r_ohm, c_f / 2)
 
 
 # THE PAPER'S MODEL
@@ -396,19 +402,21 @@ class Solution:
 class Notch:
     """The notch branch of a sizes file at the corners of the specification."""
 
-    def __init__(self, device_tables, sizes, corners, lead_h=0.0):
+    def __init__(self, device_tables, sizes, corners, capacitances, lead_h=0.0):
         if not (math.isfinite(lead_h) and lead_h >= 0):
             raise NotchError(f"the outside leads must be a finite inductance of 0 or more, "
                              f"got {lead_h!r} H")
         self.sizes = sizes
         self.points = OperatingPoints(device_tables, sizes, corners)
         self.lead_h = lead_h
+        self.capacitances = capacitances
         self._spirals = {}
 
     def spiral(self, case):
         key = (case.q, case.spiral_temp)
         if key not in self._spirals:
-            self._spirals[key] = spiral_at(self.sizes["lf"], case.q, case.spiral_temp, self.lead_h)
+            self._spirals[key] = spiral_at(self.sizes["lf"], case.q, case.spiral_temp,
+                                           self.capacitances, self.lead_h)
         return self._spirals[key]
 
     def cf_f(self, corner):

@@ -15,7 +15,7 @@ PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 SPICEINIT = Path(PDK_ROOT) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
 CORE = ROOT / "xschem" / "notch_core.spice"
 NOTCH = ROOT / "xschem" / "notch.spice"
-SPIRAL_LIBRARY = ROOT / "models" / "inductor2.lib"
+SPIRAL_LIBRARY = ROOT / "models" / "inductor2.spice"
 CORNERS = {corner.name: corner for corner in read_corners(ROOT / "signoff" / "irlna.limits.toml")}
 
 TAIL_STEPS = 6

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from hootir import extraction, inductor
+from hootir import extraction, inductor, spiral_capacitance
 from hootir.__main__ import main
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -145,16 +145,34 @@ def test_command_adds_the_outside_leads(tmp_path, capsys):
     assert lead == pytest.approx(wanted, rel=1e-3)
 
 
-def test_command_writes_nothing_on_a_bad_pin_file(tmp_path, capsys):
+def test_command_splits_the_solved_capacitance_between_the_ends(tmp_path):
+    leads = tmp_path / "leads.tcl"
+    leads.write_text(LEADS)
+    out = tmp_path / "notch.spice"
+    assert main(["extract-notch", "--wiring", str(CASES / "wiring_small.spice"),
+                 "--pins", str(CASES / "lf_pins.tcl"), "--leads", str(leads), "--out", str(out)]) == 0
+    solved = spiral_capacitance.load(ROOT / "models" / "spiral_capacitance.toml").capacitance(
+        inductor.Spiral(10.0, 2.1, 247.0, 3))
+    ends = {line.split()[0]: extraction.spice_number(line.split()[3])
+            for line in out.read_text().splitlines() if line.startswith(("CLfa", "CLfb"))}
+    assert ends == {"CLfa": pytest.approx(solved / 2, rel=1e-5),
+                    "CLfb": pytest.approx(solved / 2, rel=1e-5)}
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("set spiral(turns) 3\n", "", "no spiral(turns)"),
+    ("set spiral(d_um) 247", "set spiral(d_um) 400", "outside the solved range"),
+])
+def test_command_writes_nothing_on_a_bad_pin_file(tmp_path, capsys, old, new, message):
     pins = tmp_path / "pins.tcl"
-    pins.write_text((CASES / "lf_pins.tcl").read_text().replace("set spiral(turns) 3\n", ""))
+    pins.write_text((CASES / "lf_pins.tcl").read_text().replace(old, new))
     leads = tmp_path / "leads.tcl"
     leads.write_text(LEADS)
     out = tmp_path / "notch.spice"
     assert main(["extract-notch", "--wiring", str(CASES / "wiring_small.spice"),
                  "--pins", str(pins), "--leads", str(leads), "--out", str(out)]) == 1
     assert not out.exists()
-    assert "no spiral(turns)" in capsys.readouterr().err
+    assert message in capsys.readouterr().err
 
 
 # R5: THE PROJECT'S EXTRACTION AGAINST MAGIC'S
@@ -183,9 +201,10 @@ def test_r5_extraction_against_magic_from_the_signoff_run():
     assert ours >= 0.5 * magic
     # Magic counts only the area of the spiral's metal, because it takes the PCell's
     # no-fill layers over the metal as blockages of the edge fields, so the two differ
-    # by the edge term of the model and by nothing else.
-    edges = inductor.oxide_capacitance(spiral) - inductor.oxide_capacitance(spiral, fringe=False)
-    assert ours - magic == pytest.approx(edges, abs=3e-15)
+    # by what the field solve adds to that area and by nothing else
+    solved = spiral_capacitance.load(ROOT / "models" / "spiral_capacitance.toml").capacitance(spiral)
+    fringe = solved - inductor.oxide_capacitance(spiral, fringe=False)
+    assert ours - magic == pytest.approx(fringe, abs=3e-15)
 
 
 # MAGIC'S PART

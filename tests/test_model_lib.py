@@ -1,3 +1,4 @@
+import copy
 import math
 import os
 import re
@@ -7,19 +8,20 @@ from pathlib import Path
 
 import pytest
 
-from hootir import inductor, model_lib
+from hootir import inductor, model_lib, spiral_capacitance
 from hootir.sizes import read_sizes
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 W0 = 2 * math.pi * 5.25e9
 SPIRAL = inductor.Spiral(10.0, 2.1, 247.0, 3)
+SOLVES = spiral_capacitance.load(ROOT / "models" / "spiral_capacitance.toml")
 
 
 @pytest.fixture(scope="module")
 def library(tmp_path_factory):
-    path = tmp_path_factory.mktemp("model") / "inductor2.lib"
-    path.write_text(model_lib.render_library({"lf": SPIRAL}, "test"))
+    path = tmp_path_factory.mktemp("model") / "inductor2.spice"
+    path.write_text(model_lib.render_library({"lf": SPIRAL}, "test", SOLVES))
     return path
 
 
@@ -71,7 +73,7 @@ def test_end_capacitance_against_hand_value(tmp_path, library):
     z = impedance(tmp_path, library, "X1 1 0 0 inductor2 w=10u s=2.1u d=247u nr_r=3 m=1")
     l_h = inductor.inductance(SPIRAL)
     series = complex(inductor.series_resistance(l_h), W0 * l_h)
-    shunt = 1 / (1j * W0 * inductor.oxide_capacitance(SPIRAL) / 2)
+    shunt = 1 / (1j * W0 * SOLVES.capacitance(SPIRAL) / 2)
     hand = series * shunt / (series + shunt)
     assert abs(z / hand - 1) < 0.01
 
@@ -117,20 +119,44 @@ def test_spirals_too_far_apart_for_one_fit():
     narrow = inductor.Spiral(10.0, 2.1, 160.0, 3)
     for spirals in ({"a": wide, "b": narrow}, {"a": narrow, "b": wide}):
         with pytest.raises(model_lib.ModelError, match="too far apart"):
-            model_lib.render_library(spirals, "test")
+            model_lib.render_library(spirals, "test", SOLVES)
 
 
 def test_no_spirals_is_an_error():
     with pytest.raises(model_lib.ModelError, match="no spirals"):
-        model_lib.render_library({}, "test")
+        model_lib.render_library({}, "test", SOLVES)
 
 
-def test_committed_model_matches_sizes():
-    # Stands in for the [[rebuilt]] entry that signoff cannot read (a pending 'tool:' row)
-    sizes = read_sizes(ROOT / "design" / "sizes.toml")
-    fresh = model_lib.render_library(model_lib.drawn_spirals(sizes), "design/sizes.toml")
-    assert (ROOT / "models" / "inductor2.lib").read_text() == fresh, \
-        "models/inductor2.lib is stale: make views"
+def test_family_without_solved_capacitance_is_an_error():
+    with pytest.raises(model_lib.ModelError, match="no family of w 12 um"):
+        model_lib.render_library({"lf": inductor.Spiral(12.0, 2.1, 200.0, 3)}, "test", SOLVES)
+
+
+def test_opening_below_the_solved_range_is_an_error():
+    # The least opening that the PCell draws starts every family, so the file is moved
+    data = copy.deepcopy(SOLVES.data)
+    next(entry for entry in data["family"] if entry["turns"] == 3)["point"][0]["d_um"] = 160.0
+    with pytest.raises(model_lib.ModelError, match="d 155 um lies outside 160.00 to"):
+        model_lib.render_library({"lf": inductor.Spiral(10.0, 2.1, 155.0, 3)}, "test",
+                                 spiral_capacitance.Table("test", data))
+
+
+@pytest.mark.parametrize("low, high, wanted", [
+    (64.01, 100.0, (64.01, 100.0)),  # 64.01 x 100 is 6401.000000000001 in binary
+    (150.115, 209.375, (150.12, 209.37)),
+    (0.29, 0.57, (0.29, 0.57)),
+])
+def test_range_on_the_printed_grid(low, high, wanted):
+    assert model_lib.grid_range(low, high) == wanted
+
+
+def test_model_capacitance_follows_the_solves(library):
+    # The model's end capacitors against the fit, read from the rendered quadratic
+    text = library.read_text()
+    line = next(line for line in text.splitlines() if line.startswith(".param cfit"))
+    c2, c1, c0 = (float(word) for word in re.findall(r"(-?\d\.\d+e[-+]\d+)", line))
+    d = SPIRAL.inner_um
+    assert c2 * d * d + c1 * d + c0 == pytest.approx(SOLVES.capacitance(SPIRAL), rel=1e-5)
 
 
 # R4: THE WANTED L THROUGH THE SIZES, THE SCHEMATIC AND THE DRAWN D
@@ -150,7 +176,7 @@ def test_r4_lf_through_sizes_schematic_and_layout(tmp_path):
     drawn_d = float(found[0][2])
     assert drawn_d == pytest.approx(lf["d_um"], rel=1e-3)
 
-    z = impedance(tmp_path, ROOT / "models" / "inductor2.lib",
+    z = impedance(tmp_path, ROOT / "models" / "inductor2.spice",
                   f"X1 1 0 0 inductor2 w=10u s=2.1u d={drawn_d}u nr_r=3 m=1 oxide=0")
     print(f"R4: d {lf['d_um']:g} um in the sizes and {drawn_d:g} um drawn, "
           f"model {z.imag / W0 * 1e9:.4f} nH")

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 import branch_sim
-from hootir import inductor, notch
+from hootir import inductor, notch, spiral_capacitance
 from hootir.__main__ import main
 from hootir.sizes import read_sizes
 from hootir.tables import Tables
@@ -18,6 +18,8 @@ CASES = ROOT / "tests" / "cases"
 SIZES = ROOT / "design" / "sizes.toml"
 LIMITS = ROOT / "signoff" / "irlna.limits.toml"
 BUILT = ROOT / "build" / "tables"
+CAPACITANCE = ROOT / "models" / "spiral_capacitance.toml"
+SOLVES = spiral_capacitance.load(CAPACITANCE)
 EXTRACTED = ROOT / "build" / "extracted" / "notch_core.spice"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 
@@ -34,7 +36,8 @@ def corners():
 @pytest.fixture(scope="module")
 def model(corners):
     assert (BUILT / "tt.npz").exists(), f"{BUILT} has no tables: run make tables first"
-    return notch.Notch(Tables(BUILT), read_sizes(SIZES), list(corners.values()))
+    return notch.Notch(Tables(BUILT), read_sizes(SIZES), list(corners.values()),
+                       spiral_capacitance.load(CAPACITANCE))
 
 
 # THE PAPER'S MODEL
@@ -71,11 +74,11 @@ def test_spiral_resistance_follows_the_metal(corners):
     # 2 pi 5.25 GHz x 2.9996 nH / 10 = 9.895 ohm at 27 C; 3800 ppm/K
     hand = {27.0: 9.8950, -40.0: 9.8950 * (1 - 0.0038 * 67), 85.0: 9.8950 * (1 + 0.0038 * 58)}
     for temp, value in hand.items():
-        assert notch.spiral_at(lf, 10.0, temp).r_ohm == pytest.approx(value, rel=2e-4), temp
+        assert notch.spiral_at(lf, 10.0, temp, SOLVES).r_ohm == pytest.approx(value, rel=2e-4), temp
     assert hand[-40.0] == pytest.approx(7.3757, rel=1e-4)
     assert hand[85.0] == pytest.approx(12.0759, rel=1e-4)
     # Q 14 at the cold corner
-    assert notch.spiral_at(lf, 14.0, -40.0).r_ohm == pytest.approx(hand[-40.0] * 10 / 14, rel=2e-4)
+    assert notch.spiral_at(lf, 14.0, -40.0, SOLVES).r_ohm == pytest.approx(hand[-40.0] * 10 / 14, rel=2e-4)
 
 
 def test_mim_capacitance_at_the_corners(corners):
@@ -193,7 +196,8 @@ def test_table_of_another_temperature_is_an_error(tmp_path):
     limits = tmp_path / "limits.toml"
     limits.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.2\ntemp = 30\ncap = "typ"\n')
     with pytest.raises(notch.NotchError, match="where corner tt is tt at 30 C"):
-        notch.Notch(Tables(CASES / "tables_small"), read_sizes(SIZES), notch.read_corners(limits))
+        notch.Notch(Tables(CASES / "tables_small"), read_sizes(SIZES), notch.read_corners(limits),
+                    SOLVES)
 
 
 @pytest.mark.parametrize("text, message", [

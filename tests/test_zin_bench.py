@@ -47,7 +47,7 @@ Cp x 0 {branch['shunt']}
 
 def hand_figures(branch):
     """Null, its real part and the pole of the same network on a 1 kHz grid."""
-    f = np.arange(3.5e9, 6.0e9, 1e3)
+    f = np.arange(3.5e9, 8.0e9, 1e3)
     w = 2 * math.pi * f
     series = branch["r"] + 1j * w * branch["l"] + 1 / (1j * w * branch["c"])
     shunt = 1 / (1j * w * branch["shunt"]) * (1j * w * 1.0) / (1 / (1j * w * branch["shunt"]) + 1j * w)
@@ -69,7 +69,7 @@ def test_figures_against_hand_values(tmp_path):
 @pytest.mark.parametrize("change, missing, kept", [
     # Null near 3.2 GHz: the least |Z| sits on the first point of the sweep
     ({"c": 490e-15}, "f_zero_mhz", "f_pole_mhz"),
-    # Pole above 6 GHz: the greatest |Z| sits on the last point
+    # Pole above 8 GHz: the greatest |Z| sits on the last point
     ({"shunt": 60e-15}, "f_pole_mhz", "f_zero_mhz"),
 ])
 def test_extreme_at_an_end_of_the_sweep_is_not_printed(tmp_path, change, missing, kept):

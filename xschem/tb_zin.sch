@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Bench zin: impedance into node X of the notch from 3.5 to 6 GHz, If set through the mirror} 0 -320 0 0 0.3 0.3 {}
+T {Bench zin: impedance into node X of the notch from 3.5 to 8 GHz, If set through the mirror} 0 -320 0 0 0.3 0.3 {}
 C {devices/vsource.sym} 0 0 0 0 {name=Vdd value="\{vdd\}"}
 C {devices/gnd.sym} 0 30 0 0 {name=l1 lab=GND}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=p1 lab=vdd}
@@ -30,13 +30,13 @@ C {devices/code_shown.sym} 0 120 0 0 {name=control only_toplevel=true value="
 op
 let if_ma = i(Vsense) * 1000
 print if_ma
-ac lin 2501 3.5e9 6e9
+ac lin 4501 3.5e9 8e9
 let step = 1e6
 let last = length(frequency) - 1
 let zsq = real(v(x)) * real(v(x)) + imag(v(x)) * imag(v(x))
 let ysq = 1 / zsq
-meas ac f_grid_zero min_at zsq from=3.5e9 to=6e9
-meas ac f_grid_pole max_at zsq from=3.5e9 to=6e9
+meas ac f_grid_zero min_at zsq from=3.5e9 to=8e9
+meas ac f_grid_pole max_at zsq from=3.5e9 to=8e9
 * Parabolas through the three grid points about each extreme; |Z|^2 is one near the null
 * and 1/|Z|^2 near the pole. An extreme at an end of the sweep has no such parabola, so
 * its figures are not printed.

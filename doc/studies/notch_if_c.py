@@ -6,7 +6,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "tests"))
 
 import branch_sim  # noqa: E402
-from hootir import notch  # noqa: E402
+from hootir import notch, spiral_capacitance  # noqa: E402
 from hootir.sizes import read_sizes  # noqa: E402
 from hootir.tables import Tables  # noqa: E402
 
@@ -15,7 +15,7 @@ TOLERANCE_OHM = 0.002
 
 corners = notch.read_corners(ROOT / "signoff" / "irlna.limits.toml")
 model = notch.Notch(Tables(ROOT / "build" / "tables"), read_sizes(ROOT / "design" / "sizes.toml"),
-                    corners)
+                    corners, spiral_capacitance.load(ROOT / "models" / "spiral_capacitance.toml"))
 work = Path(tempfile.mkdtemp(prefix="notch_if_c_"))
 
 print("corner, tool If_c (mA), tool null (MHz), ngspice If_c (mA), ngspice null (MHz), "
