@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This is the project's table of the design-review findings. It has one row for every finding of the design review (R1 to R15) and for the four cases of its second review (S1 to S4). Each row gives the failing case, the fix that the plan now carries and the test or run that covers the finding. The state column tells how far that test is. A *built* finding has its test in place. A *part built* finding has one part under test, and the rest waits for the step named in its row. A *not built* finding waits for the step named in its row, and it stands in signoff/pending under the row named there. A *known miss* is a test that runs and is marked as an expected failure, listed under Known misses below.
+This is the project's table of the design-review findings. It has one row for every finding of the design reviews (R1 to R22) and for the four cases of the second review (S1 to S4). Each row gives the failing case, the fix that the plan now carries and the test or run that covers the finding. The state column tells how far that test is. A *built* finding has its test in place. A *part built* finding has one part under test, and the rest waits for the step named in its row. A *not built* finding waits for the step named in its row, and it stands in signoff/pending under the row named there. A *known miss* is a test that runs and is marked as an expected failure, listed under Known misses below.
 
 Severity uses two grades. A finding is *high* when the block fails its specification or a result is silently wrong. It is *medium* when a figure is wrong but a later check would catch it.
 
@@ -28,7 +28,7 @@ Findings
      - Cgd and Cgb of Mn shunt the gate instead of sitting in series with Cf, because its drain is at AC ground, and the null falls at 3.79 GHz where Eqs. (2) and (4) put 4.25 GHz (400 um Mn, Cf 0.93 pF, If 0.35 mA). The follower's capacitances are not reciprocal (Cgs 316 fF against Csg 187 fF for 50 um, L 1 um), and Eq. (5) gives 5.03 GHz for a null at 4.235 GHz while Eq. (2) predicts 28 ohm of negative resistance where 16.5 ohm is cancelled.
      - high
      - Eqs. (2) to (6) are reported beside the branch model with their error and size nothing. Sizing uses the admittance of the real branch, built from the tables' small-signal data of Mn with Cf, the tail and the end capacitances of Lf, and corrected once against an ngspice .ac run of the drawn branch.
-     - ``tests/test_notch.py::test_r2_branch_against_ngspice`` runs the bare branch from design/sizes.toml with its tail at the tool's If_c in ngspice at tt, slow_hot and fast_cold, and holds the tool's null within 0.5 % (it reads 0.19 to 0.20 % low) and the simulated real part within 1 ohm (-0.024 to -0.031 ohm). ``test_drain_choice_against_ngspice`` does the same for both drain choices at tt, null and null impedance. ``test_equations_against_hand_values`` holds Eqs. (2) to (6) against a hand calculation. `hootir notch` reports the paper's model beside the branch (doc/notch.md). The correction from the drawn branch is not built (row ``hootir:tool:correction``).
+     - ``tests/test_notch.py::test_r2_branch_against_ngspice`` runs the bare branch from design/sizes.toml with its tail at the tool's If_c in ngspice at tt, slow_hot and fast_cold, and holds the tool's null within 0.5 % (it reads 0.20 to 0.24 % low) and the simulated real part within 1 ohm (-0.028 to -0.034 ohm). ``test_drain_choice_against_ngspice`` does the same for both drain choices at tt, null and null impedance. ``test_equations_against_hand_values`` holds Eqs. (2) to (6) against a hand calculation. `hootir notch` reports the paper's model beside the branch (doc/notch.md). The correction from the drawn branch is not built (row ``hootir:tool:correction``).
      - part built
    * - R3
      - The same branch at 0.34 mA has its null at 4.235 GHz and -0.02 ohm as one ng 8 device, at 4.295 GHz and +82 ohm with rfmode 1, and at 4.225 GHz and +40 ohm as eight single-finger RF instances.
@@ -40,14 +40,14 @@ Findings
      - The kit's PCell, Magic's generator and the LVS deck read inductor2's d as the inner opening. A 5 nH spiral of 3 turns, 10 um wide at 2.1 um spacing, is 315 um outside and 247 um inside, and 315 um written as d draws about 6.7 nH and moves the notch to about 3.7 GHz.
      - high
      - design/sizes.toml stores the kit's d. One function converts between inner and outer diameter for the tool, the layout generator and the model.
-     - ``tests/test_model_lib.py::test_r4_lf_through_sizes_schematic_and_layout`` takes the 5 nH Lf from design/sizes.toml (d 259.97 um, from ``hootir spiral``), finds the same d on the XLf line of xschem/notch.spice, reads the d that the kit's LVS deck measured in the sign-off run (260.022 um), and runs the committed model at that d in ngspice: 5.0008 nH, within 2 % of 5 nH. ``tests/test_inductor.py::test_first_cut_diameters`` holds the conversion (247 um inside is 315.4 um outside), and ``tests/test_layout.py::test_bad_spiral_sizes_stop_without_gds`` stops a d that the PCell would silently raise.
+     - ``tests/test_model_lib.py::test_r4_lf_through_sizes_schematic_and_layout`` takes the 3 nH Lf from design/sizes.toml (d 167.5 um, from ``hootir spiral``), finds the same d on the XLf line of xschem/notch.spice, reads the d that the kit's LVS deck measured in the sign-off run (167.552 um), and runs the committed model at that d in ngspice: 3.0008 nH, within 2 % of 3 nH. ``tests/test_inductor.py::test_first_cut_diameters`` holds the conversion (247 um inside is 315.4 um outside), and ``tests/test_layout.py::test_bad_spiral_sizes_stop_without_gds`` stops a d that the PCell would silently raise.
      - built
    * - R5
      - A 5 nH TopMetal2 spiral has about 265 fF of metal capacitance to substrate. If the spirals are cut out and their capacitance lives only in the model, the extracted netlist holds roughly a quarter of what Magic finds and pex fails. Magic in fact finds far less on the kit's cell: it takes the PCell's no-fill layers as blockages of the edge fields and counts the area alone (96 fF for the first-cut spiral, 236 fF on the metal alone).
      - medium
      - The project's extraction keeps each spiral's metal capacitance as wiring capacitors at its terminals, and the extracted inductor2 instances turn the model's own oxide capacitance off to avoid counting it twice. The extraction must hold at least half of the capacitance that Magic finds.
-     - The sign-off's pex item passes on notch with the project's netlist (343.8 fF against Magic's 152.4 fF). ``tests/test_extraction.py::test_r5_extraction_against_magic_from_the_signoff_run`` reads Magic's netlist from the sign-off run and holds the difference to the model's edge term within 3 fF. ``tests/test_model_lib.py::test_end_capacitance_against_hand_value`` checks the model's end capacitors. Which edge term is right (290 fF by hootir against what Magic's rules give on the metal alone) stays open under ``hootir:tool:inductor``.
-     - part built
+     - The sign-off's pex item passes on notch with the project's netlist (256.9 fF against Magic's 198.3 fF in the sign-off run that doc/notch.md names). ``tests/test_extraction.py::test_r5_extraction_against_magic_from_the_signoff_run`` reads Magic's netlist from the sign-off run and holds the difference to what the field solve adds to the spiral's area term within 3 fF. ``tests/test_model_lib.py::test_end_capacitance_against_hand_value`` checks the model's end capacitors. The capacitance itself is R16's.
+     - built
    * - R6
      - With k = 0.02 between Lg and Lo, S11 at 5.25 GHz moves from -13.5 dB to -8.8 dB. Two 180 um spirals 250 um apart have k near 0.9 %.
      - high
@@ -88,7 +88,7 @@ Findings
      - With the metal's temperature coefficient, If_c is 0.130 mA at fast_cold and 0.749 mA at slow_hot, while the loop oscillates at fast_cold near 0.35 to 0.40 mA at Q = 10 and 0.20 to 0.25 mA at Q = 14. The rule needs If_osc of at least 0.94 mA, so the tool stops and nothing builds.
      - high
      - If comes from the on-chip generator notch_bias, scaled by the binary setting nset[2:0]. The tool picks the generator's law, and the range is checked in setting units. No law alone opens the range on the first cut (at best 1.45 is needed at slow_hot against 0.63 allowed, in tt units). The tool therefore searches the law together with damping inside the loop, partial cancellation and the branch itself. Where no combination opens the range, the stability and image-rejection rows stay pending with the best range found.
-     - If_c at every corner with the metal's temperature coefficient is built: `hootir notch` gives 0.185 mA at fast_cold, 0.404 mA at tt and 0.755 mA at slow_hot at Q = 10 on the present sizes, and ``tests/test_notch.py::test_r2_branch_against_ngspice`` holds it against ngspice at all three corners. ``test_spiral_resistance_follows_the_metal`` holds the spiral's loss at -40 C and 85 C against hand values. If_osc, the search, the cell notch_bias and its bias bench, which prints the nominal and maximum currents at every corner, wait for the notch bias step. The range itself is judged by the image_rejection row at the nominal setting and by the notch_settling row at the maximum setting (rows ``hootir:tool:notch_solve``, ``hootir:tool:notch_bias_search``, ``hootir:cell:notch_bias`` and ``hootir:bench:bias``).
+     - If_c at every corner with the metal's temperature coefficient is built: `hootir notch` gives 0.163 mA at fast_cold, 0.352 mA at tt and 0.650 mA at slow_hot at Q = 10 on the present sizes, and ``tests/test_notch.py::test_r2_branch_against_ngspice`` holds it against ngspice at all three corners. ``test_spiral_resistance_follows_the_metal`` holds the spiral's loss at -40 C and 85 C against hand values. If_osc, the search, the cell notch_bias and its bias bench, which prints the nominal and maximum currents at every corner, wait for the notch bias step. The range itself is judged by the image_rejection row at the nominal setting and by the notch_settling row at the maximum setting (rows ``hootir:tool:notch_solve``, ``hootir:tool:notch_bias_search``, ``hootir:cell:notch_bias`` and ``hootir:bench:bias``).
      - part built
    * - R13
      - With If at each corner's If_c the null falls at 4.142 GHz at slow_hot and 4.397 GHz at fast_cold, and image rejection is 14.8 and 17.5 dB (16.8 and 21.0 dB at the best If). Counting Lf's end capacitance at the gate instead pushes If_c to 2.17 mA at slow_hot and the fast_cold supply to 8.57 mA.
@@ -107,6 +107,48 @@ Findings
      - high
      - L, the leads and the couplings all come from one partial-inductance sum of the drawn geometry with the metal's thickness. The current-sheet expression is the first guess of the inverse and is reported beside the sum.
      - ``tests/test_inductor.py::test_circular_loop_of_round_wire`` holds the sum within 1 % of the closed form (0.05 % found). ``test_sum_against_current_sheet`` holds the first-cut Lf at zero thickness within 3 % of the expression (4.857 against 4.999 nH, 2.84 %) and prints the two at 3 um (4.706 nH). The drawn Lf takes its d from the sum, and R4's test covers it. The null of the drawn notch against the image waits for the centring (row ``hootir:tool:centring``).
+     - built
+   * - R16
+     - The 3 nH Lf (3 turns of 10 um TopMetal2, 2.1 um apart, d 167.5 um) carries 203.4 fF to the substrate when every edge of every turn counts at Magic's perimeter rate, although an edge that faces the next turn 2.1 um away sees that turn. The sign-off simulates the project's extraction with the model's value, so it cannot see the error, which moves the null by more than twice the passing window.
+     - high
+     - The capacitance comes from FastCap2 on the segments of the inductance sum, at the heights and permittivities of the kit's ITF stack, with the passivation and air above the metal as dielectric interfaces and a ground plane by images. The model file and the project's extraction take it from a fit in d, and the edge count stays in the report beside it.
+     - ``tests/test_capacitance.py::test_strip_against_microstrip_in_one_dielectric`` (an 800 um strip against Hammerstad and Jensen, within 5 %) and ``test_plate_against_parallel_plate_with_edge_term`` (a 300 um plate 6 um up, within 5 %) hold the solver's units and edges. From the committed file, ``tests/test_spiral_capacitance.py`` holds the mesh refinement of Lf under 2 %, the solve between the area term and the edge count, the oxide-everywhere bound above the solve, and the turns alone against one wide strip within 10 %. Missing and garbled stack files, a layer the stack does not hold and a mesh count of zero end in errors with nothing written (``tests/test_stack.py``, ``tests/test_spiral_capacitance.py``).
+     - built
+   * - R17
+     - Lf of 2005 um of 10 um TopMetal2 has about 2.2 ohm at DC from the kit's 11 mohm per square, against 99 ohm of reactance at 5.25 GHz, so the metal alone allows a Q near 45, and near 38 with the skin depth. A maximum setting that is safe at Q = 14 may oscillate on a better spiral.
+     - high
+     - If_osc is also solved at the metal's ceiling Q at -40 C and the margin there is reported, with oscillation a listed miss. A kit resistor in series with Lf joins the levers of the notch bias.
+     - Not built. The notch bias step brings the ceiling Q of Lf against a hand calculation within 10 % and the margin at that Q (row ``hootir:tool:notch_solve``).
+     - not built
+   * - R18
+     - At each corner's If_c the branch's null lies at 4212.9, 4309.0 and 4447.8 MHz, so a rejection of 20 dB cannot pass at fast_cold before centring, and centring then moves the maximum setting against a range only about 20 % wide.
+     - high
+     - The bias search centres every candidate in the model before it judges it, and every correction round solves If_osc again and fails if the range closes.
+     - Not built. The notch bias and centring steps bring it (rows ``hootir:tool:notch_bias_search``, ``hootir:tool:centring`` and ``hootir:tool:correction``).
+     - not built
+   * - R19
+     - The smaller-Lf lever, the stage spirals and the model file's fit in d all need capacitances for geometry that was never solved, and a fall-back to the edge count repeats R16.
+     - high
+     - Each family of width, spacing and turns in design/spiral_families.toml is solved at five openings from the least the PCell draws to the 300 um limit of the inverse and fitted by a quadratic in d. A d outside that range, or a family not solved, is an error. Each drawn spiral is solved at its own d and held to the fit within 2 %.
+     - ``tests/test_spiral_capacitance.py::test_opening_above_the_solved_range_is_an_error``, ``test_opening_below_the_solved_range_is_an_error`` and ``test_family_not_solved_is_an_error`` for the lookup, ``tests/test_model_lib.py::test_family_without_solved_capacitance_is_an_error`` and ``test_opening_below_the_solved_range_is_an_error`` for the model file, ``tests/test_extraction.py::test_command_writes_nothing_on_a_bad_pin_file`` for the extraction, and ``test_drawn_solve_just_inside_and_past_the_fit_limit`` for the 2 % hold.
+     - built
+   * - R20
+     - 15 ohm in series with Cn moved If_osc at fast_cold by half in R12, and the only stage-1 check, a positive input resistance, cannot see the loop behind the cascode.
+     - high
+     - Stage sizing solves If_osc and the range again on the sized node X and rebuilds the notch with the new Cn.
+     - Not built. The stage sizing brings it (row ``hootir:tool:sizing``).
+     - not built
+   * - R21
+     - ``signoff validate`` stops with "the [[spec]] row 'notch_spread' needs a name of its own" when the project adds a row of that name, so the whole sign-off run ends in an error.
+     - medium
+     - The notch cell's spread is the project's row notch_null_spread on zin.f_zero_mhz, and the specification's row notch_spread stays pending until the LNA's notch bench exists.
+     - Not built. The spread step adds the row (rows ``hootir:tool:mismatch`` and ``hootir:study:spread``).
+     - not built
+   * - R22
+     - Three solves of Lf in pytest, one of them with every mesh count doubled, would take a quarter of an hour or more, and a hand check of the turns against a solve that holds the leads compares unlike things.
+     - medium
+     - The generator (``make spiral-cap``) runs the refinement, the bound and the turns alone once and commits them with the stack's sha256 and the mesh settings. The build checks that the file still belongs to the stack, the mesh counts, the families and the drawn spirals, and pytest reads it. pytest runs FastCap2 only on the strip, the plate and a small one-turn family with a coarse mesh.
+     - ``tests/test_spiral_capacitance.py``: ``test_committed_file_belongs_to_this_design``, ``test_another_stack_is_stale``, ``test_other_mesh_counts_are_stale``, ``test_changed_geometry_is_stale``, ``test_changed_solids_are_stale``, ``test_stack_merged_otherwise_is_stale`` and ``test_check_command_on_changed_sizes``. The whole of ``tests/test_capacitance.py`` and ``tests/test_spiral_capacitance.py`` runs in under a minute.
      - built
    * - S1
      - A loop at -8 ohm net grows from a 10 mV kick to a 300 mV limit cycle in 8 ns. Both windows then read 300 mV and the ratio is 1.00, which meets the limit (ratios of 1.0003 and 1.00001 in the study `Ring-down ratio of a limit cycle <studies/ring_ratio_limit_cycle.md>`__).
@@ -147,5 +189,5 @@ Known misses
      - Magic's extraction of notch_core holds Mn as 72 single-finger instances with drawn diffusion areas, Mr as 2 and Mt as 8. The schematic and the plan's device form hold one instance with ng fingers.
      - The simulated netlist does not carry the chosen form, so R3 is open for notch_core. The test is marked as an expected failure (xfail, strict) and stands in signoff/pending as ``hootir:form:notch_core``.
    * - ``tests/test_notch.py::test_r3_extracted_core_against_the_branch_model``
-     - At tt and the tool's If_c of 0.4042 mA, the extracted notch_core with the spiral model puts the null at 4067.4 MHz and +1.45 ohm, where the branch model puts it at 4309.0 MHz and 0 ohm. The limit is 20 MHz and 1 ohm.
+     - At tt and the tool's If_c of 0.3519 mA, the extracted notch_core with the spiral model puts the null at 4246.9 MHz and +1.55 ohm, where the branch model puts it at 4524.9 MHz and 0 ohm. The limit is 20 MHz and 1 ohm.
      - The extraction's 72 single-finger instances of Mn each carry the model's fixed capacitance, and the wiring adds about 50 fF at the gate. The correction from the drawn branch (row ``hootir:tool:correction``) is the step that sizes against this. The test is marked as an expected failure (xfail, strict) and stands in signoff/pending as ``hootir:form:notch_core``.
