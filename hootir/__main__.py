@@ -90,14 +90,19 @@ def _spiral(arguments):
               f"{edges * 1e15:.1f} fF by the edge count")
 
 
+def _stale(path, sizes, families, itf):
+    """The committed field solves and every way in which they no longer belong."""
+    table = spiral_capacitance.load(path)
+    return table, spiral_capacitance.stale(
+        table, stack.read_itf(itf), capacitance.Mesh(), spiral_capacitance.read_families(families),
+        model_lib.drawn_spirals(read_sizes(sizes)))
+
+
 def _solves(arguments):
     """The committed field solves, refused when they no longer belong to the kit's stack,
     the mesh counts, the families and the drawn spirals of the sizes."""
-    table = spiral_capacitance.load(arguments.capacitance)
     sizes = getattr(arguments, "sizes", None) or "design/sizes.toml"
-    problems = spiral_capacitance.stale(
-        table, stack.read_itf(stack.kit_itf()), capacitance.Mesh(),
-        spiral_capacitance.read_families(FAMILIES), model_lib.drawn_spirals(read_sizes(sizes)))
+    table, problems = _stale(arguments.capacitance, sizes, FAMILIES, stack.kit_itf())
     if problems:
         raise spiral_capacitance.SpiralCapacitanceError(
             f"{arguments.capacitance} is stale ({problems[0]}): make spiral-cap")
@@ -120,11 +125,8 @@ def _spiral_cap(arguments):
 
 
 def _check_spiral_cap(arguments):
-    table = spiral_capacitance.load(arguments.capacitance)
-    problems = spiral_capacitance.stale(
-        table, stack.read_itf(arguments.itf), capacitance.Mesh(),
-        spiral_capacitance.read_families(arguments.families),
-        model_lib.drawn_spirals(read_sizes(arguments.sizes)))
+    _, problems = _stale(arguments.capacitance, arguments.sizes, arguments.families,
+                         arguments.itf)
     for problem in problems:
         print(f"hootir: {arguments.capacitance}: {problem}", file=sys.stderr)
     if problems:

@@ -1,6 +1,5 @@
 import math
 import numbers
-import re
 from dataclasses import dataclass
 
 import numpy as np
@@ -373,18 +372,8 @@ def _area(polygon):
 
 
 def _keep_left(polygon, start, end):
-    """Part of a convex polygon on the left of the line from start to end."""
-    kept = []
-    count = len(polygon)
-    for k in range(count):
-        here, there = polygon[k], polygon[(k + 1) % count]
-        side_here = (end[0] - start[0]) * (here[1] - start[1]) - (end[1] - start[1]) * (here[0] - start[0])
-        side_there = (end[0] - start[0]) * (there[1] - start[1]) - (end[1] - start[1]) * (there[0] - start[0])
-        if side_here >= 0:
-            kept.append(here)
-        if (side_here >= 0) != (side_there >= 0):
-            share = side_here / (side_here - side_there)
-            kept.append(here + share * (there - here))
+    """Part of a convex polygon on the left of the line from start to end, or None."""
+    kept = inductor.clip_left([tuple(point) for point in polygon], tuple(start), tuple(end))
     return np.array(kept) if len(kept) >= 3 else None
 
 
@@ -489,6 +478,22 @@ def _surface(fastcap2, shapes, sign, name=None):
     return surface
 
 
+def merged_stack(stack, top_um, oxide_everywhere=False):
+    """The series permittivity from the substrate to top_um, the permittivity over the
+    top, and the interfaces above it as (height, below, above), where it changes."""
+    try:
+        below = stack.permittivity_between(0.0, top_um)
+        layers = [] if oxide_everywhere else stack.layers_above(top_um)
+    except StackError as error:
+        raise CapacitanceError(str(error)) from None
+    interfaces, under = [], below
+    for bottom, _, permittivity in layers:
+        if permittivity != under:
+            interfaces.append((bottom, under, permittivity))
+        under = permittivity
+    return below, (layers[0][2] if layers else below), interfaces
+
+
 def problem_of(segment_list, stack, mesh, oxide_everywhere=False):
     """Panels of a solve: (conductor shapes by permittivity, interfaces as (height, below,
     above, shapes), the merged permittivity, the top of the metal)."""
@@ -497,27 +502,20 @@ def problem_of(segment_list, stack, mesh, oxide_everywhere=False):
     segment_list = list(segment_list)
     solids = spiral_solids(segment_list, stack, mesh)
     top = max(solid.top_um for solid in solids)
-    try:
-        below = stack.permittivity_between(0.0, top)
-        layers = [] if oxide_everywhere else stack.layers_above(top)
-    except StackError as error:
-        raise CapacitanceError(str(error)) from None
+    below, over_top, heights = merged_stack(stack, top, oxide_everywhere)
 
     panels, senses = conductor_panels(solids)
-    over_top = layers[0][2] if layers else below
     on_top = (senses == 1) & (np.abs(panels[:, 0, 2] - top) <= TOLERANCE_UM)
     permittivities = np.where(on_top, over_top, below)
     conductors = {float(value): _shapes(panels[permittivities == value])
                   for value in np.unique(permittivities)}
 
     finest = min(segment.width_um for segment in segment_list) / mesh.across
-    interfaces, under = [], below
-    for bottom, _, permittivity in layers:
-        if permittivity != under:
-            cells = interface_cells(solids, bottom, finest, mesh,
-                                    holes=abs(bottom - top) <= TOLERANCE_UM)
-            interfaces.append((bottom, under, permittivity, _shapes(_cell_shapes(cells, bottom))))
-        under = permittivity
+    interfaces = []
+    for height, under, over in heights:
+        cells = interface_cells(solids, height, finest, mesh,
+                                holes=abs(height - top) <= TOLERANCE_UM)
+        interfaces.append((height, under, over, _shapes(_cell_shapes(cells, height))))
     return conductors, interfaces, below, top
 
 
@@ -556,9 +554,10 @@ def _child(connection, function, arguments):
     connection.close()
 
 
-def isolated(calls, jobs=1):
+def isolated(calls, jobs=1, labels=None):
     """Results of every (function, arguments) in calls, each in a forked process of its
-    own, at most jobs at a time, in the order of calls.
+    own, at most jobs at a time, in the order of calls. A failure names its call by
+    its label.
 
     fastcap2 keeps state between solves in static memory and can leave the heap
     damaged, so every solve runs in its own process, and a process that does not
@@ -599,8 +598,8 @@ def isolated(calls, jobs=1):
                 failure = f"the solver failed: {answer[1]}"
             else:
                 results[index] = answer[1]
-            if failure and len(calls) > 1:
-                failure = f"call {index + 1} of {len(calls)}: {failure}"
+            if failure and labels:
+                failure = f"{labels[index]}: {failure}"
     for index, process in running.values():
         process.kill()
         process.join()
@@ -634,22 +633,12 @@ def solve_many(cases, jobs=1, labels=None):
         calls.append((_solve_here, (segment_list, stack, mesh, bool(oxide_everywhere))))
     labels = labels or [f"case {index + 1}" for index in range(len(calls))]
     results = []
-    for index, answer in enumerate(_answers(calls, jobs, labels)):
+    for label, answer in zip(labels, isolated(calls, jobs, labels)):
         try:
             results.append(result_of(answer))
         except CapacitanceError as error:
-            raise CapacitanceError(f"{labels[index]}: {error}") from None
+            raise CapacitanceError(f"{label}: {error}") from None
     return results
-
-
-def _answers(calls, jobs, labels):
-    try:
-        return isolated(calls, jobs)
-    except CapacitanceError as error:
-        match = re.match(r"call (\d+) of \d+: (.*)", str(error))
-        if match:
-            raise CapacitanceError(f"{labels[int(match.group(1)) - 1]}: {match.group(2)}") from None
-        raise
 
 
 def result_of(answer):

@@ -871,7 +871,7 @@ def resistance_at(r27_ohm, temp_c):
     return resistance * (1 + TOPMETAL2_TC1 * (temperature - REFERENCE_C))
 
 
-def _clip(polygon, edge_start, edge_end):
+def clip_left(polygon, edge_start, edge_end):
     """Part of a convex polygon left of a directed edge."""
     (x0, y0), (x1, y1) = edge_start, edge_end
 
@@ -902,7 +902,7 @@ def _overlap(first, second):
     for edge_start, edge_end in zip(lower, lower[1:] + lower[:1]):
         if not shared:
             return 0.0, 0.0
-        shared = _clip(shared, edge_start, edge_end)
+        shared = clip_left(shared, edge_start, edge_end)
     if len(shared) < 3:
         return 0.0, 0.0
     area = abs(sum(x0 * y1 - x1 * y0 for (x0, y0), (x1, y1)

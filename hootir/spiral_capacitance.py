@@ -204,16 +204,11 @@ def mesh_settings(mesh):
             "asymmetry_limit": capacitance.ASYMMETRY_LIMIT}
 
 
-def stack_values(stack, mesh):
+def stack_values(stack):
     """The merged permittivity and the interfaces that a solve of the families sees."""
-    top = stack.conductor("TopMetal2").top_um
-    below = stack.permittivity_between(0.0, top)
-    interfaces, under = [], below
-    for bottom, _, permittivity in stack.layers_above(top):
-        if permittivity != under:
-            interfaces.append([bottom, under, permittivity])
-        under = permittivity
-    return {"permittivity_below": below, "interfaces": interfaces}
+    below, _, interfaces = capacitance.merged_stack(stack, stack.conductor("TopMetal2").top_um)
+    return {"permittivity_below": below,
+            "interfaces": [list(interface) for interface in interfaces]}
 
 
 def _stack_name(stack):
@@ -371,8 +366,8 @@ def stale(table, stack, mesh, families, drawn):
         found.append(f"it was solved on another stack (sha256 {data['stack'].get('sha256')}, "
                      f"the kit's {stack.digest})")
     try:
-        values = stack_values(stack, mesh)
-    except StackError as error:
+        values = stack_values(stack)
+    except (StackError, capacitance.CapacitanceError) as error:
         raise SpiralCapacitanceError(str(error)) from None
     held = {key: data["stack"].get(key) for key in values}
     if held != values:
