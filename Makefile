@@ -23,14 +23,14 @@ $(VENV): pyproject.toml
 	.venv/bin/pip install -q --no-deps -e .
 	touch $@
 
-.PHONY: all schematics layout extraction models spiral-cap benches tables test-table plots signoff \
-	test clean
+.PHONY: all schematics layout extraction models spiral-cap bias-search benches tables test-table plots \
+	signoff test clean
 
 all: schematics layout extraction models benches
 
 # SCHEMATICS
 XSCHEM_BUILD := build/xschem
-CELLS := notch_core notch
+CELLS := notch_core notch notch_bias
 VIEWS := $(foreach cell,$(CELLS),$(cell).sch $(cell).sym $(cell).spice)
 VIEW_SOURCES := $(SIZES) $(wildcard xschem/templates/*.j2) $(wildcard hootir/*.py)
 XSCHEM_HOME := $(or $(HOME),$(CURDIR)/build/home)
@@ -119,12 +119,12 @@ build/models/inductor2.spice: $(SIZES) $(CAPACITANCE_CHECKED) hootir/model_lib.p
 models: build/models/inductor2.spice
 
 # BENCHES
-BENCHES := build/benches/tb_core.spice build/benches/tb_zin.spice
+BENCHES := build/benches/tb_core.spice build/benches/tb_zin.spice build/benches/tb_bias.spice
 
 benches: $(BENCHES)
 
 # The testbench finds the cell symbols in xschem/, so that folder joins xschem's library path.
-build/benches/%.spice: xschem/%.sch xschem/notch_core.sym xschem/notch.sym
+build/benches/%.spice: xschem/%.sch xschem/notch_core.sym xschem/notch.sym xschem/notch_bias.sym
 	mkdir -p "$(XSCHEM_HOME)/.xschem" $(@D)
 	rm -f $@
 	HOME="$(XSCHEM_HOME)" xschem --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
@@ -164,6 +164,25 @@ test-table:
 plots: tables | $(VENV)
 	$(PYTHON) -m hootir plot --tables $(TABLE_DIR) --out build/plots
 
+# BIAS SEARCH
+# The search judges a few thousand candidates, about a minute on six workers, so its choice
+# is committed. The build checks that the choice still follows from the design file, the
+# sizes, the tables and the spiral solves, and still passes; make bias-search runs it again.
+DESIGN := design/irlna.toml
+CHOICE := design/notch_bias.toml
+BIAS_CHECKED := build/design/notch_bias.checked
+
+$(BIAS_CHECKED): $(CHOICE) $(DESIGN) $(SIZES) $(CAPACITANCE_CHECKED) \
+		$(TABLE_CORNERS:%=$(TABLE_DIR)/%.npz) $(wildcard hootir/*.py) | $(VENV)
+	$(PYTHON) -m hootir check-bias --choice $(CHOICE) --design $(DESIGN) --sizes $(SIZES) \
+		--tables $(TABLE_DIR) --capacitance $(CAPACITANCE)
+	mkdir -p $(@D)
+	touch $@
+
+bias-search: $(CAPACITANCE_CHECKED) tables | $(VENV)
+	$(PYTHON) -m hootir bias-search --design $(DESIGN) --sizes $(SIZES) --tables $(TABLE_DIR) \
+		--capacitance $(CAPACITANCE) --jobs $(JOBS) --out $(CHOICE)
+
 # SIGN-OFF
 signoff: all
 	signoff run signoff/irlna.toml
@@ -180,7 +199,7 @@ $(SIGNOFF_REPORT): build/layout/notch.gds build/extraction/notch.spice build/xsc
 		signoff/irlna.toml
 	signoff run signoff/irlna.toml --only lvs,pex
 
-test: build/extracted/notch_core.spice $(SIGNOFF_REPORT) tables | $(VENV)
+test: build/extracted/notch_core.spice $(SIGNOFF_REPORT) tables $(BIAS_CHECKED) | $(VENV)
 	$(PYTHON) -m pytest -q
 
 clean:

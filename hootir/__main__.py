@@ -2,8 +2,8 @@ import argparse
 import sys
 from pathlib import Path
 
-from hootir import (capacitance, extraction, form, inductor, model_lib, notch, render,
-                    spiral_capacitance, stack, tables)
+from hootir import (bias_search, capacitance, extraction, form, generator, inductor, model_lib,
+                    network, nodex, notch, render, spiral_capacitance, stack, tables)
 from hootir.sizes import SizesError, layout_params, read_sizes
 
 
@@ -167,6 +167,41 @@ def _notch(arguments):
         _write_whole(Path(arguments.out), text)
 
 
+def _bias_search(arguments):
+    sizes = read_sizes(arguments.sizes)
+    search, grid = bias_search.build(arguments.design, sizes, tables.Tables(arguments.tables),
+                                     arguments.limits, _solves(arguments))
+    print(f"judging {grid.count()} candidates with {arguments.jobs} workers")
+    result = bias_search.run(search, grid, arguments.jobs)
+    result["inputs"] = bias_search.fingerprint(arguments.design, arguments.sizes,
+                                               arguments.capacitance)
+    print(f"{result['passed']} of {result['count']} pass; the least cost is "
+          f"{bias_search.summary(result['pick'])}")
+    for name, cost in result["lever_costs"].items():
+        print(f"  {name}: {'not judged' if cost is None else f'{cost:+.2f} dB'}")
+    for item in result["stability"]:
+        osc = "none in the tables' range" if item.if_osc_a is None else (
+            f"If_osc {item.if_osc_a * 1e3:.4f} mA (setting {item.setting:.1f}) at "
+            f"{item.ring_hz / 1e6:.1f} MHz, {item.margin:+.1%} over the maximum")
+        print(f"  {item.label}: maximum {item.if_maximum_a * 1e3:.4f} mA, {osc}")
+    _write_whole(Path(arguments.out), bias_search.render(result, search))
+
+
+def _check_bias(arguments):
+    search, _ = bias_search.build(arguments.design, read_sizes(arguments.sizes),
+                                  tables.Tables(arguments.tables), arguments.limits,
+                                  _solves(arguments))
+    inputs = bias_search.fingerprint(arguments.design, arguments.sizes, arguments.capacitance)
+    problems = bias_search.check(arguments.choice, search, inputs)
+    for problem in problems:
+        print(f"hootir: {arguments.choice}: {problem}", file=sys.stderr)
+    if problems:
+        print(f"hootir: {arguments.choice} is stale: make bias-search", file=sys.stderr)
+        return 1
+    print(f"{arguments.choice} follows from its inputs and still passes")
+    return 0
+
+
 def _plot(arguments):
     from hootir import plot
 
@@ -179,7 +214,8 @@ def _parser():
     parser = argparse.ArgumentParser(prog="hootir", description="Sizing tool of the image-reject LNA.")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    command = commands.add_parser("schematic", help="write the .sch and .sym of notch_core and notch")
+    command = commands.add_parser("schematic", help="write the .sch and .sym of notch_core, notch "
+                                  "and notch_bias")
     command.add_argument("--sizes", default="design/sizes.toml")
     command.add_argument("--out", required=True, help="folder of the views")
     command.add_argument("--templates", help="folder of the jinja2 templates "
@@ -275,6 +311,27 @@ def _parser():
     command.add_argument("--out", help="markdown file of the table")
     command.set_defaults(run=_notch)
 
+    command = commands.add_parser("bias-search", help="search the notch generator's law with the "
+                                  "loop's levers, and write the choice")
+    command.add_argument("--design", default="design/irlna.toml")
+    command.add_argument("--sizes", default="design/sizes.toml")
+    command.add_argument("--tables", default="build/tables", help="folder of the tables")
+    command.add_argument("--limits", default="signoff/irlna.limits.toml")
+    command.add_argument("--capacitance", default=CAPACITANCE, help="committed field solves")
+    command.add_argument("--jobs", type=int, default=1, help="worker processes")
+    command.add_argument("--out", default="design/notch_bias.toml")
+    command.set_defaults(run=_bias_search)
+
+    command = commands.add_parser("check-bias", help="check that the committed choice of the "
+                                  "bias search still follows from its inputs")
+    command.add_argument("--choice", default="design/notch_bias.toml")
+    command.add_argument("--design", default="design/irlna.toml")
+    command.add_argument("--sizes", default="design/sizes.toml")
+    command.add_argument("--tables", default="build/tables", help="folder of the tables")
+    command.add_argument("--limits", default="signoff/irlna.limits.toml")
+    command.add_argument("--capacitance", default=CAPACITANCE, help="committed field solves")
+    command.set_defaults(run=_check_bias)
+
     command = commands.add_parser("plot", help="draw gm/ID and fT against current density")
     command.add_argument("--tables", default="build/tables", help="folder of the tables")
     command.add_argument("--corners", nargs="+", default=["tt", "slow_hot", "fast_cold"])
@@ -295,7 +352,8 @@ def main(argv=None):
     except (render.TemplateError, render.NetlistError, form.FormError, tables.TableError,
             extraction.ExtractionError, inductor.InductorError, model_lib.ModelError,
             notch.NotchError, capacitance.CapacitanceError, stack.StackError,
-            spiral_capacitance.SpiralCapacitanceError, OSError) as error:
+            spiral_capacitance.SpiralCapacitanceError, bias_search.SearchError, nodex.ChainError,
+            network.NetworkError, generator.GeneratorError, OSError) as error:
         print(f"hootir: {_one_line(error)}", file=sys.stderr)
         return 1
 

@@ -1,3 +1,4 @@
+import copy
 import math
 from dataclasses import dataclass
 from pathlib import Path
@@ -7,8 +8,9 @@ from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq, minimize_scalar
 
 from hootir import inductor
+from hootir.network import device_matrices
 from hootir.spiral_capacitance import SpiralCapacitanceError
-from hootir.tables import TERMINALS, TableError, load_toml
+from hootir.tables import CAPACITANCES, TERMINALS, TableError, load_toml
 
 # KIT VALUES
 # cap_cmim as the kit's capacitor library states it: the area term follows the cap corner,
@@ -137,26 +139,6 @@ def paper_zin(f_hz, l_h, ceq_f, cu_f):
 
 # DEVICES
 
-def _matrices(point):
-    """Conductance and capacitance matrices over g, d, s, b of one operating point.
-
-    The admittance between terminals is G + j w C, with Cij = -Im(Yij) / w in the table.
-    """
-    capacitance = np.empty((4, 4))
-    for i, row in enumerate(TERMINALS):
-        for j, column in enumerate(TERMINALS):
-            value = point[f"c{row}{column}"]
-            capacitance[i, j] = value if i == j else -value
-    drain, gate, source, bulk = (TERMINALS.index(name) for name in "dgsb")
-    conductance = np.zeros((4, 4))
-    conductance[drain, gate] = point["gm"]
-    conductance[drain, drain] = point["gds"]
-    conductance[drain, bulk] = point["gmb"]
-    conductance[drain, source] = -(point["gm"] + point["gds"] + point["gmb"])
-    conductance[source] = -conductance[drain]
-    return conductance, capacitance
-
-
 class OperatingPoints:
     """Operating points of the notch devices at the corners, from the tables."""
 
@@ -164,6 +146,7 @@ class OperatingPoints:
         self.tables = device_tables
         self.sizes = sizes
         self.corners = {corner.name: corner for corner in corners}
+        self.factor = 1.0  # width of Mn over the sizes' width
         self._mn = {}
         self._bias = {}
         for corner in corners:
@@ -173,17 +156,31 @@ class OperatingPoints:
                 raise NotchError(f"{table.path}: holds {process} at {temp} C, where corner "
                                  f"{corner.name} is {corner.process} at {corner.temp:g} C")
 
+    def scaled(self, mn_w_um):
+        """The same points with Mn of another width. A lookup scales with width at one current
+        density, so the resampled path of the sizes' Mn serves every width."""
+        other = copy.copy(self)
+        other.factor = mn_w_um / self.sizes["mn"]["w_um"]
+        other._bias = {}
+        return other
+
     def mn_path(self, name):
-        """Operating points of Mn against its source voltage, gate and drain at vdd."""
+        """Operating points of Mn of the sizes' width against its source voltage, gate and
+        drain at vdd."""
         if name not in self._mn:
             self._mn[name] = _MnPath(self.tables.corner(name), self.sizes["mn"], self.corners[name].vdd)
         return self._mn[name]
+
+    def span_a(self, name):
+        low, high = self.mn_path(name).span_a
+        return low * self.factor, high * self.factor
 
     def bias(self, name, if_a):
         """Mn, Mt and Mr at a tail current If, and the reference current that gives it."""
         key = (name, float(if_a))
         if key not in self._bias:
-            mn = self.mn_path(name).at(key[1])
+            mn = _scale(self.mn_path(name).at(key[1] / self.factor), self.factor)
+            mn["id"] = key[1]
             table = self.tables.corner(name)
             mt, mr = self.sizes["mt"], self.sizes["mr"]
             tail = table.point(mt["model"], mt["l_um"], mn["vs"], 0.0, id_w=key[1] / mt["w_um"],
@@ -192,6 +189,21 @@ class OperatingPoints:
                                  w_um=mr["w_um"])
             self._bias[key] = {"mn": mn, "mt": tail, "mr": mirror, "iref_a": mirror["id"]}
         return self._bias[key]
+
+
+def _scale(point, factor):
+    """A point of a device factor times as wide at the same current density."""
+    if factor == 1.0:
+        return dict(point)
+    scaled = {}
+    for name, value in point.items():
+        if name == "rg":
+            scaled[name] = value / factor
+        elif name in ("id", "gm", "gmb", "gds", "sid", "w_um") or name in CAPACITANCES:
+            scaled[name] = value * factor
+        else:
+            scaled[name] = value
+    return scaled
 
 
 class _MnPath:
@@ -253,7 +265,7 @@ def _two(y, i, j, value):
 
 
 def _four(y, point, nodes, w):
-    conductance, capacitance = _matrices(point)
+    conductance, capacitance = device_matrices(point)
     for i, row in enumerate(TERMINALS):
         for j, column in enumerate(TERMINALS):
             if nodes[row] is not None and nodes[column] is not None:
@@ -456,7 +468,7 @@ class Notch:
                                  (image_hz, POLE_TOP_HZ), least=False).f_hz
 
     def span(self, corner):
-        low, high = self.points.mn_path(corner.name).span_a
+        low, high = self.points.span_a(corner.name)
         return max(low, IF_SPAN_A[0]), min(high, IF_SPAN_A[1])
 
     def solve(self, case, model):

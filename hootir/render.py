@@ -4,11 +4,14 @@ from pathlib import Path
 
 import jinja2
 
-from hootir.sizes import cap_array, cap_dummies, finger_um
+from hootir.sizes import GENERATOR, SET_PINS, cap_array, cap_dummies, finger_um
 
 CELL = "notch_core"
 PORTS = {"notch_core": (("gate", "ipin"), ("inotch", "ipin"), ("vdd", "iopin"), ("vss", "iopin")),
-         "notch": (("x", "iopin"), ("inotch", "ipin"), ("vdd", "iopin"), ("vss", "iopin"))}
+         "notch": (("x", "iopin"), ("inotch", "ipin"), ("vdd", "iopin"), ("vss", "iopin")),
+         GENERATOR: (*((f"nset{k}", "ipin") for k in reversed(range(SET_PINS))),
+                     ("inotch", "opin"), ("vdd", "iopin"), ("vss", "iopin"))}
+SUPPLIES = ("vdd", "vss")
 DIRECTIONS = {"ipin": "in", "opin": "out", "iopin": "inout"}
 XSCHEM_VERSION = "3.4.7"
 KIT_LIBRARY = "sg13g2_pr"
@@ -17,6 +20,7 @@ KIT_LIBRARY = "sg13g2_pr"
 MOS_PINS = {"nmos": {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
             "pmos": {"D": (20, 30), "G": (-20, 0), "S": (20, -30), "B": (20, 0)}}
 CAP_PINS = {"c0": (0, -30), "c1": (0, 30)}
+RESISTOR_PINS = {"p": (0, -30), "m": (0, 30)}
 SPIRAL_PINS = {"p": (0, -30), "m": (0, 30), "sub": (30, 30)}
 CORE_PINS = {"gate": (-100, -20), "inotch": (-100, 20), "vdd": (0, -80), "vss": (0, 80)}
 
@@ -91,6 +95,24 @@ def _cap(name, w_um, l_um, nets, x, y):
             "attributes": _attributes(properties), "labels": labels, "line": line}
 
 
+def _resistor(name, resistor, nets, x, y):
+    # The body is the substrate, which the cell reaches through vss
+    properties = [("name", name),
+                  ("w", micrometres(resistor["w_um"])),
+                  ("l", micrometres(resistor["l_um"])),
+                  ("model", resistor["model"]),
+                  ("body", nets["body"]),
+                  ("spiceprefix", "X"),
+                  ("b", "0"),
+                  ("m", "1")]
+    labels = [(x + dx, y + dy, nets[pin], True) for pin, (dx, dy) in RESISTOR_PINS.items()]
+    values = dict(properties)
+    line = (f"X{name} {nets['p']} {nets['m']} {nets['body']} {resistor['model']} "
+            f"w={values['w']} l={values['l']} m=1 b=0")
+    return {"symbol": f"{KIT_LIBRARY}/{resistor['model']}.sym", "x": x, "y": y,
+            "attributes": _attributes(properties), "labels": labels, "line": line}
+
+
 def _spiral(name, spiral, nets, x, y):
     properties = [("name", name),
                   ("w", micrometres(spiral["w_um"])),
@@ -127,10 +149,67 @@ def _notch_placement(sizes):
                        DEVICE_PITCH, ROW_PITCH + 40)]}]
 
 
+def _pins(drain, gate, source, body):
+    return {"D": drain, "G": gate, "S": source, "B": body}
+
+
+def _generator_placement(sizes):
+    generator = sizes[GENERATOR]
+    unit, switch, binary = generator["unit"], generator["switch"], generator["legs"]["binary"]
+    fixed = generator["legs"]["fixed"]
+    groups = []
+
+    # Beta multiplier
+    y = 0
+    groups.append({"caption": "Ma and Mb, the NMOS pair, with Rs under the source of Mb", "y": y,
+                   "instances": [
+                       _mos("Ma", generator["ma"], _pins("ngate", "ngate", "vss", "vss"), 0, y),
+                       _mos("Mb", generator["mb"], _pins("pgate", "ngate", "source", "vss"),
+                            DEVICE_PITCH, y),
+                       _resistor("Rs", generator["rs"], {"p": "source", "m": "vss", "body": "vss"},
+                                 2 * DEVICE_PITCH, y)]})
+    y += ROW_PITCH
+    groups.append({"caption": "Mc and Md, the 1:1 PMOS mirror", "y": y,
+                   "instances": [
+                       _mos("Mc", generator["mc"], _pins("ngate", "pgate", "vdd", "vdd"), 0, y),
+                       _mos("Md", generator["md"], _pins("pgate", "pgate", "vdd", "vdd"),
+                            DEVICE_PITCH, y)]})
+
+    # Start-up
+    y += ROW_PITCH
+    groups.append({"caption": "Start-up, off once Ma conducts", "y": y,
+                   "instances": [
+                       _mos("Ms1", generator["ms1"], _pins("kick", "vss", "vdd", "vdd"), 0, y),
+                       _mos("Ms2", generator["ms2"], _pins("kick", "ngate", "vss", "vss"),
+                            DEVICE_PITCH, y),
+                       _mos("Ms3", generator["ms3"], _pins("pgate", "kick", "ngate", "vss"),
+                            2 * DEVICE_PITCH, y)]})
+
+    # Output mirror
+    y += ROW_PITCH
+    legs = [_mos("Mo", unit, _pins("inotch", "pgate", "vdd", "vdd"), 0, y,
+                 fixed * unit["w_um"], fixed * unit["ng"])]
+    for k, units in enumerate(binary):
+        legs.append(_mos(f"Mo{k}", unit, _pins(f"leg{k}", "pgate", "vdd", "vdd"),
+                         (k + 1) * DEVICE_PITCH, y, units * unit["w_um"], units * unit["ng"]))
+    groups.append({"caption": f"Output mirror, a fixed leg of {fixed} units and binary legs of "
+                              + ", ".join(map(str, binary[:-1])) + f" and {binary[-1]}",
+                   "y": y, "instances": legs})
+    y += ROW_PITCH
+    groups.append({"caption": "Switches of the binary legs, on with nset at vdd", "y": y,
+                   "instances": [
+                       _mos(f"Mw{k}", switch, _pins(f"leg{k}", f"nset{k}", "inotch", "vss"),
+                            (k + 1) * DEVICE_PITCH, y, units * switch["w_um"], units * switch["ng"])
+                       for k, units in enumerate(binary)]})
+    return groups
+
+
 def placement(sizes, cell=CELL):
     """Groups of instances of the schematic, each with a caption and its place."""
     if cell == "notch":
         return _notch_placement(sizes)
+    if cell == GENERATOR:
+        return _generator_placement(sizes)
     if cell != CELL:
         raise TemplateError(f"{cell}: no such cell")
     mn, mr, mt, cf = sizes["mn"], sizes["mr"], sizes["mt"], sizes["cf"]
@@ -205,14 +284,22 @@ def render_views(sizes, source, templates=None, cell=CELL):
     if cell not in PORTS:
         raise TemplateError(f"{cell}: no such cell")
     ports = PORTS[cell]
-    sides = [name for name, _ in ports if name not in ("vdd", "vss")]
+    # Outputs stand on the right of the symbol, other signals on the left
+    sides = {"left": [name for name, kind in ports if name not in SUPPLIES and kind != "opin"],
+             "right": [name for name, kind in ports if name not in SUPPLIES and kind == "opin"]}
+
+    def place(name):
+        for side, names in sides.items():
+            if name in names:
+                return side, 40 * names.index(name) - 20 * (len(names) - 1)
+        return None, None
+
     context = {"cell": cell,
                "version": XSCHEM_VERSION,
                "notice": f"Generated by hootir from {source}. Do not edit.",
                "origin": f"Sizes: {sizes['origin']}",
                "ports": [{"name": name, "symbol": f"{kind}.sym", "dir": DIRECTIONS[kind],
-                          "y": 40 * sides.index(name) - 20 * (len(sides) - 1)
-                          if name in sides else None}
+                          "side": place(name)[0], "y": place(name)[1]}
                          for name, kind in ports],
                "groups": placement(sizes, cell)}
     views = {}

@@ -6,7 +6,13 @@ from hootir.inductor import outer_diameter
 
 KIT = "ihp-sg13g2"
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+NMOS, PMOS = MODELS
 MIRROR_TOLERANCE = 0.01  # relative, on If / Iref against the width ratio
+
+# Laws of hootir.generator that notch_bias may follow, with the resistor each one takes
+LAWS = {"ptat": "rppd", "cgm_rppd": "rppd", "cgm_rhigh": "rhigh"}
+RESISTORS = ("rppd", "rhigh")
+SET_PINS = 3  # nset0 to nset2
 
 
 class SizesError(Exception):
@@ -38,6 +44,25 @@ def _model(value):
 
 def _rfmode(value):
     return isinstance(value, int) and not isinstance(value, bool) and value in (0, 1)
+
+
+def _law(value):
+    return isinstance(value, str) and value in LAWS
+
+
+def _resistor(value):
+    return isinstance(value, str) and value in RESISTORS
+
+
+def _setting(value):
+    return isinstance(value, int) and not isinstance(value, bool) and 0 <= value < 2 ** SET_PINS
+
+
+def _binary_legs(value):
+    # Leg k of the binary mirror is 2^k times the first
+    return (isinstance(value, list) and len(value) == SET_PINS and _positive_integer(value[0])
+            and all(_positive_integer(units) and units == value[0] * 2 ** k
+                    for k, units in enumerate(value)))
 
 
 TRANSISTOR_KEYS = {
@@ -73,6 +98,33 @@ PLATE_KEYS = {
     "l_um": (_positive_number, "a number greater than 0"),
 }
 
+RESISTOR_KEYS = {
+    "model": (_resistor, "one of " + ", ".join(RESISTORS)),
+    "w_um": (_positive_number, "a number greater than 0"),
+    "l_um": (_positive_number, "a number greater than 0"),
+}
+
+LEG_KEYS = {
+    "fixed": (_positive_integer, "a positive integer"),   # units of the leg with no switch
+    "binary": (_binary_legs, f"a list of {SET_PINS} unit counts, each twice the one before"),
+}
+
+GENERATOR_KEYS = {
+    "law": (_law, "one of " + ", ".join(LAWS)),
+    "core_ua": (_positive_number, "a number greater than 0"),   # of Ma and Mb at tt, by the law
+    "nominal": (_setting, f"an integer from 0 to {2 ** SET_PINS - 1}"),
+    "maximum": (_setting, f"an integer from 0 to {2 ** SET_PINS - 1}"),
+}
+
+# Each device of notch_bias, with the polarity it must have
+GENERATOR_SECTIONS = {"ma": (TRANSISTOR_KEYS, NMOS), "mb": (TRANSISTOR_KEYS, NMOS),
+                      "rs": (RESISTOR_KEYS, None),
+                      "mc": (TRANSISTOR_KEYS, PMOS), "md": (TRANSISTOR_KEYS, PMOS),
+                      "unit": (TRANSISTOR_KEYS, PMOS), "switch": (TRANSISTOR_KEYS, NMOS),
+                      "legs": (LEG_KEYS, None),
+                      "ms1": (TRANSISTOR_KEYS, PMOS), "ms2": (TRANSISTOR_KEYS, NMOS),
+                      "ms3": (TRANSISTOR_KEYS, NMOS)}
+
 TOP_KEYS = {
     "kit": (_text, "a string"),
     "origin": (_text, "a string"),
@@ -84,6 +136,7 @@ SECTIONS = {"mn": TRANSISTOR_KEYS, "mr": TRANSISTOR_KEYS, "mt": TRANSISTOR_KEYS,
 NOTCH_SECTIONS = {"lf": SPIRAL_KEYS, "cn": PLATE_KEYS}
 
 CELLS = {"notch_core": SECTIONS, "notch": NOTCH_SECTIONS}
+GENERATOR = "notch_bias"
 
 
 # CHECKS
@@ -129,10 +182,72 @@ def _check_mirror(path, sizes):
                          f"({wanted:g}) by the mirror widths, got {bias['if_ma']!r}")
 
 
+def _read_generator(path, document, iref_ma):
+    """The checked entries of notch_bias."""
+    if GENERATOR not in document:
+        raise SizesError(f"{path}: {GENERATOR}: missing")
+    cell = document[GENERATOR]
+    prefix = f"{GENERATOR}."
+    generator = _check_table(path, prefix, cell, GENERATOR_KEYS, tables=tuple(GENERATOR_SECTIONS))
+    for name, (keys, model) in GENERATOR_SECTIONS.items():
+        if name not in cell:
+            raise SizesError(f"{path}: {prefix}{name}: missing")
+        generator[name] = _check_table(path, f"{prefix}{name}.", cell[name], keys)
+        if model is not None and generator[name]["model"] != model:
+            raise SizesError(f"{path}: {prefix}{name}.model: must be {model!r}, "
+                             f"got {generator[name]['model']!r}")
+
+    if generator["rs"]["model"] != LAWS[generator["law"]]:
+        raise SizesError(f"{path}: {prefix}rs.model: law {generator['law']} takes "
+                         f"{LAWS[generator['law']]!r}, got {generator['rs']['model']!r}")
+    if generator["nominal"] > generator["maximum"]:
+        raise SizesError(f"{path}: {prefix}nominal: must not exceed maximum "
+                         f"({generator['maximum']}), got {generator['nominal']}")
+
+    # Matched pairs share length and finger width
+    for first, second in (("ma", "mb"), ("md", "unit")):
+        _check_matched(path, prefix, generator, first, second)
+    if generator["mb"]["w_um"] <= generator["ma"]["w_um"]:
+        raise SizesError(f"{path}: {prefix}mb.w_um: must exceed that of ma "
+                         f"({generator['ma']['w_um']:g}), got {generator['mb']['w_um']:g}")
+    if generator["mc"] != generator["md"]:
+        raise SizesError(f"{path}: {prefix}mc: must equal {prefix}md in the 1:1 mirror")
+
+    nominal, core_ua = generator["nominal"], generator["core_ua"]
+    wanted = iref_ma * 1e3 / output_ratio(generator, nominal)
+    if not math.isclose(core_ua, wanted, rel_tol=MIRROR_TOLERANCE):
+        raise SizesError(f"{path}: {prefix}core_ua: the output mirror gives "
+                         f"notch_core.bias.iref_ma ({iref_ma:g}) at setting {nominal} "
+                         f"from {wanted:.4g} uA, got {core_ua!r}")
+    return generator
+
+
+def _check_matched(path, prefix, generator, first, second):
+    one, other = generator[first], generator[second]
+    if one["l_um"] != other["l_um"]:
+        raise SizesError(f"{path}: {prefix}{second}.l_um: must equal {prefix}{first}.l_um, "
+                         f"got {other['l_um']!r} and {one['l_um']!r}")
+    if not math.isclose(finger_um(one), finger_um(other), rel_tol=1e-9):
+        raise SizesError(f"{path}: {prefix}{second}.w_um: finger width {finger_um(other):g} um "
+                         f"differs from that of {first} ({finger_um(one):g} um)")
+
+
 # READER
 
 def finger_um(transistor):
     return transistor["w_um"] / transistor["ng"]
+
+
+def output_units(generator, setting):
+    """Unit legs of notch_bias that feed inotch at a setting of nset[2:0]."""
+    binary = generator["legs"]["binary"]
+    return generator["legs"]["fixed"] + sum(units for k, units in enumerate(binary)
+                                            if setting >> k & 1)
+
+
+def output_ratio(generator, setting):
+    """Current into inotch over that of Md at a setting, by the widths."""
+    return output_units(generator, setting) * generator["unit"]["w_um"] / generator["md"]["w_um"]
 
 
 def cap_array(units):
@@ -151,8 +266,9 @@ def read_sizes(path):
     """Read and check a sizes file; return a dict of plain values or raise SizesError.
 
     The result holds kit, origin and the tables mn, mr, mt, cf and bias
-    (the entries below notch_core) and lf and cn (below notch), numbers in
-    um, mA and nH as floats.
+    (the entries below notch_core), lf and cn (below notch) and notch_bias
+    (its settings and a table for each device), numbers in um, uA, mA and
+    nH as floats.
     """
     path = Path(path)
     try:
@@ -164,7 +280,7 @@ def read_sizes(path):
     except tomllib.TOMLDecodeError as error:
         raise SizesError(f"{path}: not valid TOML ({error})") from None
 
-    sizes = _check_table(path, "", document, TOP_KEYS, tables=tuple(CELLS))
+    sizes = _check_table(path, "", document, TOP_KEYS, tables=(*CELLS, GENERATOR))
     if sizes["kit"] != KIT:
         raise SizesError(f"{path}: kit: must be {KIT!r}, got {sizes['kit']!r}")
 
@@ -183,6 +299,7 @@ def read_sizes(path):
             sizes[name] = _check_table(path, f"{cell_name}.{name}.", cell[name], keys)
 
     _check_mirror(path, sizes)
+    sizes[GENERATOR] = _read_generator(path, document, sizes["bias"]["iref_ma"])
     return sizes
 
 

@@ -34,6 +34,7 @@ class Conductor:
     name: str
     bottom_um: float
     top_um: float
+    rpsq: float = None  # sheet resistance in ohm per square, where the file gives one
 
     @property
     def thickness_um(self):
@@ -152,7 +153,8 @@ def parse_itf(text, source="itf", digest=None):
             listed.append((kind, name, _number(fields, "THICKNESS", where),
                            _number(fields, "ER", where)))
         elif kind == "CONDUCTOR":
-            listed.append((kind, name, _number(fields, "THICKNESS", where), None))
+            sheet = _number(fields, "RPSQ", where) if "RPSQ" in fields else None
+            listed.append((kind, name, _number(fields, "THICKNESS", where), sheet))
     if technology is None:
         raise StackError(f"{source}: no TECHNOLOGY line")
     if not any(kind == "DIELECTRIC" for kind, *_ in listed):
@@ -162,17 +164,17 @@ def parse_itf(text, source="itf", digest=None):
 
     dielectrics, conductors = [], []
     height = 0.0
-    for kind, name, thickness, permittivity in reversed(listed):
+    for kind, name, thickness, value in reversed(listed):
         if kind == "DIELECTRIC":
             # Rounded, so that a conductor's top and the dielectric boundary at the
             # same height compare equal
             top = round(height + thickness, 9)
-            dielectrics.append(Dielectric(name, height, top, permittivity))
+            dielectrics.append(Dielectric(name, height, top, value))
             height = top
         else:
             if any(conductor.name == name for conductor in conductors):
                 raise StackError(f"{source}: conductor {name} is listed twice")
-            conductors.append(Conductor(name, height, round(height + thickness, 9)))
+            conductors.append(Conductor(name, height, round(height + thickness, 9), value))
     for conductor in conductors:
         if conductor.top_um > height:
             raise StackError(f"{source}: conductor {conductor.name} reaches above the stack")

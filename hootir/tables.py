@@ -447,6 +447,7 @@ class CornerTable:
         if not (_number(width) and width > 0):
             raise TableError(f"{self.path}: w_um must be a number greater than 0, got {width!r}")
         self.w_um = float(width)
+        self._grid_curves = {}
 
     def _neighbours(self, model, l_um, vds, vsb):
         """Grid curves around one length, Vsb and Vds, with their interpolation weights."""
@@ -467,9 +468,14 @@ class CornerTable:
         return neighbours
 
     def _grid_curve(self, model, index):
-        values = {name: array[index] for name, array in self.data[model].items()}
-        l_um, vsb, vds = (float(self.axes[name][k]) for name, k in zip(("l_um", "vsb", "vds"), index))
-        return Curve(self, model, l_um, vds, vsb, values)
+        # Kept, so that each grid curve builds its interpolant once
+        key = (model, index)
+        if key not in self._grid_curves:
+            values = {name: array[index] for name, array in self.data[model].items()}
+            l_um, vsb, vds = (float(self.axes[name][k])
+                              for name, k in zip(("l_um", "vsb", "vds"), index))
+            self._grid_curves[key] = Curve(self, model, l_um, vds, vsb, values)
+        return self._grid_curves[key]
 
     def curve(self, model, l_um, vds, vsb):
         """Every quantity against Vgs at one length, Vds and Vsb."""
@@ -532,18 +538,23 @@ class Curve:
         self.l_um, self.vds, self.vsb = l_um, vds, vsb
         self.vgs = table.axes["vgs"]
         self.values = values
-        self._interpolators = {}
+        self._spline = None
+
+    def _all(self, vgs):
+        """Every quantity at one Vgs, from one PCHIP interpolant over all of them."""
+        if self._spline is None:
+            self._names = STORED + CAPACITANCES
+            self._logarithmic = np.array([name in LOGARITHMIC and bool(np.all(self.values[name] > 0))
+                                          for name in self._names])
+            columns = [np.log(self.values[name]) if log else self.values[name]
+                       for name, log in zip(self._names, self._logarithmic)]
+            self._spline = PchipInterpolator(self.vgs, np.column_stack(columns), axis=0)
+        values = self._spline(vgs)
+        values[self._logarithmic] = np.exp(values[self._logarithmic])
+        return dict(zip(self._names, values.tolist()))
 
     def _interpolator(self, name):
-        if name not in self._interpolators:
-            values = self.values[name]
-            if name in LOGARITHMIC and np.all(values > 0):
-                spline = PchipInterpolator(self.vgs, np.log(values))
-                self._interpolators[name] = lambda v, spline=spline: float(np.exp(spline(v)))
-            else:
-                spline = PchipInterpolator(self.vgs, values)
-                self._interpolators[name] = lambda v, spline=spline: float(spline(v))
-        return self._interpolators[name]
+        return lambda v: self._all(v)[name]
 
     def gm_id(self):
         """gm/ID on the Vgs grid."""
@@ -568,7 +579,7 @@ class Curve:
             vgs = self._solve_id_w(id_w)
         else:
             _locate(self.vgs, vgs, "vgs")
-        reading = {name: self._interpolator(name)(vgs) for name in STORED + CAPACITANCES}
+        reading = self._all(vgs)
         reading["vgs"] = float(vgs)
         return reading
 

@@ -102,11 +102,12 @@ def test_rf_device_and_larger_bank():
     assert lines[0] == "XMn vdd gate src vss sg13_lv_nmos w=50u l=1u ng=8 m=1 rfmode=1"
 
 
-def test_schematic_command_writes_both_cells(tmp_path):
+def test_schematic_command_writes_every_cell(tmp_path):
     out = tmp_path / "views"
     assert main(["schematic", "--sizes", str(CASES / "sizes_good.toml"), "--out", str(out)]) == 0
     assert sorted(path.name for path in out.iterdir()) == [
-        "notch.sch", "notch.sym", "notch_core.sch", "notch_core.sym"]
+        "notch.sch", "notch.sym", "notch_bias.sch", "notch_bias.sym",
+        "notch_core.sch", "notch_core.sym"]
 
 
 # NOTCH
@@ -129,6 +130,61 @@ def test_notch_spiral_uses_the_kit_symbol():
     assert (spiral["w"], spiral["s"], spiral["d"], spiral["nr_r"]) == ("10u", "2.1u", "247u", "3")
     pins = re.findall(r"^B 5 .*\{name=(\w+) dir=(\w+)\}$", views["notch.sym"], re.M)
     assert pins == [("x", "inout"), ("inotch", "in"), ("vdd", "inout"), ("vss", "inout")]
+
+
+# NOTCH BIAS
+
+BIAS_LINES = [
+    "XMa ngate ngate vss vss sg13_lv_nmos w=2u l=1u ng=1 m=1",
+    "XMb pgate ngate source vss sg13_lv_nmos w=8u l=1u ng=4 m=1",
+    "XRs source vss vss rppd w=1u l=22.9u m=1 b=0",
+    "XMc ngate pgate vdd vdd sg13_lv_pmos w=6u l=2u ng=12 m=1",
+    "XMd pgate pgate vdd vdd sg13_lv_pmos w=6u l=2u ng=12 m=1",
+    "XMs1 kick vss vdd vdd sg13_lv_pmos w=0.3u l=5u ng=1 m=1",
+    "XMs2 kick ngate vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1",
+    "XMs3 pgate kick ngate vss sg13_lv_nmos w=1u l=1u ng=1 m=1",
+    "XMo inotch pgate vdd vdd sg13_lv_pmos w=20u l=2u ng=40 m=1",
+    "XMo0 leg0 pgate vdd vdd sg13_lv_pmos w=2.5u l=2u ng=5 m=1",
+    "XMo1 leg1 pgate vdd vdd sg13_lv_pmos w=5u l=2u ng=10 m=1",
+    "XMo2 leg2 pgate vdd vdd sg13_lv_pmos w=10u l=2u ng=20 m=1",
+    "XMw0 leg0 nset0 inotch vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1",
+    "XMw1 leg1 nset1 inotch vss sg13_lv_nmos w=8u l=0.13u ng=4 m=1",
+    "XMw2 leg2 nset2 inotch vss sg13_lv_nmos w=16u l=0.13u ng=8 m=1",
+]
+
+
+def test_bias_lines_carry_the_generator():
+    assert render.netlist_lines(read_sizes(CASES / "sizes_good.toml"), "notch_bias") == BIAS_LINES
+
+
+def test_bias_ports_and_symbol():
+    views = render.render_views(read_sizes(CASES / "sizes_good.toml"), "x.toml", cell="notch_bias")
+    found = instances(views["notch_bias.sch"])
+    ports = [(item["symbol"], item["lab"]) for item in found.values()
+             if item["symbol"] in ("ipin.sym", "opin.sym", "iopin.sym")]
+    assert ports == [("ipin.sym", "nset2"), ("ipin.sym", "nset1"), ("ipin.sym", "nset0"),
+                     ("opin.sym", "inotch"), ("iopin.sym", "vdd"), ("iopin.sym", "vss")]
+    pins = re.findall(r"^B 5 (\S+) (\S+) .*\{name=(\w+) dir=(\w+)\}$", views["notch_bias.sym"],
+                      re.M)
+    assert [(name, direction) for *_, name, direction in pins] == [
+        ("nset2", "in"), ("nset1", "in"), ("nset0", "in"), ("inotch", "out"),
+        ("vdd", "inout"), ("vss", "inout")]
+    # The output stands on the right of the box, the settings on the left
+    assert {name: float(x) for x, _, name, _ in pins}["inotch"] > 80
+    assert all(float(x) < -80 for x, _, name, _ in pins if name.startswith("nset"))
+
+
+@pytest.mark.parametrize("case, model, length", [
+    ("sizes_good.toml", "rppd", "22.9u"), ("sizes_rf_units9.toml", "rhigh", "3.9u")])
+def test_bias_resistor_follows_the_sizes(case, model, length):
+    sizes = read_sizes(CASES / case)
+    views = render.render_views(sizes, "x.toml", cell="notch_bias")
+    resistor = instances(views["notch_bias.sch"])["Rs"]
+    assert resistor["symbol"] == f"sg13g2_pr/{model}.sym"
+    assert (resistor["model"], resistor["l"], resistor["body"], resistor["b"]) == (
+        model, length, "vss", "0")
+    line = f"XRs source vss vss {model} w=1u l={length} m=1 b=0"
+    assert line in render.netlist_lines(sizes, "notch_bias")
 
 
 def test_unknown_cell_is_refused():
@@ -157,14 +213,17 @@ def test_missing_templates_write_nothing(tmp_path, capsys):
 
 # COMMITTED VIEWS
 
-def test_committed_views_match_sizes():
-    fresh = render.render_views(read_sizes(ROOT / "design" / "sizes.toml"), "design/sizes.toml")
+@pytest.mark.parametrize("cell", list(render.PORTS))
+def test_committed_views_match_sizes(cell):
+    sizes = read_sizes(ROOT / "design" / "sizes.toml")
+    fresh = render.render_views(sizes, "design/sizes.toml", cell=cell)
     for name, text in fresh.items():
         assert (ROOT / "xschem" / name).read_text() == text, f"xschem/{name} is stale: make views"
 
 
 @pytest.mark.parametrize("cell, ports, below", [
-    ("notch_core", "gate inotch vdd vss", ()), ("notch", "x inotch vdd vss", ("notch_core",))])
+    ("notch_core", "gate inotch vdd vss", ()), ("notch", "x inotch vdd vss", ("notch_core",)),
+    ("notch_bias", "nset2 nset1 nset0 inotch vdd vss", ())])
 def test_committed_netlist_form(cell, ports, below):
     sizes = read_sizes(ROOT / "design" / "sizes.toml")
     lines = (ROOT / "xschem" / f"{cell}.spice").read_text().splitlines()
@@ -177,10 +236,11 @@ def test_committed_netlist_form(cell, ports, below):
     assert sorted(line for line in lines if line and line[0] not in "*.") == sorted(expected)
 
 
-def test_xschem_netlist_reproduces_committed(tmp_path):
+@pytest.mark.parametrize("cell", ["notch_core", "notch_bias"])
+def test_xschem_netlist_reproduces_committed(tmp_path, cell):
     sizes = read_sizes(ROOT / "design" / "sizes.toml")
     views = tmp_path / "xschem"
-    render.write_views(render.render_views(sizes, "design/sizes.toml"), views)
+    render.write_views(render.render_views(sizes, "design/sizes.toml", cell=cell), views)
     home = tmp_path / "home"
     (home / ".xschem").mkdir(parents=True)
     environment = dict(os.environ, HOME=str(home), PDK="ihp-sg13g2",
@@ -189,12 +249,12 @@ def test_xschem_netlist_reproduces_committed(tmp_path):
     run = subprocess.run(["xschem", "--rcfile", str(xschemrc),
                           "--tcl", "set undo_type memory; set top_is_subckt 1",
                           "-n", "-s", "-q", "-x", "-o", str(tmp_path / "raw"),
-                          str(views / "notch_core.sch")],
+                          str(views / f"{cell}.sch")],
                          env=environment, capture_output=True, text=True, timeout=120)
     assert run.returncode == 0, run.stderr
-    raw = (tmp_path / "raw" / "notch_core.spice").read_text()
-    tidy = render.tidy_netlist(raw, "xschem/notch_core.sch", render.netlist_lines(sizes))
-    assert tidy == (ROOT / "xschem" / "notch_core.spice").read_text()
+    raw = (tmp_path / "raw" / f"{cell}.spice").read_text()
+    tidy = render.tidy_netlist(raw, f"xschem/{cell}.sch", render.netlist_lines(sizes, cell), cell)
+    assert tidy == (ROOT / "xschem" / f"{cell}.spice").read_text()
 
 
 # NETLIST TIDYING

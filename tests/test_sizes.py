@@ -4,8 +4,10 @@ from pathlib import Path
 
 import pytest
 
+from hootir import generator
 from hootir.__main__ import main
-from hootir.sizes import SizesError, cap_dummies, layout_params, read_sizes
+from hootir.sizes import (LAWS, SizesError, cap_dummies, layout_params, output_ratio, output_units,
+                          read_sizes)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -51,6 +53,7 @@ BAD_FILES = [
     ("sizes_broken.toml", "not valid TOML"),
     ("sizes_no_notch.toml", "notch: missing"),
     ("sizes_turns.toml", "notch.lf.turns: must be a positive integer, got 2.5"),
+    ("sizes_no_bias.toml", "notch_bias: missing"),
 ]
 
 # Edits of the good file, each out of range
@@ -71,6 +74,110 @@ BAD_EDITS = [
     ('origin = "test case, the sizes of the hand estimate"', "", "origin: missing"),
     ("[notch_core.bias]", "[notch_core.gain]\nx = 1\n[notch_core.bias]", "notch_core.gain"),
 ]
+
+# Edits of the good file's notch_bias, each refused
+BIAS_EDITS = [
+    ('law = "cgm_rppd"', 'law = "cgm_nokit"', "notch_bias.law: must be one of ptat, cgm_rppd, cgm_rhigh"),
+    ('law = "cgm_rppd"', 'law = "cgm_rhigh"', "notch_bias.rs.model: law cgm_rhigh takes 'rhigh'"),
+    ('law = "cgm_rppd"', "law = [1]", "notch_bias.law: must be one of"),
+    ('model = "rppd"', 'model = "nokit"', "notch_bias.rs.model: must be one of rppd, rhigh"),
+    ("core_ua = 17.0\n", "", "notch_bias.core_ua: missing"),
+    ("core_ua = 17.0", "core_ua = 20.0", "notch_bias.core_ua: the output mirror gives"),
+    ("nominal = 4", "nominal = 8", "notch_bias.nominal: must be an integer from 0 to 7"),
+    ("nominal = 4", "nominal = 4.0", "notch_bias.nominal: must be an integer"),
+    ("nominal = 4", "nominal = true", "notch_bias.nominal: must be an integer"),
+    ("maximum = 7", "maximum = -1", "notch_bias.maximum: must be an integer"),
+    ("maximum = 7", "maximum = 3", "notch_bias.nominal: must not exceed maximum"),
+    ("fixed = 8", "fixed = 0", "notch_bias.legs.fixed: must be a positive integer"),
+    ("binary = [1, 2, 4]", "binary = [1, 2, 3]", "notch_bias.legs.binary: must be a list"),
+    ("binary = [1, 2, 4]", "binary = [1, 2, 4, 8]", "notch_bias.legs.binary: must be a list"),
+    ("binary = [1, 2, 4]", "binary = [0, 0, 0]", "notch_bias.legs.binary: must be a list"),
+    ("binary = [1, 2, 4]", 'binary = "1 2 4"', "notch_bias.legs.binary: must be a list"),
+    ("[notch_bias.legs]", "[notch_bias.legs]\nspare = 1", "notch_bias.legs.spare: unknown key"),
+    ("[notch_bias.legs]", "[notch_bias.guard]\nw_um = 1.0\n\n[notch_bias.legs]",
+     "notch_bias.guard: unknown key"),
+    ('[notch_bias.switch]\nmodel = "sg13_lv_nmos"', '[notch_bias.switch]\nmodel = "sg13_lv_pmos"',
+     "notch_bias.switch.model: must be 'sg13_lv_nmos'"),
+    ('[notch_bias.md]\nmodel = "sg13_lv_pmos"\nw_um = 6.0',
+     '[notch_bias.md]\nmodel = "sg13_lv_pmos"\nw_um = "6u"',
+     "notch_bias.md.w_um: must be a number greater than 0"),
+    ("[notch_bias.mc]\nmodel = \"sg13_lv_pmos\"\nw_um = 6.0\nl_um = 2.0",
+     "[notch_bias.mc]\nmodel = \"sg13_lv_pmos\"\nw_um = 6.0\nl_um = 1.0",
+     "notch_bias.mc: must equal notch_bias.md in the 1:1 mirror"),
+    ('[notch_bias.unit]\nmodel = "sg13_lv_pmos"\nw_um = 2.5',
+     '[notch_bias.unit]\nmodel = "sg13_lv_pmos"\nw_um = 3.0',
+     "notch_bias.unit.w_um: finger width 0.6 um differs from that of md"),
+    ("[notch_bias.unit]\nmodel = \"sg13_lv_pmos\"\nw_um = 2.5\nl_um = 2.0",
+     "[notch_bias.unit]\nmodel = \"sg13_lv_pmos\"\nw_um = 2.5\nl_um = 1.0",
+     "notch_bias.unit.l_um: must equal notch_bias.md.l_um"),
+    ("[notch_bias.mb]\nmodel = \"sg13_lv_nmos\"\nw_um = 8.0\nl_um = 1.0\nng = 4",
+     "[notch_bias.mb]\nmodel = \"sg13_lv_nmos\"\nw_um = 2.0\nl_um = 1.0\nng = 1",
+     "notch_bias.mb.w_um: must exceed that of ma"),
+    ("[notch_bias.mb]\nmodel = \"sg13_lv_nmos\"\nw_um = 8.0\nl_um = 1.0\nng = 4",
+     "[notch_bias.mb]\nmodel = \"sg13_lv_nmos\"\nw_um = 8.0\nl_um = 1.0\nng = 2",
+     "notch_bias.mb.w_um: finger width 4 um differs from that of ma"),
+    ("[notch_bias]\n", "[notch_bias.ma.extra]\nx = 1\n\n[notch_bias]\n",
+     "notch_bias.ma.extra: unknown key"),
+]
+
+
+def test_good_file_reads_the_generator():
+    generator_sizes = read_sizes(GOOD)["notch_bias"]
+    assert (generator_sizes["law"], generator_sizes["core_ua"]) == ("cgm_rppd", 17.0)
+    assert (generator_sizes["nominal"], generator_sizes["maximum"]) == (4, 7)
+    assert generator_sizes["rs"] == {"model": "rppd", "w_um": 1.0, "l_um": 22.9}
+    assert generator_sizes["legs"] == {"fixed": 8, "binary": [1, 2, 4]}
+    assert generator_sizes["mc"] == generator_sizes["md"] == {
+        "model": "sg13_lv_pmos", "w_um": 6.0, "l_um": 2.0, "ng": 12, "rfmode": 0}
+
+
+@pytest.mark.parametrize("setting, units", [(0, 8), (1, 9), (4, 12), (5, 13), (7, 15)])
+def test_output_units_follow_the_setting(setting, units):
+    generator_sizes = read_sizes(GOOD)["notch_bias"]
+    assert output_units(generator_sizes, setting) == units
+    assert output_ratio(generator_sizes, setting) == pytest.approx(units * 2.5 / 6.0, rel=1e-12)
+
+
+def test_laws_take_the_generator_resistor():
+    for name, resistor in LAWS.items():
+        assert generator.DEFAULTS[name].kind == name.split("_")[0]
+        assert generator.DEFAULTS[name].resistor == resistor
+
+
+def test_project_generator_gives_the_reference_current():
+    sizes = read_sizes(ROOT / "design" / "sizes.toml")
+    generator_sizes = sizes["notch_bias"]
+    ratio = output_ratio(generator_sizes, generator_sizes["nominal"])
+    delivered_ma = generator_sizes["core_ua"] * ratio / 1e3
+    assert delivered_ma == pytest.approx(sizes["bias"]["iref_ma"], rel=1e-9)
+
+
+@pytest.mark.parametrize("old, new, wanted", BIAS_EDITS)
+def test_generator_edit_refused(tmp_path, old, new, wanted):
+    text = GOOD.read_text()
+    assert old in text
+    path = tmp_path / "sizes.toml"
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(SizesError) as caught:
+        read_sizes(path)
+    assert wanted in str(caught.value)
+
+
+def test_generator_device_missing(tmp_path):
+    text = GOOD.read_text()
+    path = tmp_path / "sizes.toml"
+    path.write_text(text[:text.index("[notch_bias.ms3]")])
+    with pytest.raises(SizesError, match="notch_bias.ms3: missing"):
+        read_sizes(path)
+
+
+def test_generator_that_is_no_table(tmp_path):
+    text = GOOD.read_text()
+    path = tmp_path / "sizes.toml"
+    without = text[:text.index("[notch_bias]")]
+    path.write_text(without.replace("origin = ", "notch_bias = 1\norigin = "))
+    with pytest.raises(SizesError, match="notch_bias: must be a table"):
+        read_sizes(path)
 
 
 def test_good_file_reads_to_plain_values():

@@ -41,3 +41,81 @@ l_nh = 5.0
 [notch.cn]
 w_um = 16.0
 l_um = 16.0
+
+[notch_bias]
+law = "cgm_rppd"
+core_ua = 17.0
+nominal = 4
+maximum = 7
+
+[notch_bias.ma]
+model = "sg13_lv_nmos"
+w_um = 2.0
+l_um = 1.0
+ng = 1
+rfmode = 0
+
+[notch_bias.mb]
+model = "sg13_lv_nmos"
+w_um = 8.0
+l_um = 1.0
+ng = 4
+rfmode = 0
+
+[notch_bias.rs]
+model = "rppd"
+w_um = 1.0
+l_um = 22.9
+
+[notch_bias.mc]
+model = "sg13_lv_pmos"
+w_um = 6.0
+l_um = 2.0
+ng = 12
+rfmode = 0
+
+[notch_bias.md]
+model = "sg13_lv_pmos"
+w_um = 6.0
+l_um = 2.0
+ng = 12
+rfmode = 0
+
+[notch_bias.unit]
+model = "sg13_lv_pmos"
+w_um = 2.5
+l_um = 2.0
+ng = 5
+rfmode = 0
+
+[notch_bias.switch]
+model = "sg13_lv_nmos"
+w_um = 4.0
+l_um = 0.13
+ng = 2
+rfmode = 0
+
+[notch_bias.legs]
+fixed = 8
+binary = [1, 2, 4]
+
+[notch_bias.ms1]
+model = "sg13_lv_pmos"
+w_um = 0.3
+l_um = 5.0
+ng = 1
+rfmode = 0
+
+[notch_bias.ms2]
+model = "sg13_lv_nmos"
+w_um = 1.0
+l_um = 1.0
+ng = 1
+rfmode = 0
+
+[notch_bias.ms3]
+model = "sg13_lv_nmos"
+w_um = 1.0
+l_um = 1.0
+ng = 1
+rfmode = 0
