@@ -70,8 +70,8 @@ Findings
      - An inner node of 500 ohm and 0.53 pF carrying a 5 nH, 0.28 pF, -15 ohm branch gives mu_min 3.9 from 0.5 to 15 GHz, while a kicked transient grows from 0.09 V to 1.8e5 V in 17 ns. If_c is 0.215 mA at fast_cold and 0.51 mA at slow_hot, and one If_max over-cancels by 62 % at fast_cold.
      - high
      - The stability bench also kicks node X at the maximum setting and prints ring_ratio, the late over the early ring-down envelope, which the notch_settling row of the specification judges at every corner and sample. The tool ends in an error when the setting range is empty or a root is not found within its iteration count, and it never returns its last iterate.
-     - Not built. The stability bench brings the planted patch that scales the setting mirror so that the maximum setting draws twice the predicted If_osc, which must fail ring_ratio while mu_min still passes. The notch equations step brings the tests with an empty range and with a loss that no current cancels, which must both end in an error (rows ``hootir:bench:stability``, ``hootir:fault:if_max_twice`` and ``hootir:tool:notch_solve``).
-     - not built
+     - The tool's part is built. ``tests/test_bias_search.py::test_an_empty_range_ends_in_an_error_with_the_best_candidate`` and ``test_a_garbled_design_file_ends_in_an_error_with_nothing_written`` end ``hootir bias-search`` in an error with nothing written, ``tests/test_notch.py`` does the same for a loss that no current cancels, and every root of the search is bracketed with a step count. The stability bench and the planted patch that scales the setting mirror so that the maximum setting draws twice the predicted If_osc, which must fail ring_ratio while mu_min still passes, wait for the full LNA (rows ``hootir:bench:stability`` and ``hootir:fault:if_max_twice``).
+     - part built
    * - R10
      - The kit applies per-instance offsets of W and L that do not shrink with area. Over 12 seeds the notch sigma is 4.2 MHz with Mn as one ng 8 instance, 0.9 MHz as eight instances and 0.26 MHz from the MIM alone, and a Pelgrom model of MIM area and Vth misses by 5 to 15 times.
      - medium
@@ -88,14 +88,14 @@ Findings
      - With the metal's temperature coefficient, If_c is 0.130 mA at fast_cold and 0.749 mA at slow_hot, while the loop oscillates at fast_cold near 0.35 to 0.40 mA at Q = 10 and 0.20 to 0.25 mA at Q = 14. The rule needs If_osc of at least 0.94 mA, so the tool stops and nothing builds.
      - high
      - If comes from the on-chip generator notch_bias, scaled by the binary setting nset[2:0]. The tool picks the generator's law, and the range is checked in setting units. No law alone opens the range on the first cut (at best 1.45 is needed at slow_hot against 0.63 allowed, in tt units). The tool therefore searches the law together with damping inside the loop, partial cancellation and the branch itself. Where no combination opens the range, the stability and image-rejection rows stay pending with the best range found.
-     - If_c at every corner with the metal's temperature coefficient is built: `hootir notch` gives 0.163 mA at fast_cold, 0.352 mA at tt and 0.650 mA at slow_hot at Q = 10 on the present sizes, and ``tests/test_notch.py::test_r2_branch_against_ngspice`` holds it against ngspice at all three corners. ``test_spiral_resistance_follows_the_metal`` holds the spiral's loss at -40 C and 85 C against hand values. If_osc, the search, the cell notch_bias and its bias bench, which prints the nominal and maximum currents at every corner, wait for the notch bias step. The range itself is judged by the image_rejection row at the nominal setting and by the notch_settling row at the maximum setting (rows ``hootir:tool:notch_solve``, ``hootir:tool:notch_bias_search``, ``hootir:cell:notch_bias`` and ``hootir:bench:bias``).
+     - The tool's part is built. hootir.nodex solves If_osc on the first-cut node X from the eigenvalues of the whole chain, and ``tests/test_nodex_sim.py::test_if_osc_against_a_kicked_transient`` holds it and the ring frequency at fast_cold against ngspice (1.0058 against 0.9283 mA, within 10 %, and 4663.8 against 4668.7 MHz). ``hootir bias-search`` judges 4320 candidates of law and levers on centred branches, and 40 pass on the first cut, all with Lf of 1.5 nH. The choice (a PTAT cell, the whole loss and a fifth more cancelled at tt) predicts 30.0, 25.0 and 20.2 dB of rejection at tt, slow_hot and fast_cold, and its maximum setting is 0.54 of If_osc at Q 14 cold at fast_cold (doc/notch.md, section Bias search). The cell notch_bias and its bias bench are built, and ``tests/test_bias_bench.py`` holds the bench against the law within 5 % at tt and slow_hot. The range is judged on the drawn LNA by the image_rejection row at the nominal setting and the notch_settling row at the maximum setting, which wait for the full LNA, and node X waits for stage sizing (rows ``irlna:spec:image_rejection``, ``irlna:spec:notch_settling`` and ``hootir:tool:nodex_first_cut``).
      - part built
    * - R13
      - With If at each corner's If_c the null falls at 4.142 GHz at slow_hot and 4.397 GHz at fast_cold, and image rejection is 14.8 and 17.5 dB (16.8 and 21.0 dB at the best If). Counting Lf's end capacitance at the gate instead pushes If_c to 2.17 mA at slow_hot and the fast_cold supply to 8.57 mA.
      - high
      - The tool sizes the branch for the least worst-corner null error. It picks the ratio of Cf to the gate capacitance of Mn, and the inversion level of Mn, so that the MIM and MOS drifts cancel, and it reports the null error and the predicted image rejection at every corner. A trimmed Cf bank is later work.
-     - Not built. The notch centring step builds the tool's part, and the image_rejection row judges the drawn LNA at every corner (rows ``hootir:tool:centring`` and ``irlna:spec:image_rejection``).
-     - not built
+     - The model's part is built. The bias search scales Mn and Cf at each ratio so that the nulls at the nominal setting lie evenly about the image, and ``tests/test_bias_search.py::test_the_centring_puts_the_nulls_evenly_about_the_image`` holds the middle within 0.1 MHz. The choice puts the nulls at 4248.7, 4253.8 and 4246.2 MHz. The ratio of Cf to the gate capacitance is searched, the inversion level of Mn is not, and the drawn notch waits for the centring step (rows ``hootir:tool:centring`` and ``irlna:spec:image_rejection``).
+     - part built
    * - R14
      - Lg from Ct = Cgs + Cex puts the input resonance at 4.6 to 4.9 GHz and S11 at -9.3 to -10.0 dB over the corners. The real part is 27 to 34 ohm where the formula gives 56 ohm.
      - high
@@ -118,14 +118,14 @@ Findings
      - Lf of 2005 um of 10 um TopMetal2 has about 2.2 ohm at DC from the kit's 11 mohm per square, against 99 ohm of reactance at 5.25 GHz, so the metal alone allows a Q near 45, and near 38 with the skin depth. A maximum setting that is safe at Q = 14 may oscillate on a better spiral.
      - high
      - If_osc is also solved at the metal's ceiling Q at -40 C and the margin there is reported, with oscillation a listed miss. A kit resistor in series with Lf joins the levers of the notch bias.
-     - Not built. The notch bias step brings the ceiling Q of Lf against a hand calculation within 10 % and the margin at that Q (row ``hootir:tool:notch_solve``).
-     - not built
+     - ``tests/test_nodex.py::test_ceiling_q_of_lf_against_a_hand_calculation`` holds the ceiling Q of the drawn 3 nH Lf at -40 C and 4.7 GHz (40.9) against a hand calculation from the drawn length, the sheet resistance and the skin depth within 10 %. The choice of the bias search reports If_osc at the ceiling at every corner, with the maximum setting 0.66 of it at fast_cold, and the loop does not oscillate there. The rppd in series with Lf is one of the search's levers, and no candidate with it passes.
+     - built
    * - R18
      - At each corner's If_c the branch's null lies at 4212.9, 4309.0 and 4447.8 MHz, so a rejection of 20 dB cannot pass at fast_cold before centring, and centring then moves the maximum setting against a range only about 20 % wide.
      - high
      - The bias search centres every candidate in the model before it judges it, and every correction round solves If_osc again and fails if the range closes.
-     - Not built. The notch bias and centring steps bring it (rows ``hootir:tool:notch_bias_search``, ``hootir:tool:centring`` and ``hootir:tool:correction``).
-     - not built
+     - The search's part is built: every candidate is centred before it is judged (R13's test), and the committed choice is judged again in the build by ``hootir check-bias``. Each correction round of the drawn notch must solve If_osc again, which waits for the correction (row ``hootir:tool:correction``).
+     - part built
    * - R19
      - The smaller-Lf lever, the stage spirals and the model file's fit in d all need capacitances for geometry that was never solved, and a fall-back to the edge count repeats R16.
      - high
@@ -136,7 +136,7 @@ Findings
      - 15 ohm in series with Cn moved If_osc at fast_cold by half in R12, and the only stage-1 check, a positive input resistance, cannot see the loop behind the cascode.
      - high
      - Stage sizing solves If_osc and the range again on the sized node X and rebuilds the notch with the new Cn.
-     - Not built. The stage sizing brings it (row ``hootir:tool:sizing``).
+     - Not built. The bias search solves Cn on the first-cut node X today. The stage sizing brings the sized node X and runs the search again (rows ``hootir:tool:sizing`` and ``hootir:tool:nodex_first_cut``).
      - not built
    * - R21
      - ``signoff validate`` stops with "the [[spec]] row 'notch_spread' needs a name of its own" when the project adds a row of that name, so the whole sign-off run ends in an error.
@@ -191,3 +191,6 @@ Known misses
    * - ``tests/test_notch.py::test_r3_extracted_core_against_the_branch_model``
      - At tt and the tool's If_c of 0.3519 mA, the extracted notch_core with the spiral model puts the null at 4246.9 MHz and +1.55 ohm, where the branch model puts it at 4524.9 MHz and 0 ohm. The limit is 20 MHz and 1 ohm.
      - The extraction's 72 single-finger instances of Mn each carry the model's fixed capacitance, and the wiring adds about 50 fF at the gate. The correction from the drawn branch (row ``hootir:tool:correction``) is the step that sizes against this. The test is marked as an expected failure (xfail, strict) and stands in signoff/pending as ``hootir:form:notch_core``.
+   * - ``tests/test_generator.py::test_ptat_ratio_by_hand``
+     - The PTAT cell of the generator, with the plain PMOS mirror that notch_bias draws, gives 0.994 at slow_hot and 0.938 at fast_cold of its current at tt, where kT/q ln K over R gives 1.074 and 0.870.
+     - At 1.08 V the drain of Mb sits lower than that of Ma, so the cell follows the supply as much as the temperature. The law models the drawn mirror and the bias bench agrees with it within 0.7 %, so the search judged the cell as drawn. A mirror that holds both drains together is not drawn. The test is marked as an expected failure (xfail, strict) and stands in signoff/pending as ``hootir:miss:ptat_law``.

@@ -221,7 +221,7 @@ def test_ptat_current_by_hand_at_tt(laws, corners):
 
 
 # The drawn PMOS mirror leaves Mb with less drain voltage at 1.08 V than Ma, so the cell
-# follows the supply as much as the temperature: 0.994 at slow_hot against 1.077 by hand.
+# follows the supply as much as the temperature: 0.994 at slow_hot against 1.074 by hand.
 @pytest.mark.xfail(strict=True, reason="the PTAT cell with a plain PMOS mirror is not PTAT "
                    "across the corners' supplies")
 @pytest.mark.parametrize("corner_name", ["slow_hot", "fast_cold"])

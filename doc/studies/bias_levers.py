@@ -48,8 +48,15 @@ for name in bias_search.GRID_KEYS[1:]:
 reasons = {}
 for judgement in judgements:
     if judgement.error:
-        reason = judgement.error.split(":")[0] if "cancels" not in judgement.error else \
-            "no current cancels the loss at tt"
+        head = judgement.error.split(":")[0]
+        if "cancels" in judgement.error:
+            reason = "no current cancels the loss at tt"
+        elif head.startswith("If at "):
+            reason = f"no current at {head[len('If at '):]} takes the law's reference current"
+        elif "centres the null" in head:
+            reason = "no width of Mn centres the nulls"
+        else:
+            reason = head
         reasons[reason] = reasons.get(reason, 0) + 1
 print("\n| Why a candidate could not be judged | Count |\n|---|---|")
 for reason, count in sorted(reasons.items(), key=lambda item: -item[1]):

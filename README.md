@@ -10,8 +10,9 @@ One sizes file (design/sizes.toml) drives the xschem schematics and the Magic la
 |---|---|---|
 | notch_core | schematic, symbol, netlist, layout | Mn, the If mirror Mr and Mt, and the Cf bank |
 | notch | schematic, symbol, netlist, layout, own extraction | notch_core with the spiral Lf and Cn at node X |
+| notch_bias | schematic, symbol, netlist | the generator of the notch's reference current with the setting mirror nset[2:0]; no layout yet |
 
-The tool so far reads the sizes, writes the views of both cells, builds the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at five corners (doc/tables.md), models the kit's spiral inductor2 from its drawn geometry with its capacitance to the substrate from FastCap2 field solves (doc/inductor.md), and solves the notch current If_c and the null of the notch branch at every corner beside the paper's Eqs. (2) to (6) (doc/notch.md). Everything else of the plan is listed, with its reason, in signoff/pending.
+The tool so far reads the sizes, writes the views of the three cells, builds the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at five corners (doc/tables.md), models the kit's spiral inductor2 from its drawn geometry with its capacitance to the substrate from FastCap2 field solves (doc/inductor.md), solves the notch current If_c and the null of the notch branch at every corner beside the paper's Eqs. (2) to (6), and searches the law of the notch's bias generator together with the levers of the notch loop on a model of node X, with the oscillation current at every corner (doc/notch.md and doc/notch_bias.md). Everything else of the plan is listed, with its reason, in signoff/pending.
 
 ## Tools
 
@@ -26,14 +27,14 @@ On a fresh machine, from the repository root:
     make signoff    # builds every view and runs the sign-off
     make test       # builds the device tables and runs the tests
 
-`make tables` builds the device tables alone (about 80 s a corner, so `make -j2 tables` on two cores), and `make plots` draws them to build/plots. `make views` copies the rebuilt schematic views and the spiral model (models/inductor2.spice) over the committed ones after a change of the sizes. `make spiral-cap JOBS=2` solves the spirals' capacitance to the substrate with FastCap2 and writes models/spiral_capacitance.toml. It takes about an hour and up to 10 GB for one solve, so its result is committed, and the build only checks that the file still belongs to the kit's stack, the mesh counts, design/spiral_families.toml and the drawn spirals. `.venv/bin/hootir spiral --l-nh 3 --turns 3` picks the d of a spiral for a wanted L and prints L by the partial-inductance sum and by the current-sheet expression, and its capacitance by the field solves beside the edge count. `.venv/bin/hootir notch` prints, after `make tables`, the image and wanted frequency, If_c, the net real part and its slope, and the null impedance at every corner and at Q = 7, 10 and 14, for the paper's model and for the branch with the drain of Mn at vdd and at node X. CI runs .ci/run, which installs what it needs, runs both commands and prints signoff/pending.
+`make tables` builds the device tables alone (about 80 s a corner, so `make -j2 tables` on two cores), and `make plots` draws them to build/plots. `make views` copies the rebuilt schematic views and the spiral model (models/inductor2.spice) over the committed ones after a change of the sizes. `make spiral-cap JOBS=2` solves the spirals' capacitance to the substrate with FastCap2 and writes models/spiral_capacitance.toml. It takes about an hour and up to 10 GB for one solve, so its result is committed, and the build only checks that the file still belongs to the kit's stack, the mesh counts, design/spiral_families.toml and the drawn spirals. `.venv/bin/hootir spiral --l-nh 3 --turns 3` picks the d of a spiral for a wanted L and prints L by the partial-inductance sum and by the current-sheet expression, and its capacitance by the field solves beside the edge count. `.venv/bin/hootir notch` prints, after `make tables`, the image and wanted frequency, If_c, the net real part and its slope, and the null impedance at every corner and at Q = 7, 10 and 14, for the paper's model and for the branch with the drain of Mn at vdd and at node X. `make bias-search JOBS=6` judges the grid of design/irlna.toml (about a minute on six workers) and writes the choice to design/notch_bias.toml, which is committed, and the build checks with `hootir check-bias` that it still follows from the design file, the sizes, the tables and the spiral solves. CI runs .ci/run, which installs what it needs, runs both commands and prints signoff/pending.
 
 ## Layout of the repository
 
 | Folder | Holds |
 |---|---|
 | hootir/ | the sizing tool |
-| design/ | design inputs and the sizes |
+| design/ | design inputs, the sizes and the bias search's choice |
 | xschem/ | schematic templates, generated schematics and symbols, testbenches |
 | layout/ | Magic Tcl generators, and the KLayout script that draws spirals with the kit's PCell |
 | models/ | the generated spiral model and the committed field solves of the spirals |

@@ -173,9 +173,201 @@ The tool's If_c reads 0.4 to 0.5 % high at every corner. The same file holds Eqs
 
 The first runs of R2 missed by 0.9 to 1.3 %, for two causes in the device form. With 4 um fingers, Mn carried 21 % more current than the tables' 2 um fingers at the same bias, so Mn is now drawn in 2 um fingers. The model also adds a fixed part to every instance's capacitances (Cgg of sg13_lv_nmos at L 0.5 um is 3.174 fF/um times W plus 0.79 fF), which a lookup scaled up from a 10 um table device counted 14 times. The tables are therefore swept at 40 um in 20 fingers (see [Device tables](tables.md)).
 
+## Speed of the branch solve
+
+Each lookup in the tables used to build a new PCHIP interpolant for every quantity of every neighbouring grid curve, about 80,000 of them in one `hootir notch` run. A corner's table now keeps each grid curve once it is read, with one interpolant over all of its quantities, so each is built once per corner and table entry. The printed table of `hootir notch` is the same to the last digit. The branch solve was already vectorised over frequency.
+
+`python doc/studies/notch_timing.py` times the runs below one after another on one machine, on 4fc0a4e. It is a benchmark, not a test, and nothing gates on it.
+
+| Run | Time (s) |
+|---|---|
+| `hootir notch` on 1f003a6, before the change | 22.1 |
+| `hootir notch` (three corners, Q 7, 10 and 14) | 4.62 |
+| `signoff sim signoff/irlna.toml zin` (three corners) | 1.48 |
+| centring of one branch (Mn and Cf), three corners | 0.72 |
+| judgement of one centred candidate, three corners | 0.23 |
+
+The judgement of a candidate covers the rejection at three corners, the oscillation check in four cases, S21 and NF. The centring is shared by every candidate with the same law, series resistor of Lf, fraction, Lf and ratio, so the search solves it once for several candidates.
+
+## Node X model
+
+hootir.nodex builds the whole chain around node X as one linear network (hootir.network, in modified nodal form). Every transistor is a 4 by 4 conductance and capacitance matrix from the tables at its own bias point, with its gate resistance and its drain noise. Every spiral is an L with the loss of its Q at 5.25 GHz and 27 C, taken to the case's temperature.
+
+| Part | From |
+|---|---|
+| source, DC block (10 pF), Lg 2.7 nH, Cex 160 fF, Ls 0.4 nH, M1 200 um at L 0.13 um and 3 mA, a 5 kohm bias resistor | the plan's first cut, in design/irlna.toml |
+| M1c 200 um at L 0.13 um, gate at vdd | the first cut |
+| Ld1 2.2 nH to vdd | the rough node X of the design review's first trial |
+| Cn, with the MIM series resistance and an optional rppd in series | solved, see below |
+| Lf, Mn, Cf, Mt and Mr | the notch branch of hootir.notch, with the spiral's end capacitances from the field solves |
+| Lc, Cc and the cascode M2, M3 (150 um at L 0.13 um, 3 mA) | Lc resonates with the input capacitance of stage 2 (Cgg of M2 from the tables, 185 fF at tt) in series with Cc at 5.25 GHz, and Cc is ten times that capacitance |
+
+The stage currents are held at 3 mA at every corner, and the bias points of M1, M1c, M2 and M3 come from the tables at the corner's vdd. Ld1 and Cn are the two free values of node X, and the plan asks only that the chain peak within 200 MHz of 5.25 GHz at tt. Ld1 stays at 2.2 nH and Cn is solved for each candidate so that the greatest gain from 4.75 to 7 GHz lies at 5.25 GHz at tt. That gives a Cn near 1.9 pF, which makes node X a low impedance. The first cut's input network resonates near 4.9 GHz (R14), and without a large Cn the peak of the chain stays there. With the sizes' branch, the gain of the first-cut chain also peaks near 2.0 GHz, 1.6 dB above the band. Stage sizing replaces all of this, and the search runs again then.
+
+The figures of the chain are the drain current of M3 into AC ground per volt of source EMF (the band gain, used for the S21 cost), the predicted image rejection (that gain at 5.25 GHz over that at 4.25 GHz, so the selectivity of the input match, node X and the interstage counts), and the noise figure at 5.25 GHz with the source resistor at 290 K. The output network is left out, so its own selectivity is not counted.
+
+## Oscillation current
+
+If_osc is the least If at which the chain has a natural frequency in the right half plane. The natural frequencies are the finite generalised eigenvalues of the network's G and C matrices, so no frequency sweep or Nyquist count is needed. The tool scans 41 currents over the tables' range of Mn, spaced on a logarithm, and refines the first crossing by Brent's method to 0.01 %. A node X that is already unstable at the least current is an error.
+
+| Case | Lf | The other spirals |
+|---|---|---|
+| Q 10 at every corner | Q 10 at the corner's temperature | Q 10 at the corner's temperature |
+| Q 14 cold at fast_cold | Q 14 at -40 C | Q 14 at -40 C |
+| metal ceiling at every corner | the drawn metal alone at -40 C | Q 10 at -40 C |
+
+The ceiling resistance of Lf is the kit's sheet resistance (RPSQ of TopMetal2 and TopMetal1 in the ITF) over the drawn length of each segment, taken to -40 C by the TopMetal2 coefficient, with the current in a skin on every face at the ring frequency and no substrate loss. The ring frequency is settled first at each current. For the drawn 3 nH Lf (2094 um of path) this gives a Q of 36.2 at 27 C and 5.25 GHz and 40.9 at -40 C and 4.7 GHz, and 33.1 for the chosen 1.5 nH Lf at -40 C and 5.28 GHz.
+
+The search judges the maximum setting with one solve at the maximum current over 0.8 in each case of the pass rule, and the full scan then runs on the pick and must agree.
+
+## Generator laws
+
+hootir.generator models each law as the generator's current at each corner over its current at tt. The resistors come from the kit's own r3_cmc parameters at its resistor corners (rppd and rhigh, body and end terms with their own temperature coefficients), the TopMetal2 strip from the ITF's sheet resistance and the metal's coefficient with no process corner, and the transistors from the tables.
+
+| Law | Cell |
+|---|---|
+| fixed | a copy of a fixed reference, 1 at every corner |
+| ptat | a beta multiplier in weak inversion: Ma 80 um at L 1 um, Mb 8 times as wide, rppd 2 by 45.16 um, PMOS mirror 12 um at L 2 um, 12.5 uA at tt |
+| cgm_rppd | a constant-gm beta multiplier: Ma 2 um at L 1 um, Mb 4 times as wide, rppd 1 by 20.16 um, the same mirror, 25 uA at tt |
+| cgm_rhigh | the same with rhigh 1 by 3.44 um |
+| cgm_topmetal2 | the same cell with a TopMetal2 strip 10 um wide and 2 mm long, and Mb 0.1 % wider than Ma |
+
+The law solves the drawn cell. Md is the diode over Mb, so the drain of Mb sits at vdd less Vsg of Md, and Mc copies the current of Md into Ma at Ma's own drain voltage. The first version took the mirror as symmetric, with the drain of Mb at that of Ma. The bench of the drawn cell then read 12.3 % below it at slow_hot and 12.2 % above it at fast_cold, because at 1.08 V the drain of Mb sat 0.23 V below that of Ma. With the drawn mirror in the law, the constant-gm and PTAT cells lose most of their temperature law to the supply: the ratio at slow_hot falls from 1.12 to 1.00 for cgm_rppd and from 1.05 to 0.99 for ptat. A cell that keeps its law at 1.08 V needs a mirror that holds both drains together, which this work does not draw. The TopMetal2 cell is set by the small difference of two nearly equal devices, and its law swings from 0.51 to 1.90.
+
+## Bias search
+
+`hootir bias-search` (`make bias-search JOBS=6`) judges every candidate of the grid in design/irlna.toml:
+
+| Lever | Values |
+|---|---|
+| law | fixed, ptat, cgm_rppd, cgm_rhigh, cgm_topmetal2 |
+| rppd in series with Lf | 0, 5, 10 ohm at tt |
+| rppd in series with Cn | 0, 5, 15 ohm at tt |
+| source inductor of M2 | 0, 100 pH |
+| fraction of the loss cancelled at tt at the nominal setting | 1.2, 1.0, 0.8, 0.6 |
+| Lf | 3.0, 2.5, 2.0, 1.5 nH (w 10 um, s 2.1 um, the fewest turns that reach it) |
+| Cf over the gate capacitance of Mn | 1.0, 1.33, 2.0 |
+
+That is 4320 candidates. For each one the tool:
+
+1. Centres the branch. At the candidate's ratio it scales Mn and Cf together so that the nulls at the nominal setting lie evenly about 4.25 GHz, which is the least worst-corner null error (R13). The nominal If at tt cancels the candidate's fraction of the loss at the null (the net real part at the least current of the tables), and the other corners take the law's current into Mr through the mirror's tables.
+2. Solves Cn for the chain's peak at 5.25 GHz at tt, without the damping resistor of Cn.
+3. Judges it. The predicted image rejection must be at least 20 dB at every corner at the nominal setting. The maximum setting must be clear of oscillation at 1/0.8 of its current in every case (Q 10 at every corner, and Q 14 cold at fast_cold). The notch's own draw at the maximum setting (If, the reference into Mr and the generator's core) must stay within 1.7 mA at every corner, which is the specification's 8 mA less the two stages' 6 mA and 0.3 mA kept for the bias network.
+
+The setting mirror feeds Mr with a unit current times (8 + nset), so the nominal setting 4 draws 12 units and the maximum 7 draws 15. The search takes the maximum If as 1.25 times the nominal If. The cost of a candidate is the S21 it loses and the NF it adds at tt against the sizes' branch with no levers and the whole loss cancelled. The tool picks the passing candidate of least cost, and of equal costs the first in the grid. When none passes it ends in an error, writes nothing and prints the best candidate with its shortfall.
+
+The choice is committed in design/notch_bias.toml with a sha256 of the design file, the sizes and the spiral solves. The build runs `hootir check-bias`, which judges the choice again, solves its oscillation cases again, and fails on a changed input, a choice that no longer passes, or a figure that moved by more than 0.1 % (0.5 MHz on the null, 0.05 dB on the rejection).
+
+### Laws and levers tried
+
+`python doc/studies/bias_levers.py 6` on 4fc0a4e:
+
+| Law | slow_hot / tt | fast_cold / tt | Passing | Least cost of a pass (dB) | Best least rejection (dB) |
+|---|---|---|---|---|---|
+| fixed | 1.000 | 1.000 | 10 of 864 | 1.10 | 20.8 |
+| ptat | 0.994 | 0.938 | 10 of 864 | 1.09 | 20.8 |
+| cgm_rppd | 0.999 | 0.959 | 10 of 864 | 1.10 | 20.9 |
+| cgm_rhigh | 1.032 | 0.978 | 10 of 864 | 1.11 | 21.2 |
+| cgm_topmetal2 | 0.512 | 1.899 | 0 of 864 | none passes | 16.6 |
+
+| Lever | Value | Passing | Could not be judged | Ringing within the margin | Best least rejection (dB) |
+|---|---|---|---|---|---|
+| r_lf_ohm | 0 | 40 | 60 | 70 | 21.2 |
+| r_lf_ohm | 5 | 0 | 444 | 82 | 15.1 |
+| r_lf_ohm | 10 | 0 | 978 | 12 | 9.2 |
+| r_cn_ohm | 0 | 40 | 494 | 56 | 21.2 |
+| r_cn_ohm | 5 | 0 | 494 | 63 | 14.6 |
+| r_cn_ohm | 15 | 0 | 494 | 45 | 9.8 |
+| ls2_ph | 0 | 20 | 741 | 126 | 21.0 |
+| ls2_ph | 100 | 20 | 741 | 38 | 21.2 |
+| fraction | 1.2 | 16 | 678 | 57 | 20.3 |
+| fraction | 1 | 24 | 480 | 69 | 21.2 |
+| fraction | 0.8 | 0 | 240 | 20 | 17.8 |
+| fraction | 0.6 | 0 | 84 | 18 | 15.2 |
+| lf_nh | 3 | 0 | 282 | 65 | 16.9 |
+| lf_nh | 2.5 | 0 | 324 | 17 | 18.3 |
+| lf_nh | 2 | 0 | 390 | 9 | 19.8 |
+| lf_nh | 1.5 | 40 | 486 | 73 | 21.2 |
+| ratio | 1 | 16 | 426 | 59 | 21.2 |
+| ratio | 1.33 | 16 | 444 | 65 | 21.0 |
+| ratio | 2 | 8 | 612 | 40 | 20.8 |
+
+| Why a candidate could not be judged | Count |
+|---|---|
+| no current cancels the loss at tt | 1200 |
+| no current at fast_cold takes the law's reference current | 246 |
+| no width of Mn centres the nulls | 36 |
+
+About the pick (ptat, Rlf 0 ohm, Rcn 0 ohm, Ls2 0 pH, fraction 1.2, Lf 1.5 nH, Cf/Cgg 1.33: rejection tt 30.0, slow_hot 25.0, fast_cold 20.2 dB; cost 1.09 dB), one lever at a time:
+
+| Lever | Value | S21 change (dB) | NF change (dB) | Least rejection (dB) | Passes |
+|---|---|---|---|---|---|
+| r_lf_ohm | 5 | | | no current up to 3 mA cancels 120% of the loss at tt | no |
+| r_lf_ohm | 10 | | | no current up to 3 mA cancels 120% of the loss at tt | no |
+| r_cn_ohm | 5 | -8.12 | +2.19 | 10.7 | no |
+| r_cn_ohm | 15 | -11.98 | +3.85 | 4.9 | no |
+| ls2_ph | 100 | -1.09 | -0.14 | 20.2 | yes |
+| fraction | 1 | -0.95 | -0.02 | 20.4 | yes |
+| fraction | 0.8 | -1.83 | -0.03 | 17.4 | no |
+| fraction | 0.6 | -2.62 | -0.00 | 15.0 | no |
+| lf_nh | 3 | +0.91 | -0.70 | 14.1 | no |
+| lf_nh | 2.5 | +0.73 | -0.55 | 15.8 | no |
+| lf_nh | 2 | +0.46 | -0.34 | 17.7 | no |
+| ratio | 1 | +0.01 | +0.10 | 20.3 | yes |
+| ratio | 2 | -0.01 | -0.11 | 20.1 | no |
+
+- The law hardly matters once it models the drawn mirror. Every law but the TopMetal2 strip has 10 passing candidates, with costs within 0.02 dB of each other, and ptat leads by 0.01 dB.
+- Only Lf of 1.5 nH passes. A smaller Lf has less loss to cancel, so the net real part that a law leaves at the hot and cold corners is smaller. In runs of the same search before 4fc0a4e, with the mirror of the laws taken as symmetric and no supply rule, 2 nH passed too (12 candidates, best least rejection 21.0 dB), and a grid with Lf of 3 nH and 2.5 nH alone reached 19.4 dB at best.
+- Damping costs far more than it gives in this node X. With Cn near 1.9 pF, 5 ohm in its series costs 8.1 dB of S21 and takes the rejection to 10.7 dB. A resistor in series with Lf adds loss that no current in the tables' range cancels at the fraction asked.
+- Partial cancellation below 1.0 fails the rejection at tt. Fractions of 1.0 and 1.2 both pass, and at the pick 1.2 gains 0.95 dB of S21 over 1.0.
+- The oscillation margin is wide in this node X. At the pick, If_osc is 2.20 mA at Q 14 cold at fast_cold against a maximum of 1.19 mA, and the loop rings near the band (5.28 GHz). The design review's first trial found the loop ringing near 0.2 mA with another node X. This node X is dominated by the large Cn, and the margin must be solved again once stage sizing sets Cn and Ld1 (R20).
+
+### The choice
+
+`make bias-search JOBS=6` on 4fc0a4e judged 4320 candidates, and 40 pass. The least cost is the PTAT cell with no damping, 1.2 times the loss cancelled at tt, Lf of 1.5 nH (2 turns, d 174.19 um) and Cf 1.33 times the gate capacitance of Mn. Centred, that branch has Mn of 365.5 um and Cf of 10.15 units of 10 um, and Cn of 40.5 um. Its cost is 1.09 dB: S21 falls by 0.38 dB and NF rises from 4.12 to 4.84 dB at tt. Of that, the smaller Lf costs 1.61 dB and the fraction of 1.2 gains 0.93 dB. The NF of the first-cut chain is already above the specification's 4 dB before any lever, which stage sizing must mend.
+
+| Corner | Law | If at nset 4 | If at nset 7 | Null | Predicted rejection | Notch supply at nset 7 |
+|---|---|---|---|---|---|---|
+| tt | 1 | 0.9610 mA | 1.2012 mA | 4248.7 MHz | 30.0 dB | 1.518 mA |
+| slow_hot | 0.9937 | 0.9141 mA | 1.1427 mA | 4253.8 MHz | 25.0 dB | 1.457 mA |
+| fast_cold | 0.9383 | 0.9500 mA | 1.1875 mA | 4246.2 MHz | 20.2 dB | 1.486 mA |
+
+The null error is -1.3, +3.8 and -3.8 MHz. The rejection at fast_cold has 0.2 dB of margin, which the mismatch step must weigh.
+
+| Case | If at nset 7 | If_osc | Oscillation setting | Ring | If_osc over the maximum |
+|---|---|---|---|---|---|
+| tt, Q 10 | 1.2012 mA | none up to the tables' range | | | |
+| slow_hot, Q 10 | 1.1427 mA | none | | | |
+| fast_cold, Q 10 | 1.1875 mA | none | | | |
+| fast_cold, Q 14 at -40 C | 1.1875 mA | 2.2047 mA | 19.8 | 5283.2 MHz | +85.7 % |
+| tt, metal ceiling at -40 C | 1.2012 mA | none | | | |
+| slow_hot, metal ceiling at -40 C | 1.1427 mA | 2.6456 mA | 26.7 | 4658.2 MHz | +131.5 % |
+| fast_cold, metal ceiling at -40 C | 1.1875 mA | 1.8111 mA | 14.9 | 5258.9 MHz | +52.5 % |
+
+The oscillation setting is If_osc in units of the setting mirror, the nset that would draw it (the maximum is 7). The rule asks for at least +25 % in the first four cases. At the metal's ceiling the loop stays clear by 52.5 % at fast_cold, so no listed miss arises. The drawn notch still holds the hand estimate, so these sizes and currents wait for the centring step, which draws them and corrects them against the extraction.
+
+## Checks of node X and the search
+
+The figures come from `pytest -s` of tests/test_nodex_sim.py, tests/test_nodex.py, tests/test_bias_bench.py and tests/test_generator.py on 4fc0a4e.
+
+| Check | Tool | Second figure | Limit |
+|---|---|---|---|
+| If_osc at fast_cold, Q 14, sizes' branch, Cn 35.2 um | 1.0058 mA | 0.9283 mA, kicked transient in ngspice (-7.7 %) | 10 % |
+| Ring frequency there | 4663.8 MHz | 4668.7 MHz | 2 % |
+| Gain at 5.25 GHz, tt, 0.4 mA | -19.955 dB | -20.071 dB, ngspice .ac | 1 dB |
+| Cost of 15 ohm in series with Cn | -9.699 dB | -9.532 dB | 0.3 dB |
+| Ceiling Q of the drawn 3 nH Lf, -40 C, 4.7 GHz | 40.9 | hand calculation from length, sheet resistance and skin depth | 10 % |
+| Bias bench If at nominal, tt | 0.4393 mA (law) | 0.4422 mA (bench, +0.65 %) | 5 % |
+| Bias bench If at nominal, slow_hot | 0.4123 mA | 0.4117 mA (-0.15 %) | 5 % |
+| Generator cells (three laws, three corners) | law | ngspice .op of the drawn cell, within 0.6 % | 5 % |
+
+tests/test_nodex_sim.py writes the ngspice deck from the same list of elements as the model, with the kit's transistors in 2 um fingers, and finds the onset of growth by bisection on the reference current (8 steps). The model runs 7.7 % high because the oscillation condition is a small difference of large admittances. tests/test_network.py holds the network solver against closed forms (poles of an RLC, a negative conductance, 4kTR through a low pass, the series noise of an inductor's loss). tests/test_bias_search.py holds the pick of least cost and the best failing candidate with unequal values in both orders, the rejection limit at 20.0 and 19.99 dB, the oscillation rule at 0.98 and 1.02 of the limit, the empty range and a garbled design file (each an error with nothing written), and the committed choice with a moved figure and a changed input.
+
 ## Findings for the sizing
 
 - The extracted null sits at 4188 to 4197 MHz, 53 to 62 MHz below the image, and 277 to 301 MHz below the schematic. The extraction splits Mn into 72 single-finger instances, each with the model's fixed capacitance, and adds 30 fF from the gate to vss, 12 fF to vdd and 11 fF to src in wiring. The R3 check above shows the same shift on notch_core alone. The correction from the drawn branch must size against this.
 - With the reference current of the sizes, the net real part at the null is +0.3 ohm at tt, +4.3 ohm at slow_hot and -5.0 ohm at fast_cold in the extraction. If_c spreads from 0.163 mA at fast_cold to 0.650 mA at slow_hot at Q = 10 (4.0 times), which is the range that the notch bias must serve.
 - With If at each corner's If_c, the branch's null moves from 4402 MHz at slow_hot to 4694 MHz at fast_cold, because the current itself moves the gate capacitance. At one reference current the schematic null moves by only 20 MHz. The centring must count both.
 - The spiral's capacitance to the substrate now comes from field solves (128.1 fF for Lf). The edge count that stood before it (203.4 fF) put the extracted null about 153 MHz lower.
+- The bias search passes 40 of 4320 candidates on the first-cut node X, all with Lf of 1.5 nH, and its choice predicts 20.2 dB of rejection at fast_cold. The generator's law barely matters once the cell's PMOS mirror is modelled as drawn, because at 1.08 V the cell follows the supply as much as the temperature.
+- With Cn near 1.9 pF, node X leaves the loop a wide margin (If_osc at least 1.5 times the maximum setting in every case), and damping resistors cost many dB of S21. Stage sizing sets node X again, and the margin and the search must follow it.
