@@ -1,14 +1,17 @@
+import hashlib
 import itertools
 import math
+import multiprocessing
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
 from scipy.optimize import brentq
 
-from hootir import inductor, notch
+from hootir import generator, inductor, notch
 from hootir.network import NetworkError
-from hootir.nodex import Branch, Case, ChainError, F_IMAGE_HZ, F_WANTED_HZ, PeakOutside
+from hootir.nodex import (Branch, Case, Chain, ChainError, F_IMAGE_HZ, F_WANTED_HZ, PeakOutside,
+                          read_design)
 from hootir.tables import TableError, load_toml
 
 # RULES
@@ -409,7 +412,6 @@ def judge_all(search, grid, jobs=1):
     _FORKED["search"] = search
     try:
         if jobs > 1:
-            import multiprocessing
             with multiprocessing.get_context("fork").Pool(jobs) as pool:
                 results = pool.map(_judge_group, list(groups.values()), chunksize=1)
         else:
@@ -586,21 +588,16 @@ LEVER_RESISTOR_UM = (2.0, 10.0)  # w and l of the rppd whose corners the lever r
 def build(design_path, sizes, device_tables, limits_path, capacitances):
     """The search and its grid from the design file, the sizes, the tables and the
     specification's corners."""
-    from hootir import generator
-    from hootir.nodex import Chain, read_design
-
     design = read_design(design_path)
     grid = read_grid(design_path, tuple(generator.DEFAULTS))
-    corners = notch.read_corners(limits_path)
-    resistor_corners = {corner.name: corner for corner in generator.read_corners(limits_path)}
-    resistors = generator.Resistors()
     try:
-        rppd = {name: resistors.resistance("rppd", *LEVER_RESISTOR_UM, corner)
-                for name, corner in resistor_corners.items()}
+        resistors = generator.Resistors()
+        corners = generator.read_corners(limits_path)
+        rppd = {corner.name: resistors.resistance("rppd", *LEVER_RESISTOR_UM, corner)
+                for corner in corners}
         laws, cores = {}, {}
         for law in grid.laws:
-            points = generator.law(device_tables, list(resistor_corners.values()),
-                                   generator.DEFAULTS[law], resistors)
+            points = generator.law(device_tables, corners, generator.DEFAULTS[law], resistors)
             laws[law] = {name: point.ratio for name, point in points.items()}
             # Ma and Mb each carry the core current; a fixed copy draws its reference once
             branches = 1 if generator.DEFAULTS[law].kind == "fixed" else 2
@@ -636,7 +633,6 @@ def budget(limits_path, design, design_path):
 
 
 def fingerprint(*paths):
-    import hashlib
     digest = hashlib.sha256()
     for path in paths:
         digest.update(Path(path).read_bytes())

@@ -9,7 +9,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from hootir import inductor, notch, stack
-from hootir.tables import TableError, load_toml
+from hootir.tables import TableError
 
 KIT = Path("ihp-sg13g2")
 KIT_MODELS = KIT / "libs.tech" / "ngspice" / "models"
@@ -226,28 +226,15 @@ class Resistors:
 
 # CORNERS
 
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-    res: str
+Corner = notch.Corner
 
 
 def read_corners(path):
     """The corners of the specification, with their resistor corner."""
     try:
-        found = notch.read_corners(path)
+        return notch.read_corners(path)
     except notch.NotchError as error:
         raise GeneratorError(str(error)) from None
-    corners = []
-    for corner, entry in zip(found, load_toml(path, GeneratorError)["corner"]):
-        res = entry.get("res")
-        if not isinstance(res, str) or not res:
-            raise GeneratorError(f"{path}: corner {corner.name} names no resistor corner (res)")
-        corners.append(Corner(corner.name, corner.process, corner.vdd, corner.temp, res))
-    return corners
 
 
 # SIZES

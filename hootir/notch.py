@@ -54,6 +54,7 @@ class Corner:
     vdd: float
     temp: float
     cap: str
+    res: str
 
 
 def read_corners(path):
@@ -66,7 +67,7 @@ def read_corners(path):
     for entry in entries:
         try:
             corner = Corner(str(entry["name"]), str(entry["process"]), float(entry["vdd"]),
-                            float(entry["temp"]), str(entry["cap"]))
+                            float(entry["temp"]), str(entry["cap"]), entry.get("res"))
         except (KeyError, TypeError, ValueError) as error:
             raise NotchError(f"{path}: a corner lacks a readable {error}") from None
         if corner.cap not in MIM_AREA_F_UM2:
@@ -74,6 +75,8 @@ def read_corners(path):
                              f"{', '.join(MIM_AREA_F_UM2)}")
         if not 0.5 <= corner.vdd <= 1.32:
             raise NotchError(f"{path}: corner {corner.name}: vdd {corner.vdd:g} V is outside the tables")
+        if not isinstance(corner.res, str) or not corner.res:
+            raise NotchError(f"{path}: corner {corner.name} names no resistor corner (res)")
         corners.append(corner)
     return corners
 

@@ -29,6 +29,21 @@ class SimulationError(Exception):
     pass
 
 
+def batch(deck):
+    """Run a deck in batch mode in its own folder; the finished run and the tail of its output."""
+    # One thread a run, and the kit's .spiceinit needs PDK_ROOT and PDK to find its models
+    environment = dict(os.environ, PDK_ROOT=PDK_ROOT, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True,
+                              text=True, timeout=TIMEOUT_S, env=environment)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"ngspice did not finish within {TIMEOUT_S} s") from error
+    tail = f"\n{done.stdout[-1500:]}\n{done.stderr[-1500:]}"
+    if done.returncode != 0:
+        raise SimulationError(f"ngspice exited with {done.returncode}:{tail}")
+    return done, tail
+
+
 # NETLIST READING
 
 def spice_number(text):
@@ -198,16 +213,7 @@ def simulate_branch(folder, corner, if_a, drain="vdd", core=CORE, spiral_line=No
     deck = write_deck(folder, corner, core, spiral_line, drain, with_cn, if_a, iref_a,
                       window_hz, points)
 
-    # One thread a run, and the kit's .spiceinit needs PDK_ROOT and PDK to find its models
-    environment = dict(os.environ, PDK_ROOT=PDK_ROOT, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                              text=True, timeout=TIMEOUT_S, env=environment)
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"ngspice did not finish within {TIMEOUT_S} s") from error
-    tail = f"\n{done.stdout[-1500:]}\n{done.stderr[-1500:]}"
-    if done.returncode != 0:
-        raise SimulationError(f"ngspice exited with {done.returncode}:{tail}")
+    done, tail = batch(deck)
     if NOT_CONVERGED in done.stdout:
         raise SimulationError(f"tail current not within {TAIL_TOLERANCE} of {if_a} A:{tail}")
     measured = printed(done.stdout, "measured")

@@ -1,13 +1,11 @@
 import math
-import os
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
-from branch_sim import PDK_ROOT, SPICEINIT, TIMEOUT_S, SimulationError, printed
+from branch_sim import PDK_ROOT, SPICEINIT, SimulationError, batch, printed
 
 MODELS = Path(PDK_ROOT) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
 FINGER_UM = 2.0  # the tables' finger width
@@ -158,16 +156,7 @@ def run(deck):
         raise SimulationError("ngspice is not on the path")
     shutil.copy(SPICEINIT, folder / ".spiceinit")
 
-    # One thread a run, and the kit's .spiceinit needs PDK_ROOT and PDK to find its models
-    environment = dict(os.environ, PDK_ROOT=PDK_ROOT, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                              text=True, timeout=TIMEOUT_S, env=environment)
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"ngspice did not finish within {TIMEOUT_S} s") from error
-    tail = f"\n{done.stdout[-1500:]}\n{done.stderr[-1500:]}"
-    if done.returncode != 0:
-        raise SimulationError(f"ngspice exited with {done.returncode}:{tail}")
+    done, tail = batch(deck)
     faults = re.findall(r"^.*\berror\b.*$", done.stdout + "\n" + done.stderr, re.M | re.I)
     if faults:
         raise SimulationError(f"ngspice reported {faults[0].strip()!r}:{tail}")

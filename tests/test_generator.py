@@ -221,7 +221,8 @@ def test_ptat_current_by_hand_at_tt(laws, corners):
 
 
 # The drawn PMOS mirror leaves Mb with less drain voltage at 1.08 V than Ma, so the cell
-# follows the supply as much as the temperature: 0.994 at slow_hot against 1.074 by hand.
+# follows the supply as much as the temperature: 0.994 at slow_hot against 1.074 from kT/q ln K
+# over R.
 @pytest.mark.xfail(strict=True, reason="the PTAT cell with a plain PMOS mirror is not PTAT "
                    "across the corners' supplies")
 @pytest.mark.parametrize("corner_name", ["slow_hot", "fast_cold"])
@@ -301,7 +302,7 @@ def test_garbled_resistor_library(tmp_path, old, new, message):
     with pytest.raises(GeneratorError, match=message):
         models = kit_copy(tmp_path, "resistors_mod.lib", old, new)
         generator.Resistors(models=models).resistance("rppd", 1.0, 10.0, generator.Corner(
-            "tt", "tt", 1.2, 27.0, "typ"))
+            "tt", "tt", 1.2, 27.0, "typ", "typ"))
 
 
 def test_self_heating_is_refused(corners, tmp_path):

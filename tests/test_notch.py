@@ -194,7 +194,8 @@ def test_cases_add_the_cold_upper_q(corners):
 
 def test_table_of_another_temperature_is_an_error(tmp_path):
     limits = tmp_path / "limits.toml"
-    limits.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.2\ntemp = 30\ncap = "typ"\n')
+    limits.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.2\ntemp = 30\ncap = "typ"\n'
+                      'res = "typ"\n')
     with pytest.raises(notch.NotchError, match="where corner tt is tt at 30 C"):
         notch.Notch(Tables(CASES / "tables_small"), read_sizes(SIZES), notch.read_corners(limits),
                     SOLVES)
@@ -204,6 +205,8 @@ def test_table_of_another_temperature_is_an_error(tmp_path):
     ("[[corner]]\nname = \"tt\"\n", "lacks a readable 'process'"),
     ("[[corner]]\nname = \"tt\"\nprocess = \"tt\"\nvdd = 1.2\ntemp = 27\ncap = \"odd\"\n",
      "cap 'odd' is not one of"),
+    ("[[corner]]\nname = \"tt\"\nprocess = \"tt\"\nvdd = 1.2\ntemp = 27\ncap = \"typ\"\n",
+     "corner tt names no resistor corner"),
     ("kind = \"analog\"\n", "no \\[\\[corner\\]\\] entries"),
     ("[[corner]\n", "not valid TOML"),
 ])
