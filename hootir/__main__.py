@@ -124,16 +124,22 @@ def _spiral_cap(arguments):
               f"{entry['change']:+.2%} with every mesh count doubled")
 
 
+def _verdict(path, problems, remedy, good):
+    """Print what a check of a committed file found; the exit code."""
+    for problem in problems:
+        print(f"hootir: {path}: {problem}", file=sys.stderr)
+    if problems:
+        print(f"hootir: {path} is stale: {remedy}", file=sys.stderr)
+        return 1
+    print(f"{path} {good}")
+    return 0
+
+
 def _check_spiral_cap(arguments):
     _, problems = _stale(arguments.capacitance, arguments.sizes, arguments.families,
                          arguments.itf)
-    for problem in problems:
-        print(f"hootir: {arguments.capacitance}: {problem}", file=sys.stderr)
-    if problems:
-        print(f"hootir: {arguments.capacitance} is stale: make spiral-cap", file=sys.stderr)
-        return 1
-    print(f"{arguments.capacitance} belongs to this stack, these mesh counts, families and sizes")
-    return 0
+    return _verdict(arguments.capacitance, problems, "make spiral-cap",
+                    "belongs to this stack, these mesh counts, families and sizes")
 
 
 def _model_lib(arguments):
@@ -193,13 +199,8 @@ def _check_bias(arguments):
                                   _solves(arguments))
     inputs = bias_search.fingerprint(arguments.design, arguments.sizes, arguments.capacitance)
     problems = bias_search.check(arguments.choice, search, inputs)
-    for problem in problems:
-        print(f"hootir: {arguments.choice}: {problem}", file=sys.stderr)
-    if problems:
-        print(f"hootir: {arguments.choice} is stale: make bias-search", file=sys.stderr)
-        return 1
-    print(f"{arguments.choice} follows from its inputs and still passes")
-    return 0
+    return _verdict(arguments.choice, problems, "make bias-search",
+                    "follows from its inputs and still passes")
 
 
 def _plot(arguments):

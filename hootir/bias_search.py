@@ -210,7 +210,7 @@ class Search:
         """Least abs(Z) into the Lf end of the branch, with its impedance: a grid, then a
         parabola in abs(Z)^2 through the least point and its neighbours."""
         grid = np.linspace(*NULL_WINDOW_HZ, NULL_POINTS)
-        z = branch_impedance(self.chain, branch, corner, if_a, case, grid)
+        z = self.chain.branch_impedance(branch, corner, if_a, case, grid)
         power = np.abs(z) ** 2
         k = int(np.argmin(power))
         if k in (0, NULL_POINTS - 1):
@@ -221,7 +221,7 @@ class Search:
         left, middle, right = power[k - 1:k + 2]
         bend = left - 2 * middle + right
         f_hz = grid[k] + (0.5 * step * (left - right) / bend if bend > 0 else 0.0)
-        return f_hz, complex(branch_impedance(self.chain, branch, corner, if_a, case, [f_hz])[0])
+        return f_hz, complex(self.chain.branch_impedance(branch, corner, if_a, case, [f_hz])[0])
 
     # currents
 
@@ -362,20 +362,6 @@ class Search:
         except (SearchError, ChainError, TableError, NetworkError, notch.NotchError) as error:
             judgement.error = str(error)
         return judgement
-
-
-def branch_impedance(chain, branch, corner, if_a, case, f_hz):
-    """Impedance into the Lf end of the notch branch alone, as the chain draws it."""
-    spiral = chain.lf(branch, corner, case)
-    if branch.r_lf_ohm > 0:
-        extra = branch.r_lf_ohm * chain.resistor_ratio(corner)
-        spiral = replace(spiral, r_ohm=spiral.r_ohm + extra)
-    cf = chain.sizes["cf"]
-    model = notch.Branch(spiral, branch.cf_units * notch.mim_capacitance(cf["unit_w_um"],
-                                                                         cf["unit_l_um"], corner),
-                         notch.MIM_SERIES_OHM / branch.cf_units, 0.0, "vdd",
-                         chain.points(branch).bias(corner.name, if_a))
-    return notch.branch_impedance(f_hz, model)
 
 
 def candidates(grid):

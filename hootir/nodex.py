@@ -211,18 +211,12 @@ class Chain:
         spiral_temp = corner.temp if case.spiral_temp is None else case.spiral_temp
         stage_q = q if case.ceiling else case.q
         stages = self.stages(corner)
-        bias = self.points(branch).bias(corner.name, if_a)
         cap_scale = notch.MIM_AREA_F_UM2[corner.cap] / notch.MIM_AREA_F_UM2["typ"]
         rppd = self.resistor_ratio(corner)
-        cf = self.sizes["cf"]
         found = []
 
         def spiral(name, a, b, l_h):
             found.append(("l", name, (a, b), (l_h, spiral_loss(l_h, stage_q, spiral_temp))))
-
-        def mos(name, point, model, l_um, nodes):
-            found.append(("mos", name, nodes, (point, {"model": model, "w_um": point["w_um"],
-                                                       "l_um": l_um})))
 
         nmos = "sg13_lv_nmos"
 
@@ -233,8 +227,8 @@ class Chain:
         found.append(("r", "rb1", ("g1", "vb1"), (one["r_bias_ohm"],)))
         found.append(("c", "cex", ("g1", "s1"), (one["cex_ff"] * 1e-15 * cap_scale,)))
         spiral("ls", "s1", "gnd", one["ls_nh"] * 1e-9)
-        mos("m1", stages["m1"], nmos, one["m1_l_um"], ("c1", "g1", "s1", "gnd"))
-        mos("m1c", stages["m1c"], nmos, one["m1c_l_um"], ("x", "vdd", "c1", "gnd"))
+        found.append(_mos("m1", stages["m1"], nmos, one["m1_l_um"], ("c1", "g1", "s1", "gnd")))
+        found.append(_mos("m1c", stages["m1c"], nmos, one["m1c_l_um"], ("x", "vdd", "c1", "gnd")))
 
         # node X
         spiral("ld1", "x", "vdd", self.design["nodex"]["ld1_nh"] * 1e-9)
@@ -244,25 +238,7 @@ class Chain:
         found.append(("c", "cn", ("cn", "gnd"), (cn,)))
 
         # notch
-        lf = self.lf(branch, corner, case, f_ring_hz)
-        end = "x"
-        if branch.r_lf_ohm > 0:
-            found.append(("r", "rlf", ("x", "lfr"), (branch.r_lf_ohm * rppd,)))
-            end = "lfr"
-        found.append(("l", "lf", (end, "gate"), (lf.l_h, lf.r_ohm)))
-        found.append(("c", "lfx", ("x", "gnd"), (lf.c_end_f,)))
-        found.append(("c", "lfg", ("gate", "gnd"), (lf.c_end_f,)))
-        mos("mn", bias["mn"], self.sizes["mn"]["model"], self.sizes["mn"]["l_um"],
-            ("vdd", "gate", "src", "gnd"))
-        units = branch.cf_units
-        found.append(("r", "rcf", ("src", "cf"), (notch.MIM_SERIES_OHM / units,)))
-        found.append(("c", "cf", ("cf", "gnd"),
-                      (units * notch.mim_capacitance(cf["unit_w_um"], cf["unit_l_um"], corner),)))
-        mos("mt", bias["mt"], self.sizes["mt"]["model"], self.sizes["mt"]["l_um"],
-            ("src", "mirror", "gnd", "gnd"))
-        mos("mr", bias["mr"], self.sizes["mr"]["model"], self.sizes["mr"]["l_um"],
-            ("mirror", "mirror", "gnd", "gnd"))
-        found.append(("iref", "iref", ("vdd", "mirror"), (bias["iref_a"],)))
+        found += self.notch_elements(branch, corner, if_a, case, f_ring_hz)
 
         # stage 2
         cin2 = self.cin2(self.corners["tt"])
@@ -274,28 +250,50 @@ class Chain:
         if branch.ls2_ph > 0:
             spiral("ls2", "s2", "gnd", branch.ls2_ph * 1e-12)
             source2 = "s2"
-        mos("m2", stages["m2"], nmos, two["m2_l_um"], ("d2", "g2", source2, "gnd"))
-        mos("m3", stages["m3"], nmos, two["m3_l_um"], ("vdd", "vdd", "d2", "gnd"))
+        found.append(_mos("m2", stages["m2"], nmos, two["m2_l_um"], ("d2", "g2", source2, "gnd")))
+        found.append(_mos("m3", stages["m3"], nmos, two["m3_l_um"], ("vdd", "vdd", "d2", "gnd")))
+        return found
+
+    def notch_elements(self, branch, corner, if_a, case, f_ring_hz=None):
+        """The notch branch from node X, as elements of the chain."""
+        bias = self.points(branch).bias(corner.name, if_a)
+        rppd = self.resistor_ratio(corner)
+        sizes = self.sizes
+        cf = sizes["cf"]
+        found = []
+
+        lf = self.lf(branch, corner, case, f_ring_hz)
+        end = "x"
+        if branch.r_lf_ohm > 0:
+            found.append(("r", "rlf", ("x", "lfr"), (branch.r_lf_ohm * rppd,)))
+            end = "lfr"
+        found.append(("l", "lf", (end, "gate"), (lf.l_h, lf.r_ohm)))
+        found.append(("c", "lfx", ("x", "gnd"), (lf.c_end_f,)))
+        found.append(("c", "lfg", ("gate", "gnd"), (lf.c_end_f,)))
+        found.append(_mos("mn", bias["mn"], sizes["mn"]["model"], sizes["mn"]["l_um"],
+                          ("vdd", "gate", "src", "gnd")))
+        units = branch.cf_units
+        found.append(("r", "rcf", ("src", "cf"), (notch.MIM_SERIES_OHM / units,)))
+        found.append(("c", "cf", ("cf", "gnd"),
+                      (units * notch.mim_capacitance(cf["unit_w_um"], cf["unit_l_um"], corner),)))
+        found.append(_mos("mt", bias["mt"], sizes["mt"]["model"], sizes["mt"]["l_um"],
+                          ("src", "mirror", "gnd", "gnd")))
+        found.append(_mos("mr", bias["mr"], sizes["mr"]["model"], sizes["mr"]["l_um"],
+                          ("mirror", "mirror", "gnd", "gnd")))
+        found.append(("iref", "iref", ("vdd", "mirror"), (bias["iref_a"],)))
         return found
 
     def network(self, branch, corner, if_a, case, cn_f=None, f_ring_hz=None, noise=False):
         """The chain's small-signal network; with noise, every source at the corner's
         temperature but the source resistor, which is held at 290 K."""
-        net = Network()
-        temp = corner.temp if noise else None
-        for kind, name, nodes, values in self.elements(branch, corner, if_a, case, cn_f,
-                                                       f_ring_hz):
-            nodes = tuple("0" if node in AC_GROUND else node for node in nodes)
-            if kind == "r":
-                net.resistor(name, *nodes, values[0],
-                             (SOURCE_TEMP_C if name == "rs" else temp) if noise else None)
-            elif kind == "c":
-                net.capacitor(name, *nodes, values[0])
-            elif kind == "l":
-                net.inductor(name, *nodes, *values, temp)
-            elif kind == "mos":
-                net.mos(name, values[0], *nodes, temp)
-        return net
+        return _network(self.elements(branch, corner, if_a, case, cn_f, f_ring_hz),
+                        corner.temp if noise else None)
+
+    def branch_impedance(self, branch, corner, if_a, case, f_hz):
+        """Impedance into node X of the notch branch alone."""
+        net = _network(self.notch_elements(branch, corner, if_a, case), None)
+        f = np.atleast_1d(np.asarray(f_hz, dtype=float))
+        return np.sum(net.voltage_weights(f, "x") * net.solve(f, {"x": 1.0}), axis=1)
 
     # figures
 
@@ -370,6 +368,28 @@ class Chain:
                 return root, abs(pole.imag) / (2 * math.pi)
             previous = current
         return None
+
+
+def _mos(name, point, model, l_um, nodes):
+    return ("mos", name, nodes, (point, {"model": model, "w_um": point["w_um"], "l_um": l_um}))
+
+
+def _network(elements, temp_c):
+    """A network of elements, every noise source at temp_c (none when None) but the source
+    resistor's, which is held at 290 K."""
+    net = Network()
+    for kind, name, nodes, values in elements:
+        nodes = tuple("0" if node in AC_GROUND else node for node in nodes)
+        if kind == "r":
+            noisy = None if temp_c is None else (SOURCE_TEMP_C if name == "rs" else temp_c)
+            net.resistor(name, *nodes, values[0], noisy)
+        elif kind == "c":
+            net.capacitor(name, *nodes, values[0])
+        elif kind == "l":
+            net.inductor(name, *nodes, *values, temp_c)
+        elif kind == "mos":
+            net.mos(name, values[0], *nodes, temp_c)
+    return net
 
 
 # METAL CEILING

@@ -328,7 +328,7 @@ About the pick (ptat, Rlf 0 ohm, Rcn 0 ohm, Ls2 0 pH, fraction 1.2, Lf 1.5 nH, C
 
 | Corner | Law | If at nset 4 | If at nset 7 | Null | Predicted rejection | Notch supply at nset 7 |
 |---|---|---|---|---|---|---|
-| tt | 1 | 0.9610 mA | 1.2012 mA | 4248.7 MHz | 30.0 dB | 1.518 mA |
+| tt | 1 | 0.9610 mA | 1.2013 mA | 4248.7 MHz | 30.0 dB | 1.518 mA |
 | slow_hot | 0.9937 | 0.9141 mA | 1.1427 mA | 4253.8 MHz | 25.0 dB | 1.457 mA |
 | fast_cold | 0.9383 | 0.9500 mA | 1.1875 mA | 4246.2 MHz | 20.2 dB | 1.486 mA |
 
@@ -336,12 +336,12 @@ The null error is -1.3, +3.8 and -3.8 MHz. The rejection at fast_cold has 0.2 dB
 
 | Case | If at nset 7 | If_osc | Oscillation setting | Ring | If_osc over the maximum |
 |---|---|---|---|---|---|
-| tt, Q 10 | 1.2012 mA | none up to the tables' range | | | |
+| tt, Q 10 | 1.2013 mA | none up to the tables' range | | | |
 | slow_hot, Q 10 | 1.1427 mA | none | | | |
 | fast_cold, Q 10 | 1.1875 mA | none | | | |
-| fast_cold, Q 14 at -40 C | 1.1875 mA | 2.2047 mA | 19.8 | 5283.2 MHz | +85.7 % |
-| tt, metal ceiling at -40 C | 1.2012 mA | none | | | |
-| slow_hot, metal ceiling at -40 C | 1.1427 mA | 2.6456 mA | 26.7 | 4658.2 MHz | +131.5 % |
+| fast_cold, Q 14 at -40 C | 1.1875 mA | 2.2046 mA | 19.8 | 5283.2 MHz | +85.7 % |
+| tt, metal ceiling at -40 C | 1.2013 mA | none | | | |
+| slow_hot, metal ceiling at -40 C | 1.1427 mA | 2.6457 mA | 26.7 | 4658.2 MHz | +131.5 % |
 | fast_cold, metal ceiling at -40 C | 1.1875 mA | 1.8111 mA | 14.9 | 5258.9 MHz | +52.5 % |
 
 The oscillation setting is If_osc in units of the setting mirror, the nset that would draw it (the maximum is 7). The rule asks for at least +25 % in the first four cases. At the metal's ceiling the loop stays clear by 52.5 % at fast_cold, so no listed miss arises. The drawn notch still holds the hand estimate, so these sizes and currents wait for the centring step, which draws them and corrects them against the extraction.
