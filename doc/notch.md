@@ -177,15 +177,15 @@ The first runs of R2 missed by 0.9 to 1.3 %, for two causes in the device form. 
 
 Each lookup in the tables used to build a new PCHIP interpolant for every quantity of every neighbouring grid curve, about 80,000 of them in one `hootir notch` run. A corner's table now keeps each grid curve once it is read, with one interpolant over all of its quantities, so each is built once per corner and table entry. The printed table of `hootir notch` is the same to the last digit. The branch solve was already vectorised over frequency.
 
-`python doc/studies/notch_timing.py` times the runs below one after another on one machine, on 4fc0a4e. It is a benchmark, not a test, and nothing gates on it.
+`python doc/studies/notch_timing.py` times the runs below one after another on one machine, on e994f55. It is a benchmark, not a test, and nothing gates on it.
 
 | Run | Time (s) |
 |---|---|
 | `hootir notch` on 1f003a6, before the change | 22.1 |
-| `hootir notch` (three corners, Q 7, 10 and 14) | 4.62 |
-| `signoff sim signoff/irlna.toml zin` (three corners) | 1.48 |
-| centring of one branch (Mn and Cf), three corners | 0.72 |
-| judgement of one centred candidate, three corners | 0.23 |
+| `hootir notch` (three corners, Q 7, 10 and 14) | 4.64 |
+| `signoff sim signoff/irlna.toml zin` (three corners) | 1.47 |
+| centring of one branch (Mn and Cf), three corners | 0.74 |
+| judgement of one centred candidate, three corners | 0.21 |
 
 The judgement of a candidate covers the rejection at three corners, the oscillation check in four cases, S21 and NF. The centring is shared by every candidate with the same law, series resistor of Lf, fraction, Lf and ratio, so the search solves it once for several candidates.
 
@@ -260,14 +260,14 @@ The choice is committed in design/notch_bias.toml with a sha256 of the design fi
 
 ### Laws and levers tried
 
-`python doc/studies/bias_levers.py 6` on 4fc0a4e:
+`python doc/studies/bias_levers.py 6` on e994f55:
 
 | Law | slow_hot / tt | fast_cold / tt | Passing | Least cost of a pass (dB) | Best least rejection (dB) |
 |---|---|---|---|---|---|
 | fixed | 1.000 | 1.000 | 10 of 864 | 1.10 | 20.8 |
 | ptat | 0.994 | 0.938 | 10 of 864 | 1.09 | 20.8 |
 | cgm_rppd | 0.999 | 0.959 | 10 of 864 | 1.10 | 20.9 |
-| cgm_rhigh | 1.032 | 0.978 | 10 of 864 | 1.11 | 21.2 |
+| cgm_rhigh | 1.032 | 0.978 | 10 of 864 | 1.10 | 21.2 |
 | cgm_topmetal2 | 0.512 | 1.899 | 0 of 864 | none passes | 16.6 |
 
 | Lever | Value | Passing | Could not be judged | Ringing within the margin | Best least rejection (dB) |
@@ -316,7 +316,7 @@ About the pick (ptat, Rlf 0 ohm, Rcn 0 ohm, Ls2 0 pH, fraction 1.2, Lf 1.5 nH, C
 | ratio | 1 | +0.01 | +0.10 | 20.3 | yes |
 | ratio | 2 | -0.01 | -0.11 | 20.1 | no |
 
-- The law hardly matters once it models the drawn mirror. Every law but the TopMetal2 strip has 10 passing candidates, with costs within 0.02 dB of each other, and ptat leads by 0.01 dB.
+- The law hardly matters once it models the drawn mirror. Every law but the TopMetal2 strip has 10 passing candidates, with costs within 0.01 dB of each other, and ptat leads.
 - Only Lf of 1.5 nH passes. A smaller Lf has less loss to cancel, so the net real part that a law leaves at the hot and cold corners is smaller. In runs of the same search before 4fc0a4e, with the mirror of the laws taken as symmetric and no supply rule, 2 nH passed too (12 candidates, best least rejection 21.0 dB), and a grid with Lf of 3 nH and 2.5 nH alone reached 19.4 dB at best.
 - Damping costs far more than it gives in this node X. With Cn near 1.9 pF, 5 ohm in its series costs 8.1 dB of S21 and takes the rejection to 10.7 dB. A resistor in series with Lf adds loss that no current in the tables' range cancels at the fraction asked.
 - Partial cancellation below 1.0 fails the rejection at tt. Fractions of 1.0 and 1.2 both pass, and at the pick 1.2 gains 0.95 dB of S21 over 1.0.
@@ -324,7 +324,7 @@ About the pick (ptat, Rlf 0 ohm, Rcn 0 ohm, Ls2 0 pH, fraction 1.2, Lf 1.5 nH, C
 
 ### The choice
 
-`make bias-search JOBS=6` on 4fc0a4e judged 4320 candidates, and 40 pass. The least cost is the PTAT cell with no damping, 1.2 times the loss cancelled at tt, Lf of 1.5 nH (2 turns, d 174.19 um) and Cf 1.33 times the gate capacitance of Mn. Centred, that branch has Mn of 365.5 um and Cf of 10.15 units of 10 um, and Cn of 40.5 um. Its cost is 1.09 dB: S21 falls by 0.38 dB and NF rises from 4.12 to 4.84 dB at tt. Of that, the smaller Lf costs 1.61 dB and the fraction of 1.2 gains 0.93 dB. The NF of the first-cut chain is already above the specification's 4 dB before any lever, which stage sizing must mend.
+The committed choice comes from `make bias-search JOBS=6` on the sources of e994f55, which judged 4320 candidates, and 40 pass. The least cost is the PTAT cell with no damping, 1.2 times the loss cancelled at tt, Lf of 1.5 nH (2 turns, d 174.19 um) and Cf 1.33 times the gate capacitance of Mn. Centred, that branch has Mn of 365.5 um and Cf of 10.15 units of 10 um, and Cn of 40.5 um. Its cost is 1.09 dB: S21 falls by 0.38 dB and NF rises from 4.12 to 4.84 dB at tt. Of that, the smaller Lf costs 1.61 dB and the fraction of 1.2 gains 0.93 dB. The NF of the first-cut chain is already above the specification's 4 dB before any lever, which stage sizing must mend.
 
 | Corner | Law | If at nset 4 | If at nset 7 | Null | Predicted rejection | Notch supply at nset 7 |
 |---|---|---|---|---|---|---|
@@ -348,7 +348,7 @@ The oscillation setting is If_osc in units of the setting mirror, the nset that 
 
 ## Checks of node X and the search
 
-The figures come from `pytest -s` of tests/test_nodex_sim.py, tests/test_nodex.py, tests/test_bias_bench.py and tests/test_generator.py on 4fc0a4e.
+The figures come from `pytest -s` of tests/test_nodex_sim.py, tests/test_nodex.py, tests/test_bias_bench.py and tests/test_generator.py on 4fc0a4e, and those of tests/test_nodex_sim.py and tests/test_bias_bench.py again on e994f55 with the same result.
 
 | Check | Tool | Second figure | Limit |
 |---|---|---|---|
