@@ -234,13 +234,20 @@ def placement(sizes, cell=CELL):
                        _mos("Mmd1", mt, shorted, 2 * DEVICE_PITCH, y, finger_um(mt), 1),
                        _mos("Mmd2", mt, shorted, 3 * DEVICE_PITCH, y, finger_um(mt), 1)]})
 
-    # Cf bank and its dummy ring
-    rows, columns = cap_array(cf["units"])
+    # Cf bank, its dummy ring and its holes
+    rows, columns, holes = cap_array(cf["units"])
+    dummies = cap_dummies(cf["units"])
+    array = f"Cf, {cf['units']} units in {rows} rows of {columns}"
+    ring = f"Cf dummies, {dummies - len(holes)} in the ring around the array"
+    if holes:
+        places = ", ".join(f"{row}:{column}" for row, column in holes)
+        captions = (f"{array}, holes at row:column {places}",
+                    f"{ring} and {len(holes)} in its holes")
+    else:
+        captions = (f"{array}, no holes", ring)
     for caption, count, prefix, nets in (
-            (f"Cf, {cf['units']} units in a {rows} x {columns} array", cf["units"], "Cf",
-             {"c0": "src", "c1": "vss"}),
-            (f"Cf dummy ring, {cap_dummies(cf['units'])} units around the array",
-             cap_dummies(cf["units"]), "Cfd", shorted)):
+            (captions[0], cf["units"], "Cf", {"c0": "src", "c1": "vss"}),
+            (captions[1], dummies, "Cfd", shorted)):
         y += ROW_PITCH
         instances = []
         for index in range(count):

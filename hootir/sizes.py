@@ -34,10 +34,6 @@ def _positive_integer(value):
     return isinstance(value, int) and not isinstance(value, bool) and value > 0
 
 
-def _square_count(value):
-    return _positive_integer(value) and math.isqrt(value) ** 2 == value
-
-
 def _model(value):
     return value in MODELS
 
@@ -76,8 +72,8 @@ TRANSISTOR_KEYS = {
 CAP_KEYS = {
     "unit_w_um": (_positive_number, "a number greater than 0"),
     "unit_l_um": (_positive_number, "a number greater than 0"),
-    # The bank is common-centroid in a square ring of dummies, as the layout draws it
-    "units": (_square_count, "a square count (1, 4, 9, 16 ...)"),
+    # Any count; cap_array lays it out common-centroid in a ring of dummies
+    "units": (_positive_integer, "a positive integer"),
 }
 
 BIAS_KEYS = {
@@ -250,16 +246,59 @@ def output_ratio(generator, setting):
     return output_units(generator, setting) * generator["unit"]["w_um"] / generator["md"]["w_um"]
 
 
+def _edge_slots(rows, columns):
+    return [(row, column) for row in range(rows) for column in range(columns)
+            if row in (0, rows - 1) or column in (0, columns - 1)]
+
+
 def cap_array(units):
-    """Rows and columns of the Cf array."""
-    side = math.isqrt(units)
-    return side, side
+    """Rows, columns and holes of the active part of the Cf bank.
+
+    Among grids of R rows and C columns with R <= C <= R + 2 that hold the units
+    with an even count of holes, no more holes than the grid has edge slots, the
+    least R * C wins, then the least C - R. The holes are the edge slots farthest
+    from the centre, taken in pairs symmetric about the centre; pairs at the same
+    distance go in the order of their first slot. Holes are (row, column) pairs,
+    sorted, and hold dummy units.
+    """
+    if not _positive_integer(units):
+        raise ValueError(f"Cf units must be a positive integer, got {units!r}")
+
+    best = None
+    for rows in range(1, math.isqrt(units) + 2):
+        for columns in range(rows, rows + 3):
+            holes = rows * columns - units
+            if holes < 0 or holes % 2 or holes > len(_edge_slots(rows, columns)):
+                continue
+            key = (rows * columns, columns - rows)
+            if best is None or key < best[0]:
+                best = (key, rows, columns, holes)
+    _, rows, columns, count = best
+
+    # Squared distance from the centre, in half pitches
+    def distance(slot):
+        row, column = slot
+        return (2 * row - rows + 1) ** 2 + (2 * column - columns + 1) ** 2
+
+    pairs = set()
+    for row, column in _edge_slots(rows, columns):
+        partner = (rows - 1 - row, columns - 1 - column)
+        if partner != (row, column):
+            pairs.add(tuple(sorted([(row, column), partner])))
+    order = sorted(pairs, key=lambda pair: (-distance(pair[0]), pair))
+    holes = tuple(sorted(slot for pair in order[:count // 2] for slot in pair))
+    return rows, columns, holes
 
 
 def cap_dummies(units):
-    """Dummy units in the ring around the Cf array; (n + 2)^2 - n^2 for n x n units."""
-    rows, columns = cap_array(units)
-    return (rows + 2) * (columns + 2) - rows * columns
+    """Dummy units of the Cf bank: the ring around the array and its holes."""
+    rows, columns, holes = cap_array(units)
+    return (rows + 2) * (columns + 2) - rows * columns + len(holes)
+
+
+def cap_holes_text(holes):
+    """Holes as one word for build/layout/sizes.tcl, such as 0:0,7:7, or none."""
+    return ",".join(f"{row}:{column}" for row, column in holes) or "none"
 
 
 def read_sizes(path):
@@ -309,12 +348,17 @@ def layout_params(sizes):
     """Text of build/layout/sizes.tcl, one `set size(...)` a line.
 
     Each spiral also gets its outer diameter, so that the layout checks what
-    the kit drew with the tool's own conversion.
+    the kit drew with the tool's own conversion, and the Cf bank its array from
+    cap_array, so that the layout does not choose it again.
     """
     lines = []
     for section, keys in {**SECTIONS, **NOTCH_SECTIONS}.items():
         for name in keys:
             lines.append(f"set size({section}.{name}) {sizes[section][name]}")
+        if keys is CAP_KEYS:
+            rows, columns, holes = cap_array(sizes[section]["units"])
+            lines += [f"set size({section}.rows) {rows}", f"set size({section}.columns) {columns}",
+                      f"set size({section}.holes) {cap_holes_text(holes)}"]
         if keys is SPIRAL_KEYS:
             spiral = sizes[section]
             outer = outer_diameter(spiral["d_um"], spiral["w_um"], spiral["s_um"], spiral["turns"])

@@ -102,6 +102,21 @@ def test_rf_device_and_larger_bank():
     assert lines[0] == "XMn vdd gate src vss sg13_lv_nmos w=50u l=1u ng=8 m=1 rfmode=1"
 
 
+def test_bank_with_holes(tmp_path):
+    path = tmp_path / "sizes.toml"
+    path.write_text((CASES / "sizes_good.toml").read_text().replace("units = 4", "units = 62", 1))
+    sizes = read_sizes(path)
+    captions = [group["caption"] for group in render.placement(sizes)]
+    assert "Cf, 62 units in 8 rows of 8, holes at row:column 0:0, 7:7" in captions
+    assert "Cf dummies, 36 in the ring around the array and 2 in its holes" in captions
+    found = instances(render.render_views(sizes, "x.toml")["notch_core.sch"])
+    assert sum(re.fullmatch(r"Cf\d+", name) is not None for name in found) == 62
+    assert sum(name.startswith("Cfd") for name in found) == 38
+    lines = render.netlist_lines(sizes)
+    assert lines.count("XCf62 src vss cap_cmim w=9u l=9u m=1") == 1
+    assert sum(line.endswith("vss vss cap_cmim w=9u l=9u m=1") for line in lines) == 38
+
+
 def test_schematic_command_writes_every_cell(tmp_path):
     out = tmp_path / "views"
     assert main(["schematic", "--sizes", str(CASES / "sizes_good.toml"), "--out", str(out)]) == 0

@@ -6,8 +6,8 @@ import pytest
 
 from hootir import generator
 from hootir.__main__ import main
-from hootir.sizes import (LAWS, SizesError, cap_dummies, layout_params, output_ratio, output_units,
-                          read_sizes)
+from hootir.sizes import (LAWS, SizesError, cap_array, cap_dummies, layout_params, output_ratio,
+                          output_units, read_sizes)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -32,6 +32,9 @@ set size(mt.rfmode) 0
 set size(cf.unit_w_um) 9.0
 set size(cf.unit_l_um) 9.0
 set size(cf.units) 4
+set size(cf.rows) 2
+set size(cf.columns) 2
+set size(cf.holes) none
 set size(bias.if_ma) 0.34
 set size(bias.iref_ma) 0.085
 set size(lf.w_um) 10.0
@@ -67,7 +70,8 @@ BAD_EDITS = [
     ('model = "sg13_lv_nmos"', 'model = "sg13_hv_nmos"', "notch_core.mn.model"),
     ("units = 4", "units = 0", "notch_core.cf.units"),
     ("units = 4", 'units = "4"', "notch_core.cf.units"),
-    ("units = 4", "units = 6", "notch_core.cf.units: must be a square count"),
+    ("units = 4", "units = 2.5", "notch_core.cf.units: must be a positive integer"),
+    ("units = 4", "units = -62", "notch_core.cf.units: must be a positive integer"),
     ("if_ma = 0.34", "if_ma = 0.5", "notch_core.bias.if_ma"),
     ("l_um = 0.5", "l_um = 0.6", "notch_core.mt.l_um"),
     ("w_um = 8.0", "w_um = 9.0", "notch_core.mt.w_um: finger width"),
@@ -225,6 +229,52 @@ def test_missing_file():
 
 def test_cap_dummies_ring():
     assert [cap_dummies(n * n) for n in (1, 2, 3, 4)] == [8, 12, 16, 20]
+
+
+# CF BANK
+
+CORNERS_3X3 = ((0, 0), (0, 2), (2, 0), (2, 2))
+
+
+@pytest.mark.parametrize("units, rows, columns, holes", [
+    (1, 1, 1, ()), (2, 1, 2, ()), (3, 1, 3, ()), (5, 3, 3, CORNERS_3X3),
+    (16, 4, 4, ()), (18, 4, 5, ((0, 0), (3, 4))), (13, 3, 5, ((0, 0), (2, 4))),
+    (62, 8, 8, ((0, 0), (7, 7))), (63, 7, 9, ()), (64, 8, 8, ()),
+    (98, 10, 10, ((0, 0), (9, 9))), (99, 9, 11, ()), (100, 10, 10, ()),
+    (102, 10, 11, ((0, 0), (0, 10), (1, 0), (1, 10), (8, 0), (8, 10), (9, 0), (9, 10))),
+])
+def test_cap_array_choice(units, rows, columns, holes):
+    assert cap_array(units) == (rows, columns, holes)
+
+
+def test_cap_array_holes_pair_on_the_edge():
+    for units in range(1, 161):
+        rows, columns, holes = cap_array(units)
+        assert rows <= columns <= rows + 2, units
+        assert rows * columns - len(holes) == units
+        assert len(set(holes)) == len(holes) and list(holes) == sorted(holes)
+        for row, column in holes:
+            assert row in (0, rows - 1) or column in (0, columns - 1), units
+            assert (rows - 1 - row, columns - 1 - column) in holes, units
+
+
+@pytest.mark.parametrize("units, dummies", [(1, 8), (2, 10), (5, 20), (62, 38), (63, 36), (100, 44)])
+def test_cap_dummies_ring_and_holes(units, dummies):
+    assert cap_dummies(units) == dummies
+
+
+@pytest.mark.parametrize("units", [0, -4, 2.5, 4.0, "4", True])
+def test_cap_array_refuses_a_bad_count(units):
+    with pytest.raises(ValueError, match="positive integer"):
+        cap_array(units)
+
+
+def test_tcl_export_of_holes(tmp_path):
+    path = tmp_path / "sizes.toml"
+    path.write_text(GOOD.read_text().replace("units = 4", "units = 62", 1))
+    text = layout_params(read_sizes(path))
+    assert ("set size(cf.units) 62\nset size(cf.rows) 8\nset size(cf.columns) 8\n"
+            "set size(cf.holes) 0:0,7:7\n") in text
 
 
 # TCL EXPORT
