@@ -13,7 +13,7 @@ foreach device {mn mr mt} {
         $device.ng integer $device.rfmode integer
 }
 lappend expected cf.unit_w_um double cf.unit_l_um double cf.units integer \
-    bias.if_ma double bias.iref_ma double
+    cf.rows integer cf.columns integer cf.holes word bias.if_ma double bias.iref_ma double
 
 # Finger size of one transistor
 proc finger {device} {
@@ -247,8 +247,61 @@ proc strip_bus {rows net y1 y2} {
 # CAPACITOR BANK GEOMETRY
 
 set plane_margin 1.2         ;# M5 plane beyond the outer unit bottom plates
-set tab_width 2.0            ;# dummy top plate ties on TopMetal1
-set src_stub 1.0             ;# own TopMetal2 wire of each active unit
+set strip_height 20.0        ;# M5 plane beside the bank
+set unit_gap 1.8             ;# least MIM to MIM space between units
+set plate_inset 0.2          ;# the kit's TopMetal1 top plate inside its MIM
+set tie_width 2.0            ;# dummy top plate ties on TopMetal1, at most
+set tm1_space 1.64
+set tm2_width 2.0
+set tm2_space 2.0
+set pad_one 1.9              ;# one TopVia2 cut with its enclosures
+set pad_four 3.86            ;# two by two TopVia2 cuts
+set wire_max 3.86            ;# widest TopMetal2 row bus or trunk
+
+# Holes of the active array, as a dict of "row column" keys. The array comes
+# from hootir; this only checks that it holds the units.
+proc bank_holes {units rows columns text} {
+    if {![string is integer -strict $units] || $units < 1} {
+        fail "cf: units $units is not a positive integer"
+    }
+    if {$rows < 1 || $columns < 1} {
+        fail "cf: a $rows x $columns array is empty"
+    }
+    set holes {}
+    if {$text ne "none"} {
+        foreach slot [split $text ,] {
+            if {![regexp {^([0-9]+):([0-9]+)$} $slot -> row column]} {
+                fail "cf: hole \"$slot\" is not ROW:COLUMN"
+            }
+            scan "$row $column" "%d %d" row column
+            if {$row >= $rows || $column >= $columns} {
+                fail "cf: hole $slot lies outside the $rows x $columns array"
+            }
+            if {$row > 0 && $row < $rows - 1 && $column > 0 && $column < $columns - 1} {
+                fail "cf: hole $slot is not on the edge of the array, so its tie cannot reach the ring"
+            }
+            if {[dict exists $holes "$row $column"]} {
+                fail "cf: hole $slot is given twice"
+            }
+            dict set holes "$row $column" 1
+        }
+    }
+    if {$rows * $columns - [dict size $holes] != $units} {
+        fail "cf: a $rows x $columns array with [dict size $holes] holes does not hold $units units"
+    }
+    return $holes
+}
+
+# Unit pitch along one axis. It keeps the MIM gap, a hole's tie clear of the
+# active top plates beside it and of the next tie on TopMetal1, and two
+# TopMetal2 wires with their space.
+proc unit_pitch {unit tie} {
+    global unit_gap plate_inset tm1_space tm2_width tm2_space
+    set plate [expr {$unit - 2 * $plate_inset}]
+    set pitch [expr {max($unit + $unit_gap, $plate / 2.0 + $tm1_space + $tie / 2.0,
+                         $tie + $tm1_space, $tm2_width + $tm2_space)}]
+    return [expr {ceil($pitch * 100.0 - 1e-6) / 100.0}]
+}
 
 if {[catch {
 
@@ -269,15 +322,16 @@ if {[catch {
     set unit_w [expr {double($size(cf.unit_w_um))}]
     set unit_l [expr {double($size(cf.unit_l_um))}]
     set units $size(cf.units)
-    if {![string is integer -strict $units] || $units < 1} {
-        fail "cf: units $units is not a positive integer"
-    }
-    set k [expr {int(round(sqrt($units)))}]
-    if {$k * $k != $units} {
-        fail "cf: $units units do not fill a square; the bank draws 1, 4, 9, 16 ... units"
-    }
+    set rows $size(cf.rows)
+    set columns $size(cf.columns)
+    set holes [bank_holes $units $rows $columns $size(cf.holes)]
     if {![on_grid $unit_w 0.01] || ![on_grid $unit_l 0.01]} {
         fail "cf: unit $unit_w x $unit_l um is off the 10 nm grid"
+    }
+    set plate_w [expr {$unit_w - 2 * $plate_inset}]
+    set plate_l [expr {$unit_l - 2 * $plate_inset}]
+    if {min($plate_w, $plate_l) < $pad_one} {
+        fail "cf: unit $unit_w x $unit_l um leaves no room for a TopVia2 pad on its top plate"
     }
 
     cellname create notch_core
@@ -366,65 +420,75 @@ if {[catch {
     set inotch_pin [pin_pad $diodes 0.6 [dict get $row_m exit]]
 
     # CAPACITOR BANK
-    # The active units fill the centre k x k of a (k+2) x (k+2) grid. All
-    # bottom plates sit on one M5 plane on vss.
+    # The active units fill the rows x columns array but its holes, inside a
+    # ring of dummy units. All bottom plates sit on one M5 plane on vss.
 
-    set grid [expr {$k + 2}]
-    set pitch_x [expr {$unit_w + 1.8}]
-    set pitch_y [expr {$unit_l + 1.8}]
+    set tie [expr {min($tie_width, $plate_w, $plate_l)}]
+    set pitch_x [unit_pitch $unit_w $tie]
+    set pitch_y [unit_pitch $unit_l $tie]
+    set grid_rows [expr {$rows + 2}]
+    set grid_columns [expr {$columns + 2}]
     set hub_top 5.5
     set plane_bottom [expr {$hub_top + 2.5}]
     set y_first [expr {$plane_bottom + $plane_margin + 0.6 + $unit_l / 2.0}]
-    set plate_w [expr {$unit_w - 0.4}]
-    set plate_l [expr {$unit_l - 0.4}]
-    # Two by two TopVia2 cuts and 2.5 um wires where the unit allows, else
-    # one cut and minimum TopMetal2 width
-    set pad 0
-    foreach {cut_pad wire} {3.86 2.5 1.9 2.5 1.9 2.0} {
-        if {min($plate_w, $plate_l) >= $cut_pad &&
-            $pitch_y - max($cut_pad, 2.0) - $src_stub - $wire >= 2.0 &&
-            $pitch_x / 2.0 - max($cut_pad, 2.0) / 2.0 - $wire / 2.0 >= 2.0} {
-            set pad $cut_pad
-            set stub [expr {max($cut_pad, 2.0)}]
-            set src_wire $wire
-            break
-        }
-    }
-    if {$pad == 0} {
-        fail "cf: unit $unit_w x $unit_l um leaves no room for the src wires on TopMetal2"
-    }
 
-    set half_x [expr {($grid - 1) / 2.0 * $pitch_x}]
-    set plane_x1 [expr {min(-$half_x - $unit_w / 2.0 - 0.6 - $plane_margin, $ring_left - 1.0)}]
-    set plane_x2 [expr {max($half_x + $unit_w / 2.0 + 0.6 + $plane_margin, $ring_right + 1.0)}]
-    set plane_top [expr {$y_first + ($grid - 1) * $pitch_y + $unit_l / 2.0 + 0.6 + $plane_margin}]
-    rect m5 $plane_x1 $plane_bottom $plane_x2 $plane_top
-
-    if {$k % 2} {
-        set trunks [list [expr {-$pitch_x / 2.0}] [expr {$pitch_x / 2.0}]]
-    } else {
+    # Row buses and trunks on TopMetal2, and the TopVia2 pad of each unit
+    set bus [expr {min($pitch_y - $tm2_space, $wire_max)}]
+    set trunk [expr {min($pitch_x - $tm2_space, $wire_max)}]
+    set pad [expr {min($plate_w, $plate_l, $bus) >= $pad_four ? $pad_four : $pad_one}]
+    if {$columns % 2} {
         set trunks [list 0.0]
+    } else {
+        set trunks [list [expr {-$pitch_x / 2.0}] [expr {$pitch_x / 2.0}]]
     }
+
+    # The plane covers the bank, and a strip along its lower edge reaches the
+    # guard ring ties. The strip stays low because M5 without MIM over it needs
+    # slits once it is wider than 30 um both ways. The cell above joins the strip.
+    set half_x [expr {($grid_columns - 1) / 2.0 * $pitch_x}]
+    set bank_x2 [expr {$half_x + $unit_w / 2.0 + 0.6 + $plane_margin}]
+    set plane_x1 [expr {min(-$bank_x2, $ring_left - 1.0)}]
+    set plane_x2 [expr {max($bank_x2, $ring_right + 1.0)}]
+    set plane_top [expr {$y_first + ($grid_rows - 1) * $pitch_y + $unit_l / 2.0 + 0.6 + $plane_margin}]
+    set strip_top [expr {min($plane_top, $plane_bottom + $strip_height)}]
+    rect m5 [expr {-$bank_x2}] $plane_bottom $bank_x2 $plane_top
+    rect m5 $plane_x1 $plane_bottom $plane_x2 $strip_top
+
     set row_buses {}
-    for {set r 0} {$r < $grid} {incr r} {
-        for {set c 0} {$c < $grid} {incr c} {
-            set x [expr {($c - ($grid - 1) / 2.0) * $pitch_x}]
+    for {set r 0} {$r < $grid_rows} {incr r} {
+        for {set c 0} {$c < $grid_columns} {incr c} {
+            set x [expr {($c - ($grid_columns - 1) / 2.0) * $pitch_x}]
             set y [expr {$y_first + $r * $pitch_y}]
             place $cell_c $x $y
-            set active [expr {$r > 0 && $r < $grid - 1 && $c > 0 && $c < $grid - 1}]
-            if {$active} {
-                # Own wire down to the row bus
-                set bus_top [expr {$y - $stub / 2.0 - $src_stub}]
+            set row [expr {$r - 1}]
+            set column [expr {$c - 1}]
+            set ring [expr {$r == 0 || $r == $grid_rows - 1 || $c == 0 || $c == $grid_columns - 1}]
+
+            if {!$ring && ![dict exists $holes "$row $column"]} {
                 centred via6 $x $y $pad $pad
-                rect m7 [expr {$x - $stub / 2.0}] [expr {$y + $stub / 2.0}] \
-                    [expr {$x + $stub / 2.0}] $bus_top
                 dict lappend row_buses $r $x
                 continue
             }
-            # Dummy top plate to the plane
+
+            if {!$ring} {
+                # A hole's top plate joins the ring unit beside it, which is on
+                # vss too, so the tie never passes an active top plate.
+                if {$row == 0} {
+                    rect m6 [expr {$x - $tie / 2.0}] $y [expr {$x + $tie / 2.0}] [expr {$y - $pitch_y}]
+                } elseif {$row == $rows - 1} {
+                    rect m6 [expr {$x - $tie / 2.0}] $y [expr {$x + $tie / 2.0}] [expr {$y + $pitch_y}]
+                } elseif {$column == 0} {
+                    rect m6 $x [expr {$y - $tie / 2.0}] [expr {$x - $pitch_x}] [expr {$y + $tie / 2.0}]
+                } else {
+                    rect m6 $x [expr {$y - $tie / 2.0}] [expr {$x + $pitch_x}] [expr {$y + $tie / 2.0}]
+                }
+                continue
+            }
+
+            # Ring top plate out to the plane
             if {$c == 0} {
                 set dx -1; set dy 0
-            } elseif {$c == $grid - 1} {
+            } elseif {$c == $grid_columns - 1} {
                 set dx 1; set dy 0
             } elseif {$r == 0} {
                 set dx 0; set dy -1
@@ -437,13 +501,13 @@ if {[catch {
             set via_near [expr {$reach + 0.7}]
             set via_far [expr {$reach + 1.32}]
             if {$dx != 0} {
-                rect m6 [expr {$x + $dx * $near}] [expr {$y - $tab_width / 2.0}] \
-                    [expr {$x + $dx * $far}] [expr {$y + $tab_width / 2.0}]
+                rect m6 [expr {$x + $dx * $near}] [expr {$y - $tie / 2.0}] \
+                    [expr {$x + $dx * $far}] [expr {$y + $tie / 2.0}]
                 rect via5 [expr {$x + $dx * $via_near}] [expr {$y - 0.31}] \
                     [expr {$x + $dx * $via_far}] [expr {$y + 0.31}]
             } else {
-                rect m6 [expr {$x - $tab_width / 2.0}] [expr {$y + $dy * $near}] \
-                    [expr {$x + $tab_width / 2.0}] [expr {$y + $dy * $far}]
+                rect m6 [expr {$x - $tie / 2.0}] [expr {$y + $dy * $near}] \
+                    [expr {$x + $tie / 2.0}] [expr {$y + $dy * $far}]
                 rect via5 [expr {$x - 0.31}] [expr {$y + $dy * $via_near}] \
                     [expr {$x + 0.31}] [expr {$y + $dy * $via_far}]
             }
@@ -451,26 +515,27 @@ if {[catch {
     }
 
     # SOURCE NET
-    # Row buses on TopMetal2 collect the unit wires. Trunks take them down to
-    # the hub, where a via stack lands on the M3 bus over the rows.
+    # A TopMetal2 bus runs along each row over the pads. Trunks over the centre
+    # column or columns join the buses and run down to the hub, where a via
+    # stack lands on the M3 bus over the transistor rows.
 
     set bus_tops {}
     dict for {r xs} $row_buses {
-        set y [expr {$y_first + $r * $pitch_y - $stub / 2.0 - $src_stub}]
-        set x1 [expr {min([tcl::mathfunc::min {*}$xs] - $stub / 2.0,
-                          [lindex $trunks 0] - $src_wire / 2.0)}]
-        set x2 [expr {max([tcl::mathfunc::max {*}$xs] + $stub / 2.0,
-                          [lindex $trunks end] + $src_wire / 2.0)}]
-        rect m7 $x1 [expr {$y - $src_wire}] $x2 $y
-        lappend bus_tops $y
+        set y [expr {$y_first + $r * $pitch_y}]
+        set x1 [expr {min([tcl::mathfunc::min {*}$xs] - $pad / 2.0,
+                          [lindex $trunks 0] - $trunk / 2.0)}]
+        set x2 [expr {max([tcl::mathfunc::max {*}$xs] + $pad / 2.0,
+                          [lindex $trunks end] + $trunk / 2.0)}]
+        rect m7 $x1 [expr {$y - $bus / 2.0}] $x2 [expr {$y + $bus / 2.0}]
+        lappend bus_tops [expr {$y + $bus / 2.0}]
     }
     set trunk_top [tcl::mathfunc::max {*}$bus_tops]
     foreach x $trunks {
-        rect m7 [expr {$x - $src_wire / 2.0}] [expr {$hub_top - $src_wire}] \
-            [expr {$x + $src_wire / 2.0}] $trunk_top
+        rect m7 [expr {$x - $trunk / 2.0}] [expr {$hub_top - $trunk}] \
+            [expr {$x + $trunk / 2.0}] $trunk_top
     }
-    rect m7 [expr {[lindex $trunks 0] - $src_wire / 2.0}] [expr {$hub_top - $src_wire}] \
-        [expr {[lindex $trunks end] + $src_wire / 2.0}] $hub_top
+    rect m7 [expr {[lindex $trunks 0] - $trunk / 2.0}] [expr {$hub_top - $trunk}] \
+        [expr {[lindex $trunks end] + $trunk / 2.0}] $hub_top
     set hub_y [expr {($bus_low + $hub_top) / 2.0}]
     set hub_size [expr {$hub_top - $bus_low}]
     foreach layer {m3 m4 m5 m6 m7} {
@@ -507,7 +572,8 @@ if {[catch {
     select top cell
     set bounds [box values]
     puts "notch_core: [format %.3f [expr {([lindex $bounds 2] - [lindex $bounds 0])}]] x\
-        [format %.3f [expr {([lindex $bounds 3] - [lindex $bounds 1])}]] um, units $units in a $grid x $grid grid,\
+        [format %.3f [expr {([lindex $bounds 3] - [lindex $bounds 1])}]] um, units $units in $rows rows of $columns\
+        with [dict size $holes] holes and [expr {$grid_rows * $grid_columns - $units}] dummies,\
         mirror order $order"
     file mkdir [file dirname $gds_file]
     gds write $gds_file
@@ -515,7 +581,7 @@ if {[catch {
         fail "Magic wrote no $gds_file"
     }
 
-    # Pin places and the gate pad's width, for the cell above
+    # Pin places, the gate pad's width and the plane's strip, for the cell above
     set channel [open $pins_file w]
     dict for {name place} $pins {
         lassign $place metal x y
@@ -526,7 +592,7 @@ if {[catch {
         [tcl::mathfunc::min {*}$straps] + [strap_width $pitch_n]}]]"
     puts $channel [list set core(bounds) $bounds]
     puts $channel [list set core(plane) [list [format %.3f $plane_x1] [format %.3f $plane_bottom] \
-        [format %.3f $plane_x2] [format %.3f $plane_top]]]
+        [format %.3f $plane_x2] [format %.3f $strip_top]]]
     close $channel
 
 } problem]} {

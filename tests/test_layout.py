@@ -39,7 +39,10 @@ def test_draws_the_case_sizes(tmp_path, good_text):
 @pytest.mark.parametrize("edit, message", [
     (("set size(mn.ng) 8\n", ""), "has no size(mn.ng)"),
     (("set size(mt.w_um) 32.0", "set size(mt.w_um) 32u"), "is not of type double"),
-    (("set size(cf.units) 4", "set size(cf.units) 3"), "3 units do not fill a square"),
+    (("set size(cf.units) 4", "set size(cf.units) 5"),
+     "a 2 x 2 array with 0 holes does not hold 5 units"),
+    (("set size(cf.holes) none", "set size(cf.holes) 2:0"), "hole 2:0 lies outside the 2 x 2 array"),
+    (("set size(cf.unit_w_um) 9.0", "set size(cf.unit_w_um) 2.2"), "no room for a TopVia2 pad"),
     (("set size(mn.rfmode) 0", "set size(mn.rfmode) 1"), "rfmode 1"),
     (("set size(mr.l_um) 0.5", "size(mr.l_um) 0.5"), "cannot read"),
 ])
@@ -50,6 +53,28 @@ def test_bad_sizes_stop_without_gds(tmp_path, good_text, edit, message):
     assert done.returncode != 0
     assert message in done.stderr
     assert not gds.exists()
+
+
+def bank_text(tmp_path, units, side):
+    text = (ROOT / "tests" / "cases" / "sizes_good.toml").read_text()
+    for old, new in (("units = 4", f"units = {units}"), ("unit_w_um = 9.0", f"unit_w_um = {side}"),
+                     ("unit_l_um = 9.0", f"unit_l_um = {side}")):
+        assert old in text
+        text = text.replace(old, new, 1)
+    path = tmp_path / "sizes.toml"
+    path.write_text(text)
+    return layout_params(read_sizes(path))
+
+
+@pytest.mark.parametrize("units, array", [
+    (62, "units 62 in 8 rows of 8 with 2 holes and 38 dummies"),
+    (63, "units 63 in 7 rows of 9 with 0 holes and 36 dummies")])
+def test_draws_a_bank_of_small_units(tmp_path, units, array):
+    done, gds = draw(tmp_path, bank_text(tmp_path, units, 4.0))
+    assert done.returncode == 0, done.stderr
+    assert gds.stat().st_size > 0
+    assert array in done.stdout
+    assert "set core(plane)" in gds.with_suffix(".pins.tcl").read_text()
 
 
 def test_missing_sizes_stop_without_gds(tmp_path):
