@@ -18,25 +18,82 @@ Mn is a source follower with its drain on vdd and its gate biased at vdd through
 | Mn | sg13_lv_nmos, 144 um, L 0.5 um, ng 72 | one finger at each end |
 | Mt | sg13_lv_nmos, 32 um, L 0.5 um, ng 8 | one finger at each end of the mirror row |
 | Mr | sg13_lv_nmos, 8 um, L 0.5 um, ng 2 | shared with Mt |
-| Cf | 4 cap_cmim units of 10 um by 10 um (606 fF) | ring of 12 units |
+| Cf | 4 cap_cmim units of 10 um by 10 um (606 fF), a 2 by 2 array | ring of 12 units |
 
 Every transistor is one instance with ng fingers and rfmode 0. Dummies are separate instances with all terminals on vss.
 
 ## Layout
 
-layout/notch_core.tcl draws the cell with the kit's Magic generators from build/layout/sizes.tcl, which hootir writes from the sizes. The Cf array sits on top, with the four active units in the centre of a 4 by 4 grid and one TopMetal2 wire from each unit to the src bus. Mn sits below it, centred, and the mirror row lies to its right in the order dummy, Mt, Mt, Mr, Mt, Mt, dummy, so that Mr and Mt share one centroid. A ring of substrate taps surrounds each row. The cell is 82.4 um by 63.1 um. It also writes build/layout/notch_core.pins.tcl with the places of its pins and of the M5 plane, which the cell notch reads.
+layout/notch_core.tcl draws the cell with the kit's Magic generators from build/layout/sizes.tcl, which hootir writes from the sizes. The Cf bank sits on top. Mn sits below it, centred, and the mirror row lies to its right in the order dummy, Mt, Mt, Mr, Mt, Mt, dummy, so that Mr and Mt share one centroid. A ring of substrate taps surrounds each row. With the sizes above the cell is 82.4 um by 63.1 um. The generator also writes build/layout/notch_core.pins.tcl with the places of its pins and of the M5 plane, which the cell notch reads.
+
+## Cf bank
+
+Cf may hold any positive count of cap_cmim units, so that a correction of the notch can add or remove one unit at a time. The active units fill an array of R rows and C columns, common-centroid, inside a ring of dummy units. hootir.sizes chooses the array (`cap_array`) and writes it to build/layout/sizes.tcl as cf.rows, cf.columns and cf.holes (row:column pairs separated by commas, or none). The generator draws what it is given and stops when the array does not hold cf.units or a hole lies off its edge.
+
+### Array
+
+Among the arrays with R <= C <= R + 2 that hold the units, the tool keeps those whose spare slots (the holes) are even in count and no more than the slots on the array's edge. It takes the least R x C, then the least C - R. The holes are the edge slots farthest from the centre of the array, corners first, taken in pairs that are symmetric about the centre, so the centroid of the active units stays at the centre. Pairs at the same distance are taken in the order of their first slot, which makes the choice repeatable. Every hole holds a dummy unit.
+
+| Units | Array | Holes (row:column) | Dummies |
+|---|---|---|---|
+| 4 | 2 x 2 | none | 12 |
+| 5 | 3 x 3 | the four corners | 20 |
+| 62 | 8 x 8 | 0:0, 7:7 | 38 |
+| 63 | 7 x 9 | none | 36 |
+| 65 | 9 x 9 | 16, four at each corner (three along the row, one along the column) | 56 |
+| 100 | 10 x 10 | none | 44 |
+
+Note that an odd count needs an odd R and an odd C for the holes to pair, so an odd count just above R x R can cost many holes (65 units take a 9 x 9 array).
+
+### Plates and ties
+
+All bottom plates sit on one M5 plane on vss. The plane covers the bank, and a strip of it, at most 20 um high, runs along its lower edge to the tie straps of the two guard rings and to the M5 link from Cn in the cell above. Metal5 that carries no MIM must have slits once it is wider than 30 um in both directions, and a plane as wide as the transistor rows beside a small bank broke that rule (17 units of 3 um), hence the strip. The pin file gives the strip as core(plane).
+
+The top plate of each ring unit runs out on a TopMetal1 tab to a TopVia1 on the plane. A hole lies on the array's edge, so its top plate joins a ring unit with a straight TopMetal1 tie. A hole in the first or last row joins the ring unit below or above it, and any other hole joins the ring unit beside it in its row. The tie never passes an active top plate, and every dummy ends up on vss.
+
+### Source net
+
+Every active unit carries a TopVia2 pad at its centre, with two by two cuts where the plate and the row bus are 3.86 um wide or more, else one cut. A TopMetal2 bus runs along each row over the pads, from its first to its last active unit and at least across the trunks. TopMetal2 trunks over the centre column (C odd) or the two centre columns (C even) join the row buses and run down to the hub, where a via stack lands on the M3 src bus over the transistor rows.
+
+### Pitch
+
+The unit pitch along each axis is the largest of the following, rounded up to 10 nm:
+
+| Term | Reason |
+|---|---|
+| unit + 1.8 um | MIM space, and TopMetal1 space (1.64 um) between the top plates, which the kit draws 0.2 um inside the MIM |
+| plate / 2 + 1.64 um + tie / 2 | a hole's tie clear of the active top plates beside it |
+| tie + 1.64 um | ring tabs and ties side by side |
+| 4.0 um | a row bus or trunk of TopMetal2 (2.0 um at least) and its space (2.0 um) |
+
+Ties and tabs are 2.0 um wide, or as wide as the top plate when it is narrower. Row buses and trunks are the pitch less 2.0 um, up to 3.86 um. The top plate must take one TopVia2 pad (1.9 um), so the least unit is 2.3 um. A smaller unit stops the generator with a message and no GDS, as does a unit that the kit's cap_cmim refuses (below 2 um).
+
+### Checks of the bank
+
+The runs below used temporary copies of the design's sizes with only the Cf entries changed, each built with `make SIZES=<copy> schematics layout` and judged with `signoff run signoff/irlna.toml --only drc,lvs` (signoff 1.6c). notch_core and notch passed DRC and LVS in every row.
+
+| Cf | Array | notch_core | notch |
+|---|---|---|---|
+| 4 units of 10 um | 2 x 2, no holes | 82.380 x 63.075 um | 295.960 x 366.035 um |
+| 62 units of 4 um | 8 x 8, 2 holes | 82.380 x 73.875 um | 295.960 x 376.835 um |
+| 63 units of 4 um | 7 x 9, no holes | 82.380 x 68.075 um | 295.960 x 371.035 um |
+| 62 units of 2.3 um | 8 x 8, 2 holes | 82.380 x 56.875 um | 295.960 x 359.835 um |
+
+The same runs passed for 1, 2, 3, 5, 7, 10, 11, 12, 14, 17, 19, 50, 65, 101 and 110 units of 3 um, 55 and 80 units of 4 um, 33 units of 3.5 um, 100 units of 5 um, 62 units of 2.5 um, 62 units of 3 um by 5 um, 63 units of 5 um by 3 um and 9 units of 9 um.
+
+A bank of 8 units of 20 um makes notch_core 132.6 um wide. The core alone passes, but in notch it reaches Cn and shorts x to vss, because layout/notch.tcl places the core without a check against Cn. A generator with the ties of the holes left out gave an LVS failure of notch_core, with the top plates of the holes as nets of their own.
 
 ## Sign-off figures
 
-The core bench (xschem/tb_core.sch) biases the gate at vdd through an ideal choke, drives it with an AC current at 4.25 GHz and feeds inotch with 0.1 mA from the supply. The values below come from `make signoff` on the extracted cell (signoff 1.6c, verdict OPEN, 2026-12-23).
+The core bench (xschem/tb_core.sch) biases the gate at vdd through an ideal choke, drives it with an AC current at 4.25 GHz and feeds inotch with 0.1 mA from the supply. The values below come from `make signoff` on the extracted cell with the Cf routing described above (signoff 1.6c, verdict OPEN, 2026-12-23).
 
 | Corner | rgate_ohm | xgate_ohm | if_ma |
 |---|---|---|---|
-| tt | -12.68 | -90.60 | 0.441 |
-| slow_hot | -10.09 | -91.09 | 0.417 |
-| fast_cold | -16.17 | -89.53 | 0.469 |
+| tt | -12.66 | -90.56 | 0.441 |
+| slow_hot | -10.08 | -91.06 | 0.417 |
+| fast_cold | -16.14 | -89.48 | 0.469 |
 
-On the schematic netlist the same bench gives -17.77 ohm and -105.00 ohm at tt (`signoff sim signoff/irlna.toml core --schematic`). The extraction adds 121 fF of wiring capacitance, 32 fF of it from src to vss and 30 fF from the gate to vss, and splits every transistor into single fingers with drawn diffusion areas.
+On the schematic netlist the same bench gives -17.77 ohm and -105.00 ohm at tt (`signoff sim signoff/irlna.toml core --schematic`). The extraction adds 123 fF of wiring capacitance, 33 fF of it from src to vss and 30 fF from the gate to vss, and splits every transistor into single fingers with drawn diffusion areas.
 
 ## Findings for the sizing
 
