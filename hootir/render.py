@@ -4,7 +4,7 @@ from pathlib import Path
 
 import jinja2
 
-from hootir.sizes import GENERATOR, SET_PINS, cap_array, cap_dummies, finger_um
+from hootir.sizes import GENERATOR, SET_PINS, cap_array, cap_dummies, cap_holes_text, finger_um
 
 CELL = "notch_core"
 PORTS = {"notch_core": (("gate", "ipin"), ("inotch", "ipin"), ("vdd", "iopin"), ("vss", "iopin")),
@@ -240,7 +240,7 @@ def placement(sizes, cell=CELL):
     array = f"Cf, {cf['units']} units in {rows} rows of {columns}"
     ring = f"Cf dummies, {dummies - len(holes)} in the ring around the array"
     if holes:
-        places = ", ".join(f"{row}:{column}" for row, column in holes)
+        places = cap_holes_text(holes).replace(",", ", ")
         captions = (f"{array}, holes at row:column {places}",
                     f"{ring} and {len(holes)} in its holes")
     else:

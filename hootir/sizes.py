@@ -273,6 +273,8 @@ def cap_array(units):
             key = (rows * columns, columns - rows)
             if best is None or key < best[0]:
                 best = (key, rows, columns, holes)
+    if best is None:
+        raise ValueError(f"no array of R <= C <= R + 2 holds {units} Cf units with paired holes")
     _, rows, columns, count = best
 
     # Squared distance from the centre, in half pitches
