@@ -10,8 +10,16 @@ SIZES := design/sizes.toml
 CAPACITANCE := models/spiral_capacitance.toml
 FAMILIES := design/spiral_families.toml
 ITF := $(KIT)/libs.tech/parasitics/itf/sg13g2_typ.itf
-CAPACITANCE_CHECKED := build/models/spiral_capacitance.checked
 JOBS ?= 1
+
+# A centring round builds the notch of its own sizes in a folder of its own, so every
+# path of the drawn notch below follows BUILD.
+BUILD ?= build
+LAYOUT_BUILD := $(BUILD)/layout
+XSCHEM_BUILD := $(BUILD)/xschem
+EXTRACTION_BUILD := $(BUILD)/extraction
+MODEL_BUILD := $(BUILD)/models
+CAPACITANCE_CHECKED := $(MODEL_BUILD)/spiral_capacitance.checked
 
 # ENVIRONMENT
 # A first run makes the venv, so that both README commands work on a fresh clone.
@@ -23,13 +31,12 @@ $(VENV): pyproject.toml
 	.venv/bin/pip install -q --no-deps -e .
 	touch $@
 
-.PHONY: all schematics layout extraction models spiral-cap bias-search benches tables test-table plots \
-	signoff test clean
+.PHONY: all schematics layout extraction models drawn-notch spiral-cap bias-search centre benches tables \
+	test-table plots signoff test clean
 
 all: schematics layout extraction models benches
 
 # SCHEMATICS
-XSCHEM_BUILD := build/xschem
 CELLS := notch_core notch notch_bias
 VIEWS := $(foreach cell,$(CELLS),$(cell).sch $(cell).sym $(cell).spice)
 VIEW_SOURCES := $(SIZES) $(wildcard xschem/templates/*.j2) $(wildcard hootir/*.py)
@@ -37,7 +44,7 @@ XSCHEM_HOME := $(or $(HOME),$(CURDIR)/build/home)
 
 .PHONY: views check-views
 
-schematics: $(addprefix $(XSCHEM_BUILD)/,$(VIEWS)) build/layout/sizes.tcl
+schematics: $(addprefix $(XSCHEM_BUILD)/,$(VIEWS)) $(LAYOUT_BUILD)/sizes.tcl
 
 $(addprefix $(XSCHEM_BUILD)/,$(foreach cell,$(CELLS),$(cell).sch $(cell).sym)) &: $(VIEW_SOURCES) | $(VENV)
 	$(PYTHON) -m hootir schematic --sizes $(SIZES) --out $(XSCHEM_BUILD)
@@ -57,45 +64,49 @@ $(XSCHEM_BUILD)/%.spice: $(XSCHEM_BUILD)/%.sch $(XSCHEM_BUILD)/%.sym | $(VENV)
 	$(PYTHON) -m hootir tidy-netlist $(XSCHEM_BUILD)/raw/$*.spice \
 		--source xschem/$*.sch --sizes $(SIZES) --cell $* --out $@
 
-build/layout/sizes.tcl: $(SIZES) hootir/sizes.py | $(VENV)
+$(LAYOUT_BUILD)/sizes.tcl: $(SIZES) hootir/sizes.py | $(VENV)
 	$(PYTHON) -m hootir layout-params --sizes $(SIZES) --out $@
 
-views: $(addprefix $(XSCHEM_BUILD)/,$(VIEWS)) build/models/inductor2.spice
+views: $(addprefix $(XSCHEM_BUILD)/,$(VIEWS)) $(MODEL_BUILD)/inductor2.spice
 	cp $(addprefix $(XSCHEM_BUILD)/,$(VIEWS)) xschem/
-	cp build/models/inductor2.spice models/
+	cp $(MODEL_BUILD)/inductor2.spice models/
 
 check-views: $(addprefix $(XSCHEM_BUILD)/,$(VIEWS))
 	for view in $(VIEWS); do cmp $(XSCHEM_BUILD)/$$view xschem/$$view || exit 1; done
 
 # LAYOUT
-layout: build/layout/notch_core.gds build/layout/notch.gds
+layout: $(LAYOUT_BUILD)/notch_core.gds $(LAYOUT_BUILD)/notch.gds
 
-build/layout/notch_core.gds build/layout/notch_core.pins.tcl &: layout/notch_core.tcl layout/common.tcl \
-		build/layout/sizes.tcl
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/notch_core.tcl </dev/null
+$(LAYOUT_BUILD)/notch_core.gds $(LAYOUT_BUILD)/notch_core.pins.tcl &: layout/notch_core.tcl layout/common.tcl \
+		$(LAYOUT_BUILD)/sizes.tcl
+	NOTCH_SIZES=$(LAYOUT_BUILD)/sizes.tcl NOTCH_GDS=$(LAYOUT_BUILD)/notch_core.gds \
+		magic -dnull -noconsole -rcfile $(MAGICRC) layout/notch_core.tcl </dev/null
 
 # Lf is drawn by the kit's KLayout PCell, which Magic then reads as it is.
-build/layout/lf.gds build/layout/lf.pins.tcl &: layout/inductor2.py build/layout/sizes.tcl
-	$(KLAYOUT_PYTHON) layout/inductor2.py --sizes build/layout/sizes.tcl --spiral lf \
-		--out build/layout/lf.gds --pins build/layout/lf.pins.tcl
+$(LAYOUT_BUILD)/lf.gds $(LAYOUT_BUILD)/lf.pins.tcl &: layout/inductor2.py $(LAYOUT_BUILD)/sizes.tcl
+	$(KLAYOUT_PYTHON) layout/inductor2.py --sizes $(LAYOUT_BUILD)/sizes.tcl --spiral lf \
+		--out $(LAYOUT_BUILD)/lf.gds --pins $(LAYOUT_BUILD)/lf.pins.tcl
 
-build/layout/notch.gds build/layout/notch.leads.tcl &: layout/notch.tcl layout/common.tcl build/layout/sizes.tcl \
-		build/layout/notch_core.gds build/layout/notch_core.pins.tcl build/layout/lf.gds build/layout/lf.pins.tcl
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/notch.tcl </dev/null
+$(LAYOUT_BUILD)/notch.gds $(LAYOUT_BUILD)/notch.leads.tcl &: layout/notch.tcl layout/common.tcl \
+		$(LAYOUT_BUILD)/sizes.tcl $(LAYOUT_BUILD)/notch_core.gds $(LAYOUT_BUILD)/notch_core.pins.tcl \
+		$(LAYOUT_BUILD)/lf.gds $(LAYOUT_BUILD)/lf.pins.tcl
+	NOTCH_SIZES=$(LAYOUT_BUILD)/sizes.tcl NOTCH_GDS=$(LAYOUT_BUILD)/notch.gds \
+		magic -dnull -noconsole -rcfile $(MAGICRC) layout/notch.tcl </dev/null
 
 # EXTRACTION
 # The project's own netlist of notch: Magic's devices and wiring without the spiral,
 # with one inductor2 instance, its outside leads and the spiral's metal capacitance
 # at its ends.
-build/extraction/notch.wiring.spice: layout/extract_notch.tcl layout/common.tcl build/layout/notch.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract_notch.tcl </dev/null
+$(EXTRACTION_BUILD)/notch.wiring.spice: layout/extract_notch.tcl layout/common.tcl $(LAYOUT_BUILD)/notch.gds
+	NOTCH_GDS=$(LAYOUT_BUILD)/notch.gds NOTCH_WIRING=$@ \
+		magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract_notch.tcl </dev/null
 
-build/extraction/notch.spice: build/extraction/notch.wiring.spice build/layout/lf.pins.tcl \
-		build/layout/notch.leads.tcl $(CAPACITANCE_CHECKED) $(wildcard hootir/*.py) | $(VENV)
-	$(PYTHON) -m hootir extract-notch --wiring $< --pins build/layout/lf.pins.tcl \
-		--leads build/layout/notch.leads.tcl --capacitance $(CAPACITANCE) --out $@
+$(EXTRACTION_BUILD)/notch.spice: $(EXTRACTION_BUILD)/notch.wiring.spice $(LAYOUT_BUILD)/lf.pins.tcl \
+		$(LAYOUT_BUILD)/notch.leads.tcl $(CAPACITANCE_CHECKED) $(wildcard hootir/*.py) | $(VENV)
+	$(PYTHON) -m hootir extract-notch --wiring $< --pins $(LAYOUT_BUILD)/lf.pins.tcl \
+		--leads $(LAYOUT_BUILD)/notch.leads.tcl --sizes $(SIZES) --capacitance $(CAPACITANCE) --out $@
 
-extraction: build/extraction/notch.spice
+extraction: $(EXTRACTION_BUILD)/notch.spice
 
 # MODELS
 # The field solves of the spirals take about an hour, so their results are committed with
@@ -112,11 +123,15 @@ spiral-cap: | $(VENV)
 	$(PYTHON) -m hootir spiral-cap --sizes $(SIZES) --families $(FAMILIES) --itf $(ITF) \
 		--jobs $(JOBS) --out $(CAPACITANCE)
 
-build/models/inductor2.spice: $(SIZES) $(CAPACITANCE_CHECKED) hootir/model_lib.py hootir/inductor.py \
+$(MODEL_BUILD)/inductor2.spice: $(SIZES) $(CAPACITANCE_CHECKED) hootir/model_lib.py hootir/inductor.py \
 		hootir/templates/inductor2.spice.j2 | $(VENV)
 	$(PYTHON) -m hootir model-lib --sizes $(SIZES) --capacitance $(CAPACITANCE) --out $@
 
-models: build/models/inductor2.spice
+models: $(MODEL_BUILD)/inductor2.spice
+
+# The drawn notch of one sizes file, as a centring round measures it: the project's
+# extraction of notch, the generator's netlist and the spiral model.
+drawn-notch: $(EXTRACTION_BUILD)/notch.spice $(XSCHEM_BUILD)/notch_bias.spice $(MODEL_BUILD)/inductor2.spice
 
 # BENCHES
 BENCHES := build/benches/tb_core.spice build/benches/tb_zin.spice build/benches/tb_bias.spice
@@ -172,15 +187,15 @@ DESIGN := design/irlna.toml
 CHOICE := design/notch_bias.toml
 BIAS_CHECKED := build/design/notch_bias.checked
 
-$(BIAS_CHECKED): $(CHOICE) $(DESIGN) $(SIZES) $(CAPACITANCE_CHECKED) \
+$(BIAS_CHECKED): $(CHOICE) $(DESIGN) $(CAPACITANCE_CHECKED) \
 		$(TABLE_CORNERS:%=$(TABLE_DIR)/%.npz) $(wildcard hootir/*.py) | $(VENV)
-	$(PYTHON) -m hootir check-bias --choice $(CHOICE) --design $(DESIGN) --sizes $(SIZES) \
+	$(PYTHON) -m hootir check-bias --choice $(CHOICE) --design $(DESIGN) \
 		--tables $(TABLE_DIR) --capacitance $(CAPACITANCE)
 	mkdir -p $(@D)
 	touch $@
 
 bias-search: $(CAPACITANCE_CHECKED) tables | $(VENV)
-	$(PYTHON) -m hootir bias-search --design $(DESIGN) --sizes $(SIZES) --tables $(TABLE_DIR) \
+	$(PYTHON) -m hootir bias-search --design $(DESIGN) --tables $(TABLE_DIR) \
 		--capacitance $(CAPACITANCE) --jobs $(JOBS) --out $(CHOICE)
 
 # SIGN-OFF

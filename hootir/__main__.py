@@ -174,13 +174,11 @@ def _notch(arguments):
 
 
 def _bias_search(arguments):
-    sizes = read_sizes(arguments.sizes)
-    search, grid = bias_search.build(arguments.design, sizes, tables.Tables(arguments.tables),
+    search, grid = bias_search.build(arguments.design, tables.Tables(arguments.tables),
                                      arguments.limits, _solves(arguments))
     print(f"judging {grid.count()} candidates with {arguments.jobs} workers")
     result = bias_search.run(search, grid, arguments.jobs)
-    result["inputs"] = bias_search.fingerprint(arguments.design, arguments.sizes,
-                                               arguments.capacitance)
+    result["inputs"] = bias_search.fingerprint(arguments.design, arguments.capacitance)
     print(f"{result['passed']} of {result['count']} pass; the least cost is "
           f"{bias_search.summary(result['pick'])}")
     for name, cost in result["lever_costs"].items():
@@ -194,10 +192,9 @@ def _bias_search(arguments):
 
 
 def _check_bias(arguments):
-    search, _ = bias_search.build(arguments.design, read_sizes(arguments.sizes),
-                                  tables.Tables(arguments.tables), arguments.limits,
-                                  _solves(arguments))
-    inputs = bias_search.fingerprint(arguments.design, arguments.sizes, arguments.capacitance)
+    search, _ = bias_search.build(arguments.design, tables.Tables(arguments.tables),
+                                  arguments.limits, _solves(arguments))
+    inputs = bias_search.fingerprint(arguments.design, arguments.capacitance)
     problems = bias_search.check(arguments.choice, search, inputs)
     return _verdict(arguments.choice, problems, "make bias-search",
                     "follows from its inputs and still passes")
@@ -294,6 +291,8 @@ def _parser():
     command.add_argument("--wiring", required=True, help="Magic's netlist of notch without Lf")
     command.add_argument("--pins", required=True, help="pin file of Lf from layout/inductor2.py")
     command.add_argument("--leads", required=True, help="lead file of Lf from layout/notch.tcl")
+    command.add_argument("--sizes", default="design/sizes.toml",
+                         help="sizes whose drawn spirals the field solves must hold")
     command.add_argument("--capacitance", default=CAPACITANCE, help="committed field solves")
     command.add_argument("--out", required=True)
     command.set_defaults(run=_extract_notch)
@@ -315,7 +314,6 @@ def _parser():
     command = commands.add_parser("bias-search", help="search the notch generator's law with the "
                                   "loop's levers, and write the choice")
     command.add_argument("--design", default="design/irlna.toml")
-    command.add_argument("--sizes", default="design/sizes.toml")
     command.add_argument("--tables", default="build/tables", help="folder of the tables")
     command.add_argument("--limits", default="signoff/irlna.limits.toml")
     command.add_argument("--capacitance", default=CAPACITANCE, help="committed field solves")
@@ -327,7 +325,6 @@ def _parser():
                                   "bias search still follows from its inputs")
     command.add_argument("--choice", default="design/notch_bias.toml")
     command.add_argument("--design", default="design/irlna.toml")
-    command.add_argument("--sizes", default="design/sizes.toml")
     command.add_argument("--tables", default="build/tables", help="folder of the tables")
     command.add_argument("--limits", default="signoff/irlna.limits.toml")
     command.add_argument("--capacitance", default=CAPACITANCE, help="committed field solves")

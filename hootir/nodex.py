@@ -55,7 +55,7 @@ def read_design(path):
     """The first cut of the stages around node X, every value a number greater than 0."""
     path = Path(path)
     data = load_toml(path, ChainError)
-    unknown = sorted(set(data) - set(DESIGN_KEYS) - {"kit", "bias_search"})
+    unknown = sorted(set(data) - set(DESIGN_KEYS) - {"kit", "bias_search", "first_cut"})
     if unknown:
         raise ChainError(f"{path}: unknown tables or keys {', '.join(unknown)}")
     if data.get("kit") != KIT:
@@ -90,6 +90,7 @@ class Branch:
     r_lf_ohm: float = 0.0  # rppd in series with Lf, at tt
     r_cn_ohm: float = 0.0  # rppd in series with Cn, at tt
     ls2_ph: float = 0.0  # degeneration of M2
+    cn_units: int = 1  # of cn_side_um square, in parallel
 
 
 @dataclass(frozen=True)
@@ -232,8 +233,8 @@ class Chain:
 
         # node X
         spiral("ld1", "x", "vdd", self.design["nodex"]["ld1_nh"] * 1e-9)
-        cn = cn_f if cn_f is not None else notch.mim_capacitance(branch.cn_side_um,
-                                                                 branch.cn_side_um, corner)
+        cn = cn_f if cn_f is not None else branch.cn_units * notch.mim_capacitance(
+            branch.cn_side_um, branch.cn_side_um, corner)
         found.append(("r", "rcn", ("x", "cn"), (notch.MIM_SERIES_OHM + branch.r_cn_ohm * rppd,)))
         found.append(("c", "cn", ("cn", "gnd"), (cn,)))
 

@@ -440,7 +440,7 @@ class Notch:
 
     def cn_f(self, corner):
         cn = self.sizes["cn"]
-        return mim_capacitance(cn["w_um"], cn["l_um"], corner)
+        return cn["units"] * mim_capacitance(cn["w_um"], cn["l_um"], corner)
 
     def branch(self, case, if_a, drain):
         if drain not in DRAINS:

@@ -92,6 +92,7 @@ SPIRAL_KEYS = {
 PLATE_KEYS = {
     "w_um": (_positive_number, "a number greater than 0"),
     "l_um": (_positive_number, "a number greater than 0"),
+    "units": (_positive_integer, "a positive integer"),   # in parallel, each of w_um by l_um
 }
 
 RESISTOR_KEYS = {
@@ -178,12 +179,12 @@ def _check_mirror(path, sizes):
                          f"({wanted:g}) by the mirror widths, got {bias['if_ma']!r}")
 
 
-def _read_generator(path, document, iref_ma):
+def _read_generator(path, document, iref_ma, outer=""):
     """The checked entries of notch_bias."""
     if GENERATOR not in document:
-        raise SizesError(f"{path}: {GENERATOR}: missing")
+        raise SizesError(f"{path}: {outer}{GENERATOR}: missing")
     cell = document[GENERATOR]
-    prefix = f"{GENERATOR}."
+    prefix = f"{outer}{GENERATOR}."
     generator = _check_table(path, prefix, cell, GENERATOR_KEYS, tables=tuple(GENERATOR_SECTIONS))
     for name, (keys, model) in GENERATOR_SECTIONS.items():
         if name not in cell:
@@ -303,6 +304,42 @@ def cap_holes_text(holes):
     return ",".join(f"{row}:{column}" for row, column in holes) or "none"
 
 
+def _document(path):
+    try:
+        return tomllib.loads(path.read_text(encoding="utf-8"))
+    except OSError as error:
+        raise SizesError(f"{path}: cannot be read ({error.strerror or error})") from None
+    except UnicodeDecodeError:
+        raise SizesError(f"{path}: is not UTF-8 text") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SizesError(f"{path}: not valid TOML ({error})") from None
+
+
+def _read_cells(path, document, prefix=""):
+    """The checked cells of a sizes document; prefix names the table that holds them."""
+    sizes = _check_table(path, prefix, document, TOP_KEYS, tables=(*CELLS, GENERATOR))
+    if sizes["kit"] != KIT:
+        raise SizesError(f"{path}: {prefix}kit: must be {KIT!r}, got {sizes['kit']!r}")
+
+    for cell_name, sections in CELLS.items():
+        if cell_name not in document:
+            raise SizesError(f"{path}: {prefix}{cell_name}: missing")
+        cell = document[cell_name]
+        if not isinstance(cell, dict):
+            raise SizesError(f"{path}: {prefix}{cell_name}: must be a table")
+        unknown = sorted(set(cell) - set(sections))
+        if unknown:
+            raise SizesError(f"{path}: {prefix}{cell_name}.{unknown[0]}: unknown key")
+        for name, keys in sections.items():
+            if name not in cell:
+                raise SizesError(f"{path}: {prefix}{cell_name}.{name}: missing")
+            sizes[name] = _check_table(path, f"{prefix}{cell_name}.{name}.", cell[name], keys)
+
+    _check_mirror(path, sizes)
+    sizes[GENERATOR] = _read_generator(path, document, sizes["bias"]["iref_ma"], prefix)
+    return sizes
+
+
 def read_sizes(path):
     """Read and check a sizes file; return a dict of plain values or raise SizesError.
 
@@ -312,36 +349,22 @@ def read_sizes(path):
     nH as floats.
     """
     path = Path(path)
-    try:
-        document = tomllib.loads(path.read_text(encoding="utf-8"))
-    except OSError as error:
-        raise SizesError(f"{path}: cannot be read ({error.strerror or error})") from None
-    except UnicodeDecodeError:
-        raise SizesError(f"{path}: is not UTF-8 text") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SizesError(f"{path}: not valid TOML ({error})") from None
+    return _read_cells(path, _document(path))
 
-    sizes = _check_table(path, "", document, TOP_KEYS, tables=(*CELLS, GENERATOR))
-    if sizes["kit"] != KIT:
-        raise SizesError(f"{path}: kit: must be {KIT!r}, got {sizes['kit']!r}")
 
-    for cell_name, sections in CELLS.items():
-        if cell_name not in document:
-            raise SizesError(f"{path}: {cell_name}: missing")
-        cell = document[cell_name]
-        if not isinstance(cell, dict):
-            raise SizesError(f"{path}: {cell_name}: must be a table")
-        unknown = sorted(set(cell) - set(sections))
-        if unknown:
-            raise SizesError(f"{path}: {cell_name}.{unknown[0]}: unknown key")
-        for name, keys in sections.items():
-            if name not in cell:
-                raise SizesError(f"{path}: {cell_name}.{name}: missing")
-            sizes[name] = _check_table(path, f"{cell_name}.{name}.", cell[name], keys)
+FIRST_CUT = "first_cut"
 
-    _check_mirror(path, sizes)
-    sizes[GENERATOR] = _read_generator(path, document, sizes["bias"]["iref_ma"])
-    return sizes
+
+def read_first_cut(path):
+    """The hand estimate of the notch and its generator in the design file's [first_cut],
+    checked as a sizes file is. The bias search starts from it and takes its reference
+    branch from it."""
+    path = Path(path)
+    document = _document(path)
+    table = document.get(FIRST_CUT)
+    if not isinstance(table, dict):
+        raise SizesError(f"{path}: {FIRST_CUT}: missing")
+    return _read_cells(path, {"kit": document.get("kit"), **table}, f"{FIRST_CUT}.")
 
 
 # TCL EXPORT

@@ -45,6 +45,7 @@ set size(lf.l_nh) 5.0
 set size(lf.outer_um) 315.400
 set size(cn.w_um) 16.0
 set size(cn.l_um) 16.0
+set size(cn.units) 1
 """
 
 # Bad files and the key each message must name

@@ -41,6 +41,7 @@ l_nh = 5.0
 [notch.cn]
 w_um = 16.0
 l_um = 16.0
+units = 1
 
 [notch_bias]
 law = "cgm_rppd"

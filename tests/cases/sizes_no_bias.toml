@@ -41,3 +41,4 @@ l_nh = 5.0
 [notch.cn]
 w_um = 16.0
 l_um = 16.0
+units = 1
