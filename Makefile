@@ -198,6 +198,27 @@ bias-search: $(CAPACITANCE_CHECKED) tables | $(VENV)
 	$(PYTHON) -m hootir bias-search --design $(DESIGN) --tables $(TABLE_DIR) \
 		--capacitance $(CAPACITANCE) --jobs $(JOBS) --out $(CHOICE)
 
+# CENTRING
+# Each round of the centring draws and extracts the notch and runs ngspice at every
+# corner, a few minutes a round, so its record and the sizes it draws are committed. The
+# build replays the rounds on the recorded drawn nulls and checks that they still lead to
+# the committed sizes; make centre draws them again.
+CENTRING := design/centring.toml
+CENTRING_CHECKED := build/design/centring.checked
+CONFIG := signoff/irlna.toml
+
+$(CENTRING_CHECKED): $(CENTRING) $(SIZES) $(CHOICE) $(DESIGN) $(CONFIG) $(CAPACITANCE_CHECKED) \
+		$(TABLE_CORNERS:%=$(TABLE_DIR)/%.npz) $(wildcard hootir/*.py) | $(VENV)
+	$(PYTHON) -m hootir check-centring --record $(CENTRING) --sizes $(SIZES) --design $(DESIGN) \
+		--choice $(CHOICE) --config $(CONFIG) --tables $(TABLE_DIR) --capacitance $(CAPACITANCE)
+	mkdir -p $(@D)
+	touch $@
+
+centre: $(CAPACITANCE_CHECKED) tables | $(VENV)
+	$(PYTHON) -m hootir centre --design $(DESIGN) --choice $(CHOICE) --config $(CONFIG) \
+		--tables $(TABLE_DIR) --capacitance $(CAPACITANCE) --jobs $(JOBS) --work build/centring \
+		--out $(CENTRING) --sizes-out $(SIZES)
+
 # SIGN-OFF
 signoff: all
 	signoff run signoff/irlna.toml
@@ -214,7 +235,7 @@ $(SIGNOFF_REPORT): build/layout/notch.gds build/extraction/notch.spice build/xsc
 		signoff/irlna.toml
 	signoff run signoff/irlna.toml --only lvs,pex
 
-test: build/extracted/notch_core.spice $(SIGNOFF_REPORT) tables $(BIAS_CHECKED) | $(VENV)
+test: build/extracted/notch_core.spice $(SIGNOFF_REPORT) tables $(BIAS_CHECKED) $(CENTRING_CHECKED) | $(VENV)
 	$(PYTHON) -m pytest -q
 
 clean:

@@ -2,8 +2,9 @@ import argparse
 import sys
 from pathlib import Path
 
-from hootir import (bias_search, capacitance, extraction, form, generator, inductor, model_lib,
-                    network, nodex, notch, render, spiral_capacitance, stack, tables)
+from hootir import (bias_search, capacitance, centring, drawn, extraction, form, generator,
+                    inductor, model_lib, network, nodex, notch, render, spiral_capacitance, stack,
+                    tables)
 from hootir.sizes import SizesError, layout_params, read_sizes
 
 
@@ -200,6 +201,41 @@ def _check_bias(arguments):
                     "follows from its inputs and still passes")
 
 
+def _centring(arguments):
+    return centring.build(arguments.design, arguments.choice, tables.Tables(arguments.tables),
+                          arguments.limits, arguments.config, _solves(arguments))
+
+
+def _centre(arguments):
+    model = _centring(arguments)
+    work = Path(arguments.work)
+    setting = model.first_cut["notch_bias"]["nominal"]
+
+    def build_and_measure(number, sizes_text):
+        folder = work / f"round_{number}"
+        print(f"round {number}: drawing and extracting in {folder}")
+        views = drawn.build(folder, sizes_text)
+        return drawn.measure(folder / "ac", model.corners, views, setting, arguments.jobs)
+
+    result = centring.run(model, build_and_measure)
+    result.inputs = bias_search.fingerprint(arguments.design, arguments.choice,
+                                            arguments.capacitance)
+    for line in centring.report(result, model):
+        print(line)
+    record = centring.render(result, model)
+    sizes = model.sizes_text(result.drawn)
+    _write_whole(Path(arguments.out), record)
+    _write_whole(Path(arguments.sizes_out), sizes)
+
+
+def _check_centring(arguments):
+    model = _centring(arguments)
+    inputs = bias_search.fingerprint(arguments.design, arguments.choice, arguments.capacitance)
+    problems = centring.check(arguments.record, arguments.sizes, model, inputs)
+    return _verdict(arguments.record, problems, "make centre",
+                    "follows from its inputs and the recorded drawn nulls, and so do the sizes")
+
+
 def _plot(arguments):
     from hootir import plot
 
@@ -330,6 +366,33 @@ def _parser():
     command.add_argument("--capacitance", default=CAPACITANCE, help="committed field solves")
     command.set_defaults(run=_check_bias)
 
+    command = commands.add_parser("centre", help="draw the choice, centre its null on the "
+                                  "extracted notch, and write the sizes")
+    command.add_argument("--design", default="design/irlna.toml")
+    command.add_argument("--choice", default="design/notch_bias.toml")
+    command.add_argument("--tables", default="build/tables", help="folder of the tables")
+    command.add_argument("--limits", default="signoff/irlna.limits.toml")
+    command.add_argument("--config", default="signoff/irlna.toml",
+                         help="sign-off configuration with the null's row")
+    command.add_argument("--capacitance", default=CAPACITANCE, help="committed field solves")
+    command.add_argument("--work", default="build/centring", help="folder of the rounds")
+    command.add_argument("--jobs", type=int, default=1, help="ngspice runs side by side")
+    command.add_argument("--out", default="design/centring.toml")
+    command.add_argument("--sizes-out", default="design/sizes.toml")
+    command.set_defaults(run=_centre, sizes="design/sizes.toml")
+
+    command = commands.add_parser("check-centring", help="check that the committed centring "
+                                  "and the sizes still follow from their inputs")
+    command.add_argument("--record", default="design/centring.toml")
+    command.add_argument("--sizes", default="design/sizes.toml")
+    command.add_argument("--design", default="design/irlna.toml")
+    command.add_argument("--choice", default="design/notch_bias.toml")
+    command.add_argument("--tables", default="build/tables", help="folder of the tables")
+    command.add_argument("--limits", default="signoff/irlna.limits.toml")
+    command.add_argument("--config", default="signoff/irlna.toml")
+    command.add_argument("--capacitance", default=CAPACITANCE, help="committed field solves")
+    command.set_defaults(run=_check_centring)
+
     command = commands.add_parser("plot", help="draw gm/ID and fT against current density")
     command.add_argument("--tables", default="build/tables", help="folder of the tables")
     command.add_argument("--corners", nargs="+", default=["tt", "slow_hot", "fast_cold"])
@@ -351,7 +414,8 @@ def main(argv=None):
             extraction.ExtractionError, inductor.InductorError, model_lib.ModelError,
             notch.NotchError, capacitance.CapacitanceError, stack.StackError,
             spiral_capacitance.SpiralCapacitanceError, bias_search.SearchError, nodex.ChainError,
-            network.NetworkError, generator.GeneratorError, OSError) as error:
+            network.NetworkError, generator.GeneratorError, centring.CentringError,
+            drawn.DrawnError, OSError) as error:
         print(f"hootir: {_one_line(error)}", file=sys.stderr)
         return 1
 

@@ -643,22 +643,36 @@ def _close(found, written, tolerance, relative=True):
     return abs(found - written) <= (tolerance * abs(written) if relative else tolerance)
 
 
-def check(path, search, inputs):
-    """Every way in which a committed choice no longer follows from its inputs: a changed
-    input, a choice that no longer passes, or a figure that moved."""
+def read_choice(path, laws):
+    """The committed choice: its file's entries, its levers and its branch."""
     path = Path(path)
     data = load_toml(path, SearchError)
-    problems = []
-    if data.get("inputs") != inputs:
-        problems.append("the design file or the spiral solves changed since the search")
     try:
         choice = data["choice"]
         levers = Levers(str(choice["law"]), *(float(choice[name]) for name in GRID_KEYS[1:]))
-        branch, corners, stability_rows = data["branch"], data["corner"], data["stability"]
+        entries = data["branch"]
+        lf = {key: entries["lf"][key] for key in ("w_um", "s_um", "d_um", "turns")}
+        branch = Branch(lf, float(entries["mn_w_um"]), float(entries["cf_units"]),
+                        float(entries["cn_side_um"]), levers.r_lf_ohm, levers.r_cn_ohm,
+                        levers.ls2_ph)
     except (KeyError, TypeError, ValueError) as error:
         raise SearchError(f"{path}: cannot read the choice ({error})") from None
-    if levers.law not in search.laws:
-        raise SearchError(f"{path}: law {levers.law!r} is not one of {', '.join(search.laws)}")
+    for key in ("corner", "stability"):
+        if not isinstance(data.get(key), (dict, list)):
+            raise SearchError(f"{path}: cannot read the choice (no {key})")
+    if levers.law not in laws:
+        raise SearchError(f"{path}: law {levers.law!r} is not one of {', '.join(laws)}")
+    return data, levers, branch
+
+
+def check(path, search, inputs):
+    """Every way in which a committed choice no longer follows from its inputs: a changed
+    input, a choice that no longer passes, or a figure that moved."""
+    data, levers, _ = read_choice(path, search.laws)
+    branch, corners, stability_rows = data["branch"], data["corner"], data["stability"]
+    problems = []
+    if data.get("inputs") != inputs:
+        problems.append("the design file or the spiral solves changed since the search")
     judgement = search.judge(levers)
     if judgement.error:
         return problems + [f"the choice cannot be judged: {judgement.error}"]

@@ -100,10 +100,20 @@ class Network:
     def capacitor(self, name, a, b, c_f):
         self._admittance(a, b, 0.0, _value(f"{name}: c_f", c_f))
 
-    def inductor(self, name, a, b, l_h, r_ohm=0.0, temp_c=None):
-        """An inductor with its loss in series, as one branch current."""
+    def correction(self, name, a, b, c_f):
+        """A signed, noiseless capacitance: what a drawn layout adds to its model."""
+        if not (isinstance(c_f, (int, float)) and math.isfinite(c_f)):
+            raise NetworkError(f"{name}: c_f must be a finite number, got {c_f!r}")
+        self._admittance(a, b, 0.0, float(c_f))
+
+    def inductor(self, name, a, b, l_h, r_ohm=0.0, temp_c=None, correction_ohm=0.0):
+        """An inductor with its loss in series, as one branch current. correction_ohm is a
+        signed, noiseless series resistance that a drawn layout adds to the model."""
         inductance = _value(f"{name}: l_h", l_h)
         loss = _value(f"{name}: r_ohm", r_ohm, strict=False)
+        if not (isinstance(correction_ohm, (int, float)) and math.isfinite(correction_ohm)):
+            raise NetworkError(f"{name}: correction_ohm must be a finite number, "
+                               f"got {correction_ohm!r}")
         if name in self.branches:
             raise NetworkError(f"two branches named {name}")
         k = len(self.names)
@@ -113,7 +123,7 @@ class Network:
             if node is not None:
                 self.stamps.append((node, k, sign, 0.0))
                 self.stamps.append((k, node, sign, 0.0))
-        self.stamps.append((k, k, -loss, -inductance))
+        self.stamps.append((k, k, -(loss + correction_ohm), -inductance))
         if temp_c is not None and loss > 0:
             self.noise.append(Noise(name, ((k, 1),), 4 * BOLTZMANN * (temp_c + 273.15) * loss))
 

@@ -110,6 +110,17 @@ class Case:
         return f"{corner.name} Q {self.q:g}{cold}"
 
 
+@dataclass(frozen=True)
+class Correction:
+    """What the drawn notch adds to the model at one corner: a signed capacitance from the
+    gate of Mn to ground and a signed resistance in series with Lf."""
+    c_gate_f: float = 0.0
+    r_series_ohm: float = 0.0
+
+
+NO_CORRECTION = Correction()
+
+
 def spiral_loss(l_h, q, temp_c):
     return inductor.resistance_at(inductor.series_resistance(l_h, q), temp_c)
 
@@ -151,6 +162,12 @@ class Chain:
         self._base = None
         self._points = {}
         self._spirals = {}
+        self.corrections = {}  # corner name: Correction of the drawn notch
+
+    def with_sizes(self, sizes):
+        """The same chain around a notch of other sizes, with no corrections."""
+        return Chain(self.tables, self.design, sizes, self.corners.values(), self.capacitances,
+                     self.resistor_ratio)
 
     # operating points
 
@@ -205,8 +222,9 @@ class Chain:
     def elements(self, branch, corner, if_a, case, cn_f=None, f_ring_hz=None):
         """The chain as a list of elements, each a tuple (kind, name, nodes, values).
 
-        Kinds are r, c, l (with its series loss), mos (an operating point and its drawn size)
-        and iref (a DC current, open for AC). The nodes vdd, gnd, vb1 and vb2 are AC ground.
+        Kinds are r, c, l (with its series loss and the drawn notch's correction), dc (the
+        drawn notch's signed correction capacitance), mos (an operating point and its drawn
+        size) and iref (a DC current, open for AC). The nodes vdd, gnd, vb1 and vb2 are AC ground.
         """
         one, two, q = self.design["stage1"], self.design["stage2"], self.design["spirals"]["q"]
         spiral_temp = corner.temp if case.spiral_temp is None else case.spiral_temp
@@ -233,10 +251,12 @@ class Chain:
 
         # node X
         spiral("ld1", "x", "vdd", self.design["nodex"]["ld1_nh"] * 1e-9)
-        cn = cn_f if cn_f is not None else branch.cn_units * notch.mim_capacitance(
-            branch.cn_side_um, branch.cn_side_um, corner)
-        found.append(("r", "rcn", ("x", "cn"), (notch.MIM_SERIES_OHM + branch.r_cn_ohm * rppd,)))
-        found.append(("c", "cn", ("cn", "gnd"), (cn,)))
+        if cn_f is None:
+            found += self.cn_elements(branch, corner)
+        else:
+            found.append(("r", "rcn", ("x", "cn"), (notch.MIM_SERIES_OHM
+                                                     + branch.r_cn_ohm * rppd,)))
+            found.append(("c", "cn", ("cn", "gnd"), (cn_f,)))
 
         # notch
         found += self.notch_elements(branch, corner, if_a, case, f_ring_hz)
@@ -264,13 +284,16 @@ class Chain:
         found = []
 
         lf = self.lf(branch, corner, case, f_ring_hz)
+        drawn = self.corrections.get(corner.name, NO_CORRECTION)
         end = "x"
         if branch.r_lf_ohm > 0:
             found.append(("r", "rlf", ("x", "lfr"), (branch.r_lf_ohm * rppd,)))
             end = "lfr"
-        found.append(("l", "lf", (end, "gate"), (lf.l_h, lf.r_ohm)))
+        found.append(("l", "lf", (end, "gate"), (lf.l_h, lf.r_ohm, drawn.r_series_ohm)))
         found.append(("c", "lfx", ("x", "gnd"), (lf.c_end_f,)))
         found.append(("c", "lfg", ("gate", "gnd"), (lf.c_end_f,)))
+        if drawn.c_gate_f:
+            found.append(("dc", "cdrawn", ("gate", "gnd"), (drawn.c_gate_f,)))
         found.append(_mos("mn", bias["mn"], sizes["mn"]["model"], sizes["mn"]["l_um"],
                           ("vdd", "gate", "src", "gnd")))
         units = branch.cf_units
@@ -290,11 +313,20 @@ class Chain:
         return _network(self.elements(branch, corner, if_a, case, cn_f, f_ring_hz),
                         corner.temp if noise else None)
 
-    def branch_impedance(self, branch, corner, if_a, case, f_hz):
-        """Impedance into node X of the notch branch alone."""
-        net = _network(self.notch_elements(branch, corner, if_a, case), None)
-        f = np.atleast_1d(np.asarray(f_hz, dtype=float))
-        return np.sum(net.voltage_weights(f, "x") * net.solve(f, {"x": 1.0}), axis=1)
+    def cn_elements(self, branch, corner):
+        rppd = self.resistor_ratio(corner)
+        cn = branch.cn_units * notch.mim_capacitance(branch.cn_side_um, branch.cn_side_um, corner)
+        return [("r", "rcn", ("x", "cn"), (notch.MIM_SERIES_OHM / branch.cn_units
+                                           + branch.r_cn_ohm * rppd,)),
+                ("c", "cn", ("cn", "gnd"), (cn,))]
+
+    def branch_impedance(self, branch, corner, if_a, case, f_hz, with_cn=False):
+        """Impedance into node X of the notch branch alone; with_cn adds Cn at node X, as in
+        the cell notch."""
+        elements = self.notch_elements(branch, corner, if_a, case)
+        if with_cn:
+            elements += self.cn_elements(branch, corner)
+        return impedance(elements, f_hz)
 
     # figures
 
@@ -371,6 +403,13 @@ class Chain:
         return None
 
 
+def impedance(elements, f_hz, node="x"):
+    """Impedance into one node of a list of elements, against AC ground."""
+    net = _network(elements, None)
+    f = np.atleast_1d(np.asarray(f_hz, dtype=float))
+    return np.sum(net.voltage_weights(f, node) * net.solve(f, {node: 1.0}), axis=1)
+
+
 def _mos(name, point, model, l_um, nodes):
     return ("mos", name, nodes, (point, {"model": model, "w_um": point["w_um"], "l_um": l_um}))
 
@@ -387,7 +426,10 @@ def _network(elements, temp_c):
         elif kind == "c":
             net.capacitor(name, *nodes, values[0])
         elif kind == "l":
-            net.inductor(name, *nodes, *values, temp_c)
+            l_h, r_ohm, *correction = values
+            net.inductor(name, *nodes, l_h, r_ohm, temp_c, *correction)
+        elif kind == "dc":
+            net.correction(name, *nodes, values[0])
         elif kind == "mos":
             net.mos(name, values[0], *nodes, temp_c)
     return net

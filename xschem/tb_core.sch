@@ -4,16 +4,21 @@ K {}
 V {}
 S {}
 E {}
-T {Bench core: impedance into the gate of Mn at 4.25 GHz with If set through the mirror} 0 -320 0 0 0.3 0.3 {}
+T {Bench core: impedance into the gate of Mn at 4.25 GHz with If from notch_bias through the mirror} 0 -320 0 0 0.3 0.3 {}
 C {devices/vsource.sym} 0 0 0 0 {name=Vdd value="\{vdd\}"}
 C {devices/gnd.sym} 0 30 0 0 {name=l1 lab=GND}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=p1 lab=vdd}
 C {devices/vsource.sym} 100 0 0 0 {name=Vsense value=0}
 C {devices/lab_pin.sym} 100 -30 0 0 {name=p2 lab=vdd}
 C {devices/lab_pin.sym} 100 30 0 0 {name=p3 lab=vdut}
-C {devices/isource.sym} 200 0 0 0 {name=Iref value=100u}
-C {devices/lab_pin.sym} 200 -30 0 0 {name=p4 lab=vdd}
-C {devices/lab_pin.sym} 200 30 0 0 {name=p5 lab=inotch}
+T {nset = 4, the nominal setting} 600 -100 0 0 0.3 0.3 {}
+C {notch_bias.sym} 700 0 0 0 {name=xbias}
+C {devices/lab_pin.sym} 600 -40 0 0 {name=p4 lab=vdd}
+C {devices/lab_pin.sym} 600 0 0 0 {name=p5 lab=GND}
+C {devices/lab_pin.sym} 600 40 0 0 {name=p12 lab=GND}
+C {devices/lab_pin.sym} 800 0 0 1 {name=p13 lab=inotch}
+C {devices/lab_pin.sym} 700 -80 0 0 {name=p14 lab=vdd}
+C {devices/gnd.sym} 700 80 0 0 {name=l4 lab=GND}
 C {devices/ind.sym} 300 -150 0 0 {name=Lbias value=1 m=1}
 C {devices/lab_pin.sym} 300 -180 0 0 {name=p6 lab=vdd}
 C {devices/lab_pin.sym} 300 -120 0 0 {name=p7 lab=gate}
