@@ -139,10 +139,12 @@ def _core(name, nets, x, y):
 
 def _notch_placement(sizes):
     lf, cn = sizes["lf"], sizes["cn"]
-    return [{"caption": "Lf from node X to the gate of Mn, and Cn at node X", "y": 0,
-             "instances": [
-                 _spiral("Lf", lf, {"p": "x", "m": "gate", "sub": "vss"}, 0, 0),
-                 _cap("Cn", cn["w_um"], cn["l_um"], {"c0": "x", "c1": "vss"}, DEVICE_PITCH, 0)]},
+    # One instance for each unit that the layout draws
+    plates = [_cap(f"Cn{index + 1}", cn["w_um"], cn["l_um"], {"c0": "x", "c1": "vss"},
+                   DEVICE_PITCH + index * CAP_PITCH, 0) for index in range(cn["units"])]
+    units = "one unit" if cn["units"] == 1 else f"{cn['units']} units in parallel"
+    return [{"caption": f"Lf from node X to the gate of Mn, and Cn at node X, {units}", "y": 0,
+             "instances": [_spiral("Lf", lf, {"p": "x", "m": "gate", "sub": "vss"}, 0, 0), *plates]},
             {"caption": "Notch core: Mn, Cf and the If mirror", "y": ROW_PITCH,
              "instances": [
                  _core("core", {"gate": "gate", "inotch": "inotch", "vdd": "vdd", "vss": "vss"},

@@ -129,13 +129,35 @@ def test_schematic_command_writes_every_cell(tmp_path):
 
 NOTCH_LINES = [
     "XLf x gate vss inductor2 w=10u s=2.1u d=247u nr_r=3 m=1",
-    "XCn x vss cap_cmim w=16u l=16u m=1",
+    "XCn1 x vss cap_cmim w=16u l=16u m=1",
     "xcore gate inotch vdd vss notch_core",
 ]
 
 
 def test_notch_lines_carry_the_spiral_and_cn():
     assert render.netlist_lines(read_sizes(CASES / "sizes_good.toml"), "notch") == NOTCH_LINES
+
+
+def test_cn_units_are_instances_of_their_own(tmp_path):
+    path = tmp_path / "sizes.toml"
+    text = (CASES / "sizes_good.toml").read_text()
+    old = "[notch.cn]\nw_um = 16.0\nl_um = 16.0\nunits = 1"
+    assert old in text
+    path.write_text(text.replace(old, "[notch.cn]\nw_um = 28.65\nl_um = 28.65\nunits = 3", 1))
+    sizes = read_sizes(path)
+    assert render.netlist_lines(sizes, "notch") == [
+        NOTCH_LINES[0], *[f"XCn{n} x vss cap_cmim w=28.65u l=28.65u m=1" for n in (1, 2, 3)],
+        NOTCH_LINES[2]]
+    views = render.render_views(sizes, "x.toml", cell="notch")
+    found = instances(views["notch.sch"])
+    plates = {name: item for name, item in found.items() if item["symbol"].endswith("cap_cmim.sym")}
+    assert sorted(plates) == ["Cn1", "Cn2", "Cn3"]
+    assert {(item["w"], item["l"], item["m"]) for item in plates.values()} == {("28.65u", "28.65u", "1")}
+    places = {(x, y) for symbol, x, y, *_ in INSTANCE.findall(views["notch.sch"])
+              if symbol.endswith("cap_cmim.sym")}
+    assert len(places) == 3
+    caption = render.placement(sizes, "notch")[0]["caption"]
+    assert caption == "Lf from node X to the gate of Mn, and Cn at node X, 3 units in parallel"
 
 
 def test_notch_spiral_uses_the_kit_symbol():
@@ -211,7 +233,7 @@ def test_unknown_cell_is_refused():
 
 
 def test_symbol_paths_of_lower_cells_are_dropped():
-    raw = ("** sch_path: /home/a/notch.sch\n.subckt notch x inotch vdd vss\nXCn x vss cap_cmim w=16u l=16u m=1\n"
+    raw = ("** sch_path: /home/a/notch.sch\n.subckt notch x inotch vdd vss\nXCn1 x vss cap_cmim w=16u l=16u m=1\n"
            ".ends\n** sym_path: /home/a/notch_core.sym\n** sch_path: /home/a/notch_core.sch\n")
     tidy = render.tidy_netlist(raw, "xschem/notch.sch", cell="notch")
     assert "/home" not in tidy and tidy.startswith("* netlisted by xschem from xschem/notch.sch")
