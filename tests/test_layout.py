@@ -7,6 +7,7 @@ import pytest
 from hootir.sizes import layout_params, read_sizes
 
 ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
 MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
 
 
@@ -114,7 +115,7 @@ def test_notch_draws_from_its_parts(tmp_path):
     done, gds = draw_notch(tmp_path)
     assert done.returncode == 0, done.stderr
     assert gds.stat().st_size > 0
-    assert "notch: " in done.stdout and "Cn 16.0 x 16.0 um" in done.stdout
+    assert "notch: " in done.stdout and "Cn 1 x 16.0 x 16.0 um" in done.stdout
 
 
 @pytest.mark.parametrize("edit, message", [
@@ -122,6 +123,8 @@ def test_notch_draws_from_its_parts(tmp_path):
     (("lf.pins.tcl", "set spiral(pin_metal) m6", "set spiral(pin_metal) m7"), "TopMetal1 pins only"),
     (("notch_core.pins.tcl", "set core(gate)", "core(gate)"), "cannot read"),
     (("sizes.tcl", "set size(cn.w_um) 16.0", "set size(cn.w_um) 16u"), "is not of type double"),
+    (("sizes.tcl", "set size(cn.units) 1\n", ""), "has no size(cn.units)"),
+    (("sizes.tcl", "set size(cn.units) 1", "set size(cn.units) 0"), "units 0 is not a positive integer"),
 ])
 def test_bad_notch_parts_stop_without_gds(tmp_path, edit, message):
     done, gds = draw_notch(tmp_path, edit)
@@ -144,6 +147,97 @@ def test_notch_without_its_spiral_stops(tmp_path):
     assert done.returncode != 0
     assert "no cell inductor2 was read" in done.stderr
     assert not (tmp_path / "notch.gds").exists()
+
+
+# NOTCH OF THE CHOSEN BRANCH
+# Mn of 182 fingers, a bank of small units, Cn of two units and the 2-turn Lf of
+# 1.5 nH. The core reaches past LA, so Cn stands to the left of it.
+
+CHOSEN = CASES / "sizes_notch_chosen.toml"
+CN_LINES = "set size(cn.w_um) 28.65\nset size(cn.l_um) 28.65\nset size(cn.units) 2"
+CORE_BOUNDS = "set core(bounds) {-83.41 -6.075 95.77 62.23}"
+CORE_PLANE = "set core(plane) {-83.410 8.000 95.770 28.000}"
+
+
+@pytest.fixture(scope="module")
+def chosen_parts(tmp_path_factory):
+    """The parts of notch for the chosen sizes, drawn once."""
+    folder = tmp_path_factory.mktemp("chosen")
+    text = layout_params(read_sizes(CHOSEN))
+    (folder / "sizes.tcl").write_text(text)
+    done, gds = draw(folder, text)
+    assert done.returncode == 0, done.stderr
+    done, _, _ = draw_spiral(folder, text)
+    assert done.returncode == 0, done.stderr
+    return folder
+
+
+def draw_chosen_notch(tmp_path, parts, edits=()):
+    for part in PARTS:
+        (tmp_path / part).write_bytes((parts / part).read_bytes())
+    for name, old, new in edits:
+        text = (tmp_path / name).read_text()
+        assert old in text, f"{name} has no {old!r}"
+        (tmp_path / name).write_text(text.replace(old, new, 1))
+    gds = tmp_path / "notch.gds"
+    environment = dict(os.environ, NOTCH_SIZES=str(tmp_path / "sizes.tcl"), NOTCH_GDS=str(gds))
+    done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC),
+                           str(ROOT / "layout" / "notch.tcl")],
+                          cwd=tmp_path, env=environment, stdin=subprocess.DEVNULL,
+                          capture_output=True, text=True, timeout=300)
+    return done, gds
+
+
+def cap_uses(gds):
+    """Uses of each cap_cmim cell in the top cell of a GDS, by KLayout."""
+    script = ("import sys, pya\n"
+              "layout = pya.Layout()\n"
+              "layout.read(sys.argv[1])\n"
+              "for instance in layout.top_cell().each_inst():\n"
+              "    print(instance.cell.name, instance.dcplx_trans.disp.x, instance.dcplx_trans.disp.y)\n")
+    done = subprocess.run([KLAYOUT_PYTHON, "-c", script, str(gds)], capture_output=True,
+                          text=True, timeout=120)
+    assert done.returncode == 0, done.stderr
+    return [line.split() for line in done.stdout.splitlines() if line.startswith("cap_cmim")]
+
+
+@pytest.mark.parametrize("units, side, size", [
+    (1, 30.0, "278.430 x 353.735 um"), (2, 28.65, "292.235 x 353.735 um"),
+    (3, 23.4, "306.935 x 353.735 um")])
+def test_notch_draws_the_chosen_branch(tmp_path, chosen_parts, units, side, size):
+    cn = f"set size(cn.w_um) {side}\nset size(cn.l_um) {side}\nset size(cn.units) {units}"
+    done, gds = draw_chosen_notch(tmp_path, chosen_parts, [("sizes.tcl", CN_LINES, cn)])
+    assert done.returncode == 0, done.stderr
+    assert f"notch: {size}, Cn {units} x {side} x {side} um" in done.stdout
+    uses = cap_uses(gds)
+    assert len(uses) == units and len({name for name, *_ in uses}) == 1
+    # In a row left of the core, which reaches to x = -89.72 under LA
+    assert all(float(x) + side / 2 + 0.6 <= -89.72 - 3.0 + 1e-6 for _, x, _ in uses)
+    assert len({y for *_, y in uses}) == 1
+
+
+def test_chosen_leads_hold_only_the_series_metal(tmp_path, chosen_parts):
+    done, gds = draw_chosen_notch(tmp_path, chosen_parts)
+    assert done.returncode == 0, done.stderr
+    assert (tmp_path / "notch.leads.tcl").read_text().splitlines() == [
+        "set lead(la) {-6.050 -1.000 -6.050 -2.000 10.000}",
+        "set lead(lb) {6.050 -1.000 6.050 -3.500 10.000}"]
+
+
+@pytest.mark.parametrize("edit, message", [
+    # A pin file of a narrower core than the one drawn puts Cn on the core
+    (("notch_core.pins.tcl", CORE_BOUNDS, "set core(bounds) {-22.0 -6.075 30.0 62.23}"),
+     "would overlap the core"),
+    (("notch_core.pins.tcl", CORE_PLANE, "set core(plane) {-83.410 8.000 80.000 28.000}"),
+     "would cross the core"),
+    (("notch_core.pins.tcl", CORE_PLANE, "set core(plane) {-83.410 8.000 95.770 10.000}"),
+     "too narrow for the M5 link"),
+])
+def test_chosen_notch_clear_of_its_core_or_no_gds(tmp_path, chosen_parts, edit, message):
+    done, gds = draw_chosen_notch(tmp_path, chosen_parts, [edit])
+    assert done.returncode != 0
+    assert message in done.stderr
+    assert not gds.exists() and not (tmp_path / "notch.leads.tcl").exists()
 
 
 # SPIRAL
