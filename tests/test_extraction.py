@@ -105,12 +105,12 @@ def test_bad_pin_file_is_refused(edit, message):
 
 # LEAD FILE
 
-LEADS = "set lead(la) {-26.110 -1.000 -26.110 -7.000 10.000}\nset lead(lb) {26.110 -1.000 26.110 -3.500 10.000}\n"
+LEADS = "set lead(la) {-26.110 -1.000 -26.110 -2.000 10.000}\nset lead(lb) {26.110 -1.000 26.110 -3.500 10.000}\n"
 
 
 def test_lead_file_gives_both_leads():
     leads = extraction.read_leads(LEADS)
-    assert leads == {"la": [(-26.11, -1.0, -26.11, -7.0, 10.0)], "lb": [(26.11, -1.0, 26.11, -3.5, 10.0)]}
+    assert leads == {"la": [(-26.11, -1.0, -26.11, -2.0, 10.0)], "lb": [(26.11, -1.0, 26.11, -3.5, 10.0)]}
 
 
 @pytest.mark.parametrize("edit, message", [
@@ -135,12 +135,12 @@ def test_command_adds_the_outside_leads(tmp_path, capsys):
                  "--pins", str(CASES / "lf_pins.tcl"), "--leads", str(leads), "--out", str(out)]) == 0
     spiral = inductor.Spiral(10.0, 2.1, 247.0, 3)
     z, thickness = inductor.LAYERS["TopMetal1"]
-    pieces = [inductor.Segment((-26.11, -1.0, z), (-26.11, -7.0, z), 10.0, thickness, "TopMetal1"),
+    pieces = [inductor.Segment((-26.11, -1.0, z), (-26.11, -2.0, z), 10.0, thickness, "TopMetal1"),
               inductor.Segment((26.11, -1.0, z), (26.11, -3.5, z), 10.0, thickness, "TopMetal1")]
     wanted = inductor.inductance(spiral, pieces) - inductor.inductance(spiral)
     line = next(line for line in out.read_text().splitlines() if line.startswith("XLf"))
     lead = float(line.split("lead=")[1])
-    # Two straight strips of 6 and 2.5 um, 52 um apart, carry a few pH
+    # Two straight strips of 1 and 2.5 um, 52 um apart, carry a few pH
     assert 2e-12 < wanted < 20e-12
     assert lead == pytest.approx(wanted, rel=1e-3)
 
