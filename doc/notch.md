@@ -25,17 +25,21 @@ layout/inductor2.py draws Lf with the kit's KLayout PCell from build/layout/size
 
 - The spiral sits with its pins on the lower edge of its keep-out. Both pins are TopMetal1, 10 um wide, 52.2 um apart.
 - notch_core is turned over below LB, so that the gate pad of Mn faces the pin. The M2 pad grows into a via stack up to TopMetal1, and a 10 um TopMetal1 lead joins it to LB.
-- Cn sits under LA. Its top plate is TopMetal1 in the kit's cell, so the lead from LA runs straight onto it. An M5 strip joins its bottom plate to the M5 plane under the Cf bank, which is on vss.
+- Cn is a row of separate cap_cmim units, as many as the sizes' `notch.cn.units`, each its own device, as in the schematic (Cn1 to CnN). The row's right edge sits under LA, or 3 um clear of the core where the core reaches past LA, as Mn of many fingers does. A TopMetal1 lead 5 um wide runs from LA above the core and over the upper edges of the units' top plates, which are TopMetal1 in the kit's cell, and so joins them. The bottom plates sit on one M5 plate.
+- An M5 link 3 um wide joins that plate to the M5 strip along the lower edge of the core's plane, which is on vss. Where the plate and the strip share a height the link runs straight across, and otherwise a leg under the plate's right edge takes it to the strip.
+- The script holds Cn, its lead and its link to the outline of the core as drawn, and stops without a GDS when Cn or the lead would lie on the core, or the link would enter it off the plane strip, since either would short x to vss.
 - Each port is labelled on a square of its own metal in the top cell, and the net between LB and the gate carries the label gate.
 
-The cell is 296.0 um by 366.0 um, nearly all of it the spiral and its keep-out.
+With the hand estimate and its 3-turn Lf, the cell was 296.0 um by 366.0 um, nearly all of it the spiral and its keep-out. With sizes near the bias search's choice (Mn of 182 fingers, 31 units of 5.69 um in Cf, Cn of 2 units of 28.65 um and the 2-turn Lf), it is 292.2 um by 353.7 um, and Cn of 3 units widens it to 306.9 um.
 
 ## Extraction
 
 Magic cannot extract inductor2. It reads the spiral as metal from x to the gate, so the sign-off names the project's own netlist as the cell's `extracted`, and the sign-off's LVS of notch goes through the kit's KLayout deck.
 
 1. layout/extract_notch.tcl reads notch.gds, deletes the one inductor2 use, flattens the rest and extracts it with the settings of the sign-off's own Magic run (devices, coupling and substrate capacitance, no resistance).
-2. `hootir extract-notch` marks every transistor pre_layout=0 as the sign-off does, and adds one inductor2 instance with oxide=0 and the spiral's capacitance to the substrate (127.9 fF, the fit of the committed field solves at the drawn d) as two wiring capacitors of 63.97 fF at x and at the gate. The instance also carries the TopMetal1 leads that layout/notch.tcl draws from the pins (build/layout/notch.leads.tcl), 6.55 pH by the sum with the spiral. It stops when a port or a spiral end is not a net of Magic's netlist, and when the committed field solves do not cover the drawn spiral or no longer belong to the design.
+2. `hootir extract-notch` marks every transistor pre_layout=0 as the sign-off does, and adds one inductor2 instance with oxide=0 and the spiral's capacitance to the substrate (127.9 fF, the fit of the committed field solves at the drawn d) as two wiring capacitors of 63.97 fF at x and at the gate. The instance also carries the TopMetal1 leads that layout/notch.tcl draws from the pins (build/layout/notch.leads.tcl). Only metal that carries the current of Lf in series between the label of x and the gate counts, which is the pin of LA down to the label of x and the lead from LB down to the via stack of the gate. The lead from LA on to Cn is a branch of node x and stays out. For the 3-turn Lf the two pieces add 2.91 pH by the sum with the spiral, where the earlier lead file, whose LA piece ran on to Cn, gave 6.55 pH. It stops when a port or a spiral end is not a net of Magic's netlist, and when the committed field solves do not cover the drawn spiral or no longer belong to the design.
+
+No netlist holds the inductance of the lead from LA to Cn, because Magic extracts none and the lead file leaves it out. For the chosen branch the core reaches about 84 um past LA, so that lead is about 100 um of TopMetal1 5 um wide, with 79 pH of partial inductance to the middle of the first unit and 95 pH to the middle of the row by hootir.inductor. In series with 2.46 pF that makes Cn look 16 to 20 % larger at 4.25 GHz and 27 to 34 % larger at 5.25 GHz, which the sizing must count until the extraction holds it.
 
 The sign-off's pex item compares this netlist with the schematic (devices, nets and the spiral's w, s, d and nr_r) and requires at least half of the capacitance that Magic finds. The project's netlist holds 256.9 fF against Magic's 198.3 fF, because Magic counts the spiral's area alone (see [Spiral inductor model](inductor.md), section Capacitance to the substrate). tests/test_extraction.py holds the difference to what the field solve adds to that area within 3 fF (R5).
 
