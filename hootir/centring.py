@@ -22,6 +22,7 @@ CASE = Case(10.0)
 STEP_SHARE = 1 / 8  # most that one Cf unit moves the null, as a share of the window's width
 ROUNDS = 4
 CORE_SETTLE = 5e-3  # relative change of the generator's core current that counts as settled
+CURRENT_LIMIT = 0.05  # the drawn If against the generator's law, relative, at every corner
 
 # DRAWING
 GRID_UM = 0.01
@@ -35,6 +36,7 @@ BRACKET_STEPS = 16
 SENSITIVITY_STEP = 0.01  # relative change of Cf for the null's slope
 ROOT_STEPS = 60
 GENERATOR_PASSES = 8  # of the rppd length and the law it sets
+UNIT_PASSES = 4  # new Cf units when a corrected step breaks the step rule
 FIT_STEPS = 20
 FIT_TOLERANCE_HZ = 1e3
 FIT_TOLERANCE_OHM = 1e-3
@@ -149,6 +151,7 @@ class Round:
     ratios: dict  # corner: drawn If over the model's
     proposal: Drawn = None
     settled: bool = False
+    rejection_db: dict = field(default_factory=dict)  # of the drawn notch, with its correction
 
 
 @dataclass
@@ -186,6 +189,7 @@ class Centring:
             self.first_cut = read_first_cut(design_path)
         except SizesError as error:
             raise CentringError(str(error)) from None
+        self.mt = _drawn_mirror(design_path, self.first_cut)
         _, self.levers, self.choice = bias_search.read_choice(choice_path, search.laws)
         self.law_name = self.levers.law
         if self.law_name not in LAWS:
@@ -197,6 +201,7 @@ class Centring:
         self._chains = {}
         self._states = {}
         self._first = None
+        self._memo = {}
 
     def _generator_cell(self):
         """The generator's law with the first cut's cell, which must be the law's own."""
@@ -272,7 +277,7 @@ class Centring:
         return drawn.mn_ng * finger_um(self.first_cut["mn"])
 
     def sizes_text(self, drawn):
-        return render_sizes(self.first_cut, self.choice.lf, self.levers.lf_nh, drawn,
+        return render_sizes(self.first_cut, self.mt, self.choice.lf, self.levers.lf_nh, drawn,
                             self.law(drawn.rs_l_um)["tt"].current_a, self.nominal_ratio(drawn),
                             self._generator(drawn))
 
@@ -395,8 +400,20 @@ class Centring:
         return count, states[count]
 
     def centre(self, drawn, corrections, ratios):
-        """The Cf count and the generator's resistor that centre the null, with the unit and
-        the legs kept."""
+        """The Cf count and the generator's resistor that centre the null, with the legs kept.
+        The unit is kept too while one step of it meets the step rule at every corner, and
+        is chosen again by that rule where it does not."""
+        for _ in range(UNIT_PASSES):
+            proposal, state = self._centre_count(drawn, corrections, ratios)
+            steps = self.steps(proposal, state, corrections)
+            if max(abs(value) for value in steps.values()) <= self.step_limit_hz:
+                return proposal, state
+            side, units = self.unit_side(proposal, state, proposal.cf_units, corrections)
+            drawn = replace(proposal, cf_unit_um=side, cf_units=units)
+        raise CentringError(f"no Cf unit meets the step rule of {self.step_limit_hz / 1e6:.4g} "
+                            f"MHz within {UNIT_PASSES} passes")
+
+    def _centre_count(self, drawn, corrections, ratios):
         rs = drawn.rs_l_um
         for _ in range(GENERATOR_PASSES):
             count, state = self.best_count(drawn, self.law(rs), corrections, ratios)
@@ -436,17 +453,7 @@ class Centring:
 
         count = _bracketed_root(middle, self.choice.cf_units, "the Cf that centres the null", 1e-3)
         state = self.state(reference, law, {}, {}, count)
-        unit_f = notch.mim_capacitance(cf["unit_w_um"], cf["unit_l_um"], self.tt)
-        total_f = count * unit_f
-
-        # Unit of the bank
-        slopes = self.slopes(reference, state, count)
-        least = math.ceil(max(abs(value) for value in slopes.values()) / self.step_limit_hz)
-        side = down_to_grid(side_for(total_f / least, self.tt))
-        if not CF_UNIT_UM[0] <= side <= CF_UNIT_UM[1]:
-            raise CentringError(f"the Cf unit of the step rule is {side:g} um, outside "
-                                f"{CF_UNIT_UM[0]:g} to {CF_UNIT_UM[1]:g} um")
-        units = round(total_f / notch.mim_capacitance(side, side, self.tt))
+        side, units = self.unit_side(reference, state, count, {})
 
         # Unit leg of the setting mirror, so that the core keeps the law's own current
         cell = self.first_cut[GENERATOR]
@@ -458,9 +465,34 @@ class Centring:
         drawn, _ = self.centre(drawn, {}, {})
         return drawn
 
-    def slopes(self, drawn, state, count):
+    def unit_side(self, drawn, state, count, corrections):
+        """The largest Cf unit on the grid whose one step moves the null by at most the step
+        limit at every corner, for the Cf of count units of drawn, and its count."""
+        total_f = count * notch.mim_capacitance(drawn.cf_unit_um, drawn.cf_unit_um, self.tt)
+        slopes = self.slopes(drawn, state, count, corrections)
+        least = math.ceil(max(abs(value) for value in slopes.values()) / self.step_limit_hz)
+        side = down_to_grid(side_for(total_f / least, self.tt))
+        if not CF_UNIT_UM[0] <= side <= CF_UNIT_UM[1]:
+            raise CentringError(f"the Cf unit of the step rule is {side:g} um, outside "
+                                f"{CF_UNIT_UM[0]:g} to {CF_UNIT_UM[1]:g} um")
+        return side, round(total_f / notch.mim_capacitance(side, side, self.tt))
+
+    def steps(self, drawn, state, corrections):
+        """The null's move for one more Cf unit at each corner's current, Hz."""
+        chain = self.chain(drawn)
+        chain.corrections = dict(corrections)
+        found = {}
+        for corner in self.corners:
+            current = state.if_a[corner.name]
+            now, more = (self.cell_null(chain, self.branch(drawn, drawn.cf_units + extra), corner,
+                                        current).f_hz for extra in (0, 1))
+            found[corner.name] = more - now
+        return found
+
+    def slopes(self, drawn, state, count, corrections):
         """The null's change for a relative change of Cf, Hz, at each corner's current."""
         chain = self.chain(drawn)
+        chain.corrections = dict(corrections)
         found = {}
         for corner in self.corners:
             current = state.if_a[corner.name]
@@ -471,7 +503,19 @@ class Centring:
 
     # figures of a drawn state
 
+    def _remembered(self, kind, key, compute):
+        """A figure of the model, solved once for each set of its inputs."""
+        key = (kind, *key)
+        if key not in self._memo:
+            self._memo[key] = compute()
+        return self._memo[key]
+
     def predict(self, drawn, corrections, ratios, drift=True):
+        key = (drawn, tuple(sorted(corrections.items())), tuple(sorted(ratios.items())), drift)
+        return self._remembered("predict", key,
+                                lambda: self._predict(drawn, corrections, ratios, drift))
+
+    def _predict(self, drawn, corrections, ratios, drift):
         chain = self.chain(drawn)
         chain.corrections = dict(corrections)
         branch = self.branch(drawn)
@@ -532,6 +576,11 @@ class Centring:
         notch's supply at the maximum; a closed range is an error. The supply is reported
         against the search's budget, which holds a reserve of the design file's until the
         bias network is drawn."""
+        key = (drawn, tuple(sorted(corrections.items())), tuple(sorted(currents.items())))
+        return self._remembered("stability", key,
+                                lambda: self._stability(drawn, corrections, currents))
+
+    def _stability(self, drawn, corrections, currents):
         chain = self.chain(drawn)
         chain.corrections = dict(corrections)
         branch = self.branch(drawn)
@@ -564,6 +613,10 @@ class Centring:
     def fit(self, drawn, corner, measured, start=NO_CORRECTION):
         """The gate capacitance and series resistance that put the model's null of the cell
         on the drawn one at the drawn current."""
+        return self._remembered("fit", (drawn, corner.name, measured, start),
+                                lambda: self._fit(drawn, corner, measured, start))
+
+    def _fit(self, drawn, corner, measured, start):
         chain = self.chain(drawn)
         branch = self.branch(drawn)
         saved = dict(chain.corrections)
@@ -614,6 +667,17 @@ def _with_correction(element, source):
     return (kind, name, nodes, (values[0], values[1], source[3][2]))
 
 
+def _drawn_mirror(design_path, first_cut):
+    """Mt of the drawn notch: the first cut's Mr times the design file's mirror ratio."""
+    entries = load_toml(design_path, CentringError).get("centring")
+    ratio = entries.get("mirror_ratio") if isinstance(entries, dict) else None
+    if not (isinstance(ratio, int) and not isinstance(ratio, bool) and ratio >= 1):
+        raise CentringError(f"{design_path}: [centring] mirror_ratio must be a whole number of "
+                            f"1 or more, got {ratio!r}")
+    mr = first_cut["mr"]
+    return dict(mr, w_um=ratio * mr["w_um"], ng=ratio * mr["ng"])
+
+
 def side_for(capacitance_f, corner):
     """Side of a square cap_cmim of a capacitance at a corner, um."""
     area = notch.MIM_AREA_F_UM2[corner.cap]
@@ -626,7 +690,7 @@ def side_for(capacitance_f, corner):
 # LOOP
 
 def settled(proposal, drawn, model):
-    if proposal.cf_units != drawn.cf_units:
+    if (proposal.cf_units, proposal.cf_unit_um) != (drawn.cf_units, drawn.cf_unit_um):
         return False
     new, old = (model.law(item.rs_l_um)["tt"].current_a for item in (proposal, drawn))
     return abs(new / old - 1) <= CORE_SETTLE
@@ -636,10 +700,14 @@ def inside(window_hz, f_hz):
     return window_hz[0] <= f_hz <= window_hz[1]
 
 
-def _round_line(entry):
-    nulls = ", ".join(f"{name} {value.f_hz / 1e6:.1f}" for name, value in entry.measured.items())
-    return (f"round {entry.number} (Cf {entry.drawn.cf_units} units, rs {entry.drawn.rs_l_um:g} "
-            f"um): {nulls} MHz")
+def _round_line(number, drawn, measured):
+    nulls = ", ".join(f"{name} {value.f_hz / 1e6:.1f}" for name, value in measured.items())
+    return f"round {number} (Cf {drawn.cf_units} units of {drawn.cf_unit_um:g} um, rs " \
+           f"{drawn.rs_l_um:g} um): {nulls} MHz"
+
+
+def _rounds_text(done):
+    return "; ".join(_round_line(item.number, item.drawn, item.measured) for item in done)
 
 
 def run(model, build_and_measure, rounds=ROUNDS, report=print):
@@ -664,11 +732,20 @@ def run(model, build_and_measure, rounds=ROUNDS, report=print):
         fitted = {corner.name: model.fit(drawn, corner, measured[corner.name],
                                          corrections[corner.name]) for corner in model.corners}
         new_ratios = model.ratios(drawn, measured, fitted)
+        for name, ratio in new_ratios.items():
+            if abs(ratio - 1) > CURRENT_LIMIT:
+                raise CentringError(
+                    f"round {number}: the drawn If at {name} is {ratio:.4f} of what the "
+                    f"generator's law gives, beyond {CURRENT_LIMIT:.0%}, so a mirror of the "
+                    f"generator or of the core leaves saturation there; "
+                    + "; ".join(filter(None, [_rounds_text(done),
+                                              _round_line(number, drawn, measured)])))
         proposal, _ = model.centre(drawn, fitted, new_ratios)
+        drawn_figures = model.predict(drawn, fitted, new_ratios, drift=False)
         entry = Round(number, drawn, predicted, measured, fitted, new_ratios, proposal,
-                      settled(proposal, drawn, model))
+                      settled(proposal, drawn, model), drawn_figures.rejection_db)
         done.append(entry)
-        report(_round_line(entry))
+        report(_round_line(number, drawn, measured))
         prediction = model.predict(proposal, fitted, new_ratios, drift=False)
         model.stability(proposal, fitted, prediction.if_a)
         if entry.settled:
@@ -677,14 +754,14 @@ def run(model, build_and_measure, rounds=ROUNDS, report=print):
                 raise CentringError(
                     f"the settled null at tt lies at {tt / 1e6:.1f} MHz, outside "
                     f"{model.window_hz[0] / 1e6:g} to {model.window_hz[1] / 1e6:g} MHz; "
-                    + "; ".join(_round_line(item) for item in done))
+                    + _rounds_text(done))
             final = model.predict(drawn, fitted, new_ratios)
             items, supply = model.stability(drawn, fitted, final.if_a)
             return Result(done, drawn, final, items, supply)
         corrections, ratios, drawn = fitted, new_ratios, proposal
     raise CentringError(f"the correction does not settle within a count of {rounds} "
                         f"round{'' if rounds == 1 else 's'}; "
-                        + "; ".join(_round_line(item) for item in done))
+                        + _rounds_text(done))
 
 
 # OUTPUT
@@ -693,13 +770,15 @@ def _number(value):
     return "nan" if value is None or not math.isfinite(value) else f"{value:.10g}"
 
 
-def render_sizes(first_cut, lf, lf_nh, drawn, core_a, nominal_ratio, generator_cell):
+def render_sizes(first_cut, mt, lf, lf_nh, drawn, core_a, nominal_ratio, generator_cell):
     """design/sizes.toml of a drawn notch."""
     mn = dict(first_cut["mn"], w_um=drawn.mn_ng * finger_um(first_cut["mn"]), ng=drawn.mn_ng)
-    iref_ma = core_a * nominal_ratio * 1e3
-    if_ma = iref_ma * first_cut["mt"]["w_um"] / first_cut["mr"]["w_um"]
+    # The reference follows from the core current as written, so that the two agree exactly
+    core_ua = float(f"{core_a * 1e6:.6g}")
+    iref_ma = core_ua * nominal_ratio * 1e-3
+    if_ma = iref_ma * mt["w_um"] / first_cut["mr"]["w_um"]
     tables = [
-        ("notch_core.mn", mn), ("notch_core.mr", first_cut["mr"]), ("notch_core.mt", first_cut["mt"]),
+        ("notch_core.mn", mn), ("notch_core.mr", first_cut["mr"]), ("notch_core.mt", mt),
         ("notch_core.cf", {"unit_w_um": drawn.cf_unit_um, "unit_l_um": drawn.cf_unit_um,
                            "units": drawn.cf_units}),
         ("notch_core.bias", {"if_ma": if_ma, "iref_ma": iref_ma}),
@@ -707,7 +786,7 @@ def render_sizes(first_cut, lf, lf_nh, drawn, core_a, nominal_ratio, generator_c
         ("notch.cn", {"w_um": drawn.cn_side_um, "l_um": drawn.cn_side_um, "units": drawn.cn_units}),
     ]
     cell = generator_cell
-    tables.append((GENERATOR, {"law": cell["law"], "core_ua": core_a * 1e6,
+    tables.append((GENERATOR, {"law": cell["law"], "core_ua": core_ua,
                                "nominal": cell["nominal"], "maximum": cell["maximum"]}))
     for name in ("ma", "mb", "rs", "mc", "md", "unit", "switch", "legs", "ms1", "ms2", "ms3"):
         entries = dict(cell[name])
@@ -734,7 +813,7 @@ def _value(value):
         return str(value)
     if isinstance(value, list):
         return "[" + ", ".join(_value(item) for item in value) + "]"
-    return f"{value:.6g}"
+    return f"{value:.10g}"
 
 
 DRAWN_KEYS = ("mn_ng", "cf_unit_um", "cf_units", "cn_side_um", "cn_units", "unit_ng", "rs_l_um")
@@ -789,9 +868,11 @@ def render(result, model):
                       f"predicted_mhz = {_number(entry.predicted.null_hz[name] / 1e6)}",
                       f"predicted_ohm = {_number(entry.predicted.r_ohm[name])}",
                       f"predicted_if_ma = {_number(entry.predicted.if_a[name] * 1e3)}",
+                      f"predicted_rejection_db = {_number(entry.predicted.rejection_db[name])}",
                       f"drawn_mhz = {_number(measured.f_hz / 1e6)}",
                       f"drawn_ohm = {_number(measured.r_ohm)}",
                       f"drawn_if_ma = {_number(measured.if_a * 1e3)}",
+                      f"drawn_rejection_db = {_number(entry.rejection_db[name])}",
                       f"c_gate_ff = {_number(correction.c_gate_f * 1e15)}",
                       f"r_series_ohm = {_number(correction.r_series_ohm)}",
                       f"current_ratio = {_number(entry.ratios[name])}"]

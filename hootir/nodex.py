@@ -55,7 +55,7 @@ def read_design(path):
     """The first cut of the stages around node X, every value a number greater than 0."""
     path = Path(path)
     data = load_toml(path, ChainError)
-    unknown = sorted(set(data) - set(DESIGN_KEYS) - {"kit", "bias_search", "first_cut"})
+    unknown = sorted(set(data) - set(DESIGN_KEYS) - {"kit", "bias_search", "first_cut", "centring"})
     if unknown:
         raise ChainError(f"{path}: unknown tables or keys {', '.join(unknown)}")
     if data.get("kit") != KIT:

@@ -61,6 +61,14 @@ def notch_line(name):
     raise SimulationError(f"{NOTCH} holds no {name} line")
 
 
+def cn_lines():
+    """The instance lines of the units of Cn in the notch netlist."""
+    found = [line for line in NOTCH.read_text().splitlines() if re.match(r"^XCn\d+ ", line)]
+    if not found:
+        raise SimulationError(f"{NOTCH} holds no XCn1 line")
+    return found
+
+
 def core_lines(core):
     lines, inside = [], False
     for line in core.read_text().splitlines():
@@ -97,7 +105,7 @@ def write_deck(folder, corner, core, spiral_line, drain, with_cn, if_a, iref_a, 
     drain_node = "drain" if drain == "vdd" else "x"
     drain_sense = "Vdrain vdd drain 0\n" if drain == "vdd" else ""
     sense = "Vdrain" if drain == "vdd" else "Vchoke"
-    cn_line = notch_line("XCn") + "\n" if with_cn else ""
+    cn_line = "".join(line + "\n" for line in cn_lines()) if with_cn else ""
     deck = folder / "branch.sp"
     deck.write_text(f"""notch branch at {corner.name}
 .lib cornerMOSlv.lib mos_{corner.process}

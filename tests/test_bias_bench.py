@@ -3,6 +3,7 @@ import re
 import shutil
 import subprocess
 import tomllib
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -32,10 +33,15 @@ def tables():
     return Tables(ROOT / "build" / "tables")
 
 
+def drawn_law(sizes):
+    """The law's cell with the resistor that the centring drew, which sets its current."""
+    cell = sizes["notch_bias"]
+    return replace(generator.DEFAULTS[cell["law"]], r_l_um=cell["rs"]["l_um"])
+
+
 @pytest.fixture(scope="module")
 def law(tables, sizes):
-    return generator.law(tables, generator.read_corners(LIMITS),
-                         generator.DEFAULTS[sizes["notch_bias"]["law"]])
+    return generator.law(tables, generator.read_corners(LIMITS), drawn_law(sizes))
 
 
 @pytest.fixture(scope="module")
@@ -121,10 +127,10 @@ def test_generator_sizes_are_those_of_its_law(sizes):
     drawn = sizes["notch_bias"]
     ma, mb, rs, md = drawn["ma"], drawn["mb"], drawn["rs"], drawn["md"]
     assert mb["l_um"] == ma["l_um"]
-    law = generator.DEFAULTS[drawn["law"]]
-    cell = generator.Sizes(law.kind, ma["l_um"], ma["w_um"], mb["w_um"] / ma["w_um"], rs["model"],
-                           rs["w_um"], rs["l_um"], p_w_um=md["w_um"], p_l_um=md["l_um"])
-    assert cell == law
+    cell = generator.Sizes(generator.DEFAULTS[drawn["law"]].kind, ma["l_um"], ma["w_um"],
+                           mb["w_um"] / ma["w_um"], rs["model"], rs["w_um"], rs["l_um"],
+                           p_w_um=md["w_um"], p_l_um=md["l_um"])
+    assert cell == drawn_law(sizes)
 
 
 def test_core_current_of_the_sizes_is_the_law(law, sizes):

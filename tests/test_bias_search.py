@@ -8,11 +8,9 @@ from hootir import bias_search, spiral_capacitance, tables
 from hootir.__main__ import main
 from hootir.bias_search import Judgement, Levers, SearchError
 from hootir.nodex import Case
-from hootir.sizes import read_sizes
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "design" / "irlna.toml"
-SIZES = ROOT / "design" / "sizes.toml"
 CHOICE = ROOT / "design" / "notch_bias.toml"
 LIMITS = ROOT / "signoff" / "irlna.limits.toml"
 CAPACITANCE = ROOT / "models" / "spiral_capacitance.toml"
@@ -105,7 +103,7 @@ def test_the_fraction_limit_itself_is_taken(tmp_path):
 def search():
     if not (TABLES / "tt.npz").exists():
         pytest.fail("build/tables is missing: make tables")
-    found, _ = bias_search.build(DESIGN, read_sizes(SIZES), tables.Tables(TABLES), LIMITS,
+    found, _ = bias_search.build(DESIGN, tables.Tables(TABLES), LIMITS,
                                  spiral_capacitance.load(CAPACITANCE))
     return found
 
@@ -142,7 +140,7 @@ def test_the_centring_puts_the_nulls_evenly_about_the_image(search):
 
 
 def test_the_committed_choice_follows_from_its_inputs(search):
-    inputs = bias_search.fingerprint(DESIGN, SIZES, CAPACITANCE)
+    inputs = bias_search.fingerprint(DESIGN, CAPACITANCE)
     assert bias_search.check(CHOICE, search, inputs) == []
 
 
@@ -152,7 +150,7 @@ def test_a_moved_figure_and_a_changed_input_are_caught(search, tmp_path):
     value = float(line.split("=")[1])
     moved = tmp_path / "moved.toml"
     moved.write_text(text.replace(line, f"if_nominal_ma = {value * 1.01:.6g}", 1), encoding="utf-8")
-    inputs = bias_search.fingerprint(DESIGN, SIZES, CAPACITANCE)
+    inputs = bias_search.fingerprint(DESIGN, CAPACITANCE)
     problems = bias_search.check(moved, search, inputs)
     assert len(problems) == 1 and "if_nominal_ma" in problems[0]
     assert any("changed" in problem for problem in bias_search.check(CHOICE, search, "0" * 64))
@@ -170,7 +168,7 @@ def test_a_garbled_choice_fails(search, tmp_path):
 
 def _run(tmp_path, design, capsys):
     out = tmp_path / "notch_bias.toml"
-    code = main(["bias-search", "--design", str(design), "--sizes", str(SIZES), "--tables",
+    code = main(["bias-search", "--design", str(design), "--tables",
                  str(TABLES), "--limits", str(LIMITS), "--capacitance", str(CAPACITANCE),
                  "--out", str(out)])
     return code, out, capsys.readouterr()

@@ -3,6 +3,8 @@ import math
 import numpy as np
 import pytest
 
+from hootir.sizes import read_sizes
+
 from branch_sim import (CORE, CORNERS, ROOT, SimulationError, inner_extreme, mirror_ratio,
                         read_data, simulate_branch)
 
@@ -141,14 +143,18 @@ def test_fake_core_without_mirror_devices_needs_a_guess(tmp_path):
 
 @pytest.mark.parametrize("core", [CORE, ROOT / "build" / "extracted" / "notch_core.spice"])
 def test_mirror_ratio_of_the_drawn_cell(core):
-    assert mirror_ratio(core) == pytest.approx(8 / 32)
+    sizes = read_sizes(ROOT / "design" / "sizes.toml")
+    assert mirror_ratio(core) == pytest.approx(sizes["mr"]["w_um"] / sizes["mt"]["w_um"])
 
 
 # KIT DEVICES
 
 def test_real_core_at_tt(tmp_path):
-    result = simulate_branch(tmp_path, CORNERS["tt"], IF_A, drain="vdd", window_hz=WINDOW_HZ)
+    # The layout only adds capacitance, so the schematic's null lies above the drawn one,
+    # which the centring puts on the image
+    if_a = read_sizes(ROOT / "design" / "sizes.toml")["bias"]["if_ma"] * 1e-3
+    result = simulate_branch(tmp_path, CORNERS["tt"], if_a, drain="vdd", window_hz=(3.5e9, 5.5e9))
     print(f"null {result['f_null_hz'] / 1e9:.4f} GHz, z_null {result['z_null']:.4f} ohm, "
           f"If {result['if_a'] * 1e3:.6f} mA, Iref {result['iref_a'] * 1e6:.4f} uA")
-    assert 3.8e9 < result["f_null_hz"] < 4.6e9
-    assert abs(result["if_a"] / IF_A - 1) < 1e-4
+    assert 4.25e9 < result["f_null_hz"] < 5.5e9
+    assert abs(result["if_a"] / if_a - 1) < 1e-4

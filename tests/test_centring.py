@@ -86,6 +86,7 @@ class _Model:
     (dict(cf_units=27, rs_l_um=2.0), True),
     (dict(cf_units=28, rs_l_um=1.0), False),
     (dict(cf_units=27, rs_l_um=3.0), False),
+    (dict(cf_unit_um=5.9, rs_l_um=1.0), False),
 ])
 def test_the_loop_settles_on_an_equal_count_and_a_close_current(proposal, settles):
     # rs stands for the current: 1 is the drawn one, 2 is 0.49 % off, 3 is 0.51 % off
@@ -188,6 +189,17 @@ def test_a_loop_that_does_not_settle_in_its_count_fails(model):
         centring.run(model, fake(model, TRUTH, TRUTH_RATIOS), rounds=1, report=lambda line: None)
 
 
+@pytest.mark.parametrize("ratio, passes", [(1.049, True), (1.051, False), (0.951, True),
+                                           (0.949, False)])
+def test_a_drawn_current_off_the_law_fails(model, ratio, passes):
+    fake_run = fake(model, {}, {"slow_hot": ratio})
+    if passes:
+        centring.run(model, fake_run, report=lambda line: None)
+    else:
+        with pytest.raises(CentringError, match="drawn If at slow_hot is .* beyond 5%"):
+            centring.run(model, fake_run, report=lambda line: None)
+
+
 def test_a_drawn_notch_that_is_the_model_settles_at_once(model):
     result = centring.run(model, fake(model, {}, {}), report=lambda line: None)
     assert len(result.rounds) == 1
@@ -274,10 +286,17 @@ def test_the_check_finds_a_moved_drawn_null(model, record, tmp_path):
     assert centring.check(path, record / "sizes.toml", model, "inputs")
 
 
+def test_a_record_without_rounds_fails(record, tmp_path):
+    path = tmp_path / "centring.toml"
+    path.write_text((record / "centring.toml").read_text().split("\n[[round]]")[0])
+    with pytest.raises(CentringError, match="no \\[\\[round\\]\\] entries"):
+        centring.read_rounds(path)
+
+
 @pytest.mark.parametrize("edit, message", [
-    (("[[round]]", "[[rounds]]"), "no \\[\\[round\\]\\]"),
     (("drawn_if_ma = ", "drawn_if = "), "cannot read the drawn nulls"),
-    (("cf_units = ", "cf_units = x"), "not valid TOML"),
+    (("drawn_mhz = ", "drawn_mhz = x"), "not valid TOML"),
+    (("unit_ng = ", "unit_fingers = "), "cannot read the drawn sizes"),
 ])
 def test_a_garbled_record_fails(record, tmp_path, edit, message):
     path = tmp_path / "centring.toml"

@@ -91,6 +91,7 @@ def test_missing_sizes_stop_without_gds(tmp_path):
 BUILT = ROOT / "build" / "layout"
 PARTS = ("notch_core.gds", "notch_core.pins.tcl", "lf.gds", "lf.pins.tcl", "sizes.tcl")
 KLAYOUT_PYTHON = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
+CN = read_sizes(ROOT / "design" / "sizes.toml")["cn"]
 
 
 def draw_notch(tmp_path, edit=None):
@@ -115,16 +116,19 @@ def test_notch_draws_from_its_parts(tmp_path):
     done, gds = draw_notch(tmp_path)
     assert done.returncode == 0, done.stderr
     assert gds.stat().st_size > 0
-    assert "notch: " in done.stdout and "Cn 1 x 16.0 x 16.0 um" in done.stdout
+    assert "notch: " in done.stdout
+    assert f"Cn {CN['units']} x {CN['w_um']} x {CN['l_um']} um" in done.stdout
 
 
 @pytest.mark.parametrize("edit, message", [
     (("lf.pins.tcl", "set spiral(lb_x)", "set spiral(lb_far)"), "has no spiral(lb_x)"),
     (("lf.pins.tcl", "set spiral(pin_metal) m6", "set spiral(pin_metal) m7"), "TopMetal1 pins only"),
     (("notch_core.pins.tcl", "set core(gate)", "core(gate)"), "cannot read"),
-    (("sizes.tcl", "set size(cn.w_um) 16.0", "set size(cn.w_um) 16u"), "is not of type double"),
-    (("sizes.tcl", "set size(cn.units) 1\n", ""), "has no size(cn.units)"),
-    (("sizes.tcl", "set size(cn.units) 1", "set size(cn.units) 0"), "units 0 is not a positive integer"),
+    (("sizes.tcl", f"set size(cn.w_um) {CN['w_um']}", f"set size(cn.w_um) {CN['w_um']}u"),
+     "is not of type double"),
+    (("sizes.tcl", f"set size(cn.units) {CN['units']}\n", ""), "has no size(cn.units)"),
+    (("sizes.tcl", f"set size(cn.units) {CN['units']}", "set size(cn.units) 0"),
+     "units 0 is not a positive integer"),
 ])
 def test_bad_notch_parts_stop_without_gds(tmp_path, edit, message):
     done, gds = draw_notch(tmp_path, edit)

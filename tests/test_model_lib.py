@@ -177,7 +177,8 @@ def test_r4_lf_through_sizes_schematic_and_layout(tmp_path):
     assert drawn_d == pytest.approx(lf["d_um"], rel=1e-3)
 
     z = impedance(tmp_path, ROOT / "models" / "inductor2.spice",
-                  f"X1 1 0 0 inductor2 w=10u s=2.1u d={drawn_d}u nr_r=3 m=1 oxide=0")
+                  f"X1 1 0 0 inductor2 w={lf['w_um']:g}u s={lf['s_um']:g}u d={drawn_d}u "
+                  f"nr_r={lf['turns']} m=1 oxide=0")
     print(f"R4: d {lf['d_um']:g} um in the sizes and {drawn_d:g} um drawn, "
           f"model {z.imag / W0 * 1e9:.4f} nH")
     assert z.imag / W0 == pytest.approx(lf["l_nh"] * 1e-9, rel=0.02)

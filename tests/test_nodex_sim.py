@@ -7,7 +7,7 @@ import pytest
 import nodex_sim
 from branch_sim import ROOT, SimulationError, printed
 from hootir import nodex, notch, spiral_capacitance
-from hootir.sizes import read_sizes
+from hootir.sizes import read_first_cut
 from hootir.tables import Tables
 
 BUILT = ROOT / "build" / "tables"
@@ -37,7 +37,8 @@ def corners():
 @pytest.fixture(scope="module")
 def chain(corners):
     assert (BUILT / "tt.npz").exists(), f"{BUILT} has no tables: run make tables first"
-    sizes = read_sizes(ROOT / "design" / "sizes.toml")
+    # The branch whose figures these checks have held since the search was built
+    sizes = read_first_cut(ROOT / "design" / "irlna.toml")
     return nodex.Chain(Tables(BUILT), nodex.read_design(ROOT / "design" / "irlna.toml"), sizes,
                        list(corners.values()),
                        spiral_capacitance.load(ROOT / "models" / "spiral_capacitance.toml"),

@@ -183,7 +183,9 @@ def test_refinement_just_inside_and_past_its_limit(committed, share, flagged):
 
 def test_check_command_on_changed_sizes(tmp_path, capsys):
     sizes = tmp_path / "sizes.toml"
-    sizes.write_text(SIZES.read_text().replace("d_um = 167.5", "d_um = 168.0"))
+    text = SIZES.read_text()
+    assert "d_um = 174.19" in text
+    sizes.write_text(text.replace("d_um = 174.19", "d_um = 175.0"))
     assert main(["check-spiral-cap", "--capacitance", str(COMMITTED), "--sizes", str(sizes),
                  "--families", str(FAMILIES)]) == 1
     assert "is stale: make spiral-cap" in capsys.readouterr().err

@@ -3,7 +3,7 @@
 *.PININFO nset2:I nset1:I nset0:I inotch:O vdd:B vss:B
 XMa ngate ngate vss vss sg13_lv_nmos w=80u l=1u ng=40 m=1
 XMb pgate ngate source vss sg13_lv_nmos w=640u l=1u ng=320 m=1
-XRs source vss vss rppd w=2u l=45.16u m=1 b=0
+XRs source vss vss rppd w=2u l=42.99u m=1 b=0
 XMc ngate pgate vdd vdd sg13_lv_pmos w=12u l=2u ng=6 m=1
 XMd pgate pgate vdd vdd sg13_lv_pmos w=12u l=2u ng=6 m=1
 XMs1 kick vss vdd vdd sg13_lv_pmos w=0.3u l=5u ng=1 m=1
