@@ -181,8 +181,8 @@ plots: tables | $(VENV)
 
 # BIAS SEARCH
 # The search judges a few thousand candidates, about a minute on six workers, so its choice
-# is committed. The build checks that the choice still follows from the design file, the
-# sizes, the tables and the spiral solves, and still passes; make bias-search runs it again.
+# is committed. The build checks that the choice still follows from the design file, its
+# first cut, the tables and the spiral solves, and still passes; make bias-search runs it again.
 DESIGN := design/irlna.toml
 CHOICE := design/notch_bias.toml
 BIAS_CHECKED := build/design/notch_bias.checked

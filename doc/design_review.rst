@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This is the project's table of the design-review findings. It has one row for every finding of the design reviews (R1 to R22) and for the four cases of the second review (S1 to S4). Each row gives the failing case, the fix that the plan now carries and the test or run that covers the finding. The state column tells how far that test is. A *built* finding has its test in place. A *part built* finding has one part under test, and the rest waits for the step named in its row. A *not built* finding waits for the step named in its row, and it stands in signoff/pending under the row named there. A *known miss* is a test that runs and is marked as an expected failure, listed under Known misses below.
+This is the project's table of the design-review findings. It has one row for every finding of the design reviews (R1 to R28) and for the four cases of the second review (S1 to S4). Each row gives the failing case, the fix that the plan now carries and the test or run that covers the finding. The state column tells how far that test is. A *built* finding has its test in place. A *part built* finding has one part under test, and the rest waits for the step named in its row. A *not built* finding waits for the step named in its row, and it stands in signoff/pending under the row named there. A *known miss* is a test that runs and is marked as an expected failure, listed under Known misses below.
 
 Severity uses two grades. A finding is *high* when the block fails its specification or a result is silently wrong. It is *medium* when a figure is wrong but a later check would catch it.
 
@@ -28,13 +28,13 @@ Findings
      - Cgd and Cgb of Mn shunt the gate instead of sitting in series with Cf, because its drain is at AC ground, and the null falls at 3.79 GHz where Eqs. (2) and (4) put 4.25 GHz (400 um Mn, Cf 0.93 pF, If 0.35 mA). The follower's capacitances are not reciprocal (Cgs 316 fF against Csg 187 fF for 50 um, L 1 um), and Eq. (5) gives 5.03 GHz for a null at 4.235 GHz while Eq. (2) predicts 28 ohm of negative resistance where 16.5 ohm is cancelled.
      - high
      - Eqs. (2) to (6) are reported beside the branch model with their error and size nothing. Sizing uses the admittance of the real branch, built from the tables' small-signal data of Mn with Cf, the tail and the end capacitances of Lf, and corrected once against an ngspice .ac run of the drawn branch.
-     - ``tests/test_notch.py::test_r2_branch_against_ngspice`` runs the bare branch from design/sizes.toml with its tail at the tool's If_c in ngspice at tt, slow_hot and fast_cold, and holds the tool's null within 0.5 % (it reads 0.20 to 0.24 % low) and the simulated real part within 1 ohm (-0.028 to -0.034 ohm). ``test_drain_choice_against_ngspice`` does the same for both drain choices at tt, null and null impedance. ``test_equations_against_hand_values`` holds Eqs. (2) to (6) against a hand calculation. `hootir notch` reports the paper's model beside the branch (doc/notch.md). The correction from the drawn branch is not built (row ``hootir:tool:correction``).
-     - part built
+     - ``tests/test_notch.py::test_r2_branch_against_ngspice`` runs the bare branch from design/sizes.toml with its tail at the tool's If_c in ngspice at tt, slow_hot and fast_cold, and holds the tool's null within 0.5 % (it reads 0.35 to 0.44 % low for the centred sizes) and the simulated real part within 1 ohm (-0.034 to -0.043 ohm). ``test_drain_choice_against_ngspice`` does the same for both drain choices at tt, null and null impedance. ``test_equations_against_hand_values`` holds Eqs. (2) to (6) against a hand calculation. `hootir notch` reports the paper's model beside the branch (doc/notch.md). The correction from the drawn notch is ``hootir centre``. Each round fits a gate capacitance and a series resistance at every corner to one ngspice .ac run of the extracted notch and re-centres Cf and If. ``tests/test_centring_drawn.py::test_the_corrected_prediction_meets_ngspice_on_the_extraction`` holds the last round's prediction against ngspice on the build's extraction at slow_hot and fast_cold within 15 MHz (0.86 and 0.95 MHz found), and ``tests/test_centring.py`` holds the loop on a fake drawn notch (doc/notch.md, section Centring on the drawn notch).
+     - built
    * - R3
      - The same branch at 0.34 mA has its null at 4.235 GHz and -0.02 ohm as one ng 8 device, at 4.295 GHz and +82 ohm with rfmode 1, and at 4.225 GHz and +40 ohm as eight single-finger RF instances.
      - high
      - Every transistor has one form in the tables, the schematic and the layout (rfmode 0, one instance with ng fingers, and dummies as separate shorted instances). Magic's extraction still splits each device into single-finger instances. This stands as a known miss, and the correction from the drawn branch sizes against the extracted form.
-     - ``tests/test_form.py`` reads the extracted notch_core that the sign-off simulates and compares each transistor's form with the schematic. ``test_extraction_differs_only_in_split_fingers`` checks that split fingers are the only difference, and ``test_extraction_keeps_schematic_form`` is the known miss below. ``tests/test_notch.py::test_r3_extracted_core_against_the_branch_model`` holds the branch model against the extracted notch_core at tt within 20 MHz and 1 ohm, and is a known miss below (row ``hootir:form:notch_core``).
+     - ``tests/test_form.py`` reads the extracted notch_core that the sign-off simulates and compares each transistor's form with the schematic. ``test_extraction_differs_only_in_split_fingers`` checks that split fingers are the only difference, and ``test_extraction_keeps_schematic_form`` is the known miss below. ``tests/test_notch.py::test_r3_extracted_core_against_the_branch_model`` holds the branch model against the extracted notch_core at tt within 20 MHz and 1 ohm, and is a known miss below (row ``hootir:form:notch_core``). The centring sizes against the extracted form, so the sign-off judges the corrected notch (R2).
      - known miss
    * - R4
      - The kit's PCell, Magic's generator and the LVS deck read inductor2's d as the inner opening. A 5 nH spiral of 3 turns, 10 um wide at 2.1 um spacing, is 315 um outside and 247 um inside, and 315 um written as d draws about 6.7 nH and moves the notch to about 3.7 GHz.
@@ -94,7 +94,7 @@ Findings
      - With If at each corner's If_c the null falls at 4.142 GHz at slow_hot and 4.397 GHz at fast_cold, and image rejection is 14.8 and 17.5 dB (16.8 and 21.0 dB at the best If). Counting Lf's end capacitance at the gate instead pushes If_c to 2.17 mA at slow_hot and the fast_cold supply to 8.57 mA.
      - high
      - The tool sizes the branch for the least worst-corner null error. It picks the ratio of Cf to the gate capacitance of Mn, and the inversion level of Mn, so that the MIM and MOS drifts cancel, and it reports the null error and the predicted image rejection at every corner. A trimmed Cf bank is later work.
-     - The model's part is built. The bias search scales Mn and Cf at each ratio so that the nulls at the nominal setting lie evenly about the image, and ``tests/test_bias_search.py::test_the_centring_puts_the_nulls_evenly_about_the_image`` holds the middle within 0.1 MHz. The choice puts the nulls at 4248.7, 4253.8 and 4246.2 MHz. The ratio of Cf to the gate capacitance is searched, the inversion level of Mn is not, and the drawn notch waits for the centring step (rows ``hootir:tool:centring`` and ``irlna:spec:image_rejection``).
+     - The model's part is built. The bias search scales Mn and Cf at each ratio so that the nulls at the nominal setting lie evenly about the image, and ``tests/test_bias_search.py::test_the_centring_puts_the_nulls_evenly_about_the_image`` holds the middle within 0.1 MHz. The choice puts the nulls at 4248.7, 4253.8 and 4246.2 MHz. ``hootir centre`` draws the choice and centres it on its extracted null, which lies at 4255.4, 4224.2 and 4259.5 MHz, with a predicted rejection of 30.3, 25.3 and 20.9 dB, and reports the drift of each term. ``tests/test_centring.py`` checks the worst corner with unequal errors in both orders and of opposite sign, and the null just inside and just past both edges of the window. The binding row notch_null_frequency holds the extracted null to 4185 to 4315 MHz at every corner. The ratio of Cf to the gate capacitance is searched, the inversion level of Mn is not (rows ``hootir:tool:centring``, ``irlna:spec:notch_null_frequency`` and ``irlna:spec:image_rejection``).
      - part built
    * - R14
      - Lg from Ct = Cgs + Cex puts the input resonance at 4.6 to 4.9 GHz and S11 at -9.3 to -10.0 dB over the corners. The real part is 27 to 34 ohm where the formula gives 56 ohm.
@@ -118,14 +118,14 @@ Findings
      - Lf of 2005 um of 10 um TopMetal2 has about 2.2 ohm at DC from the kit's 11 mohm per square, against 99 ohm of reactance at 5.25 GHz, so the metal alone allows a Q near 45, and near 38 with the skin depth. A maximum setting that is safe at Q = 14 may oscillate on a better spiral.
      - high
      - If_osc is also solved at the metal's ceiling Q at -40 C and the margin there is reported, with oscillation a listed miss. A kit resistor in series with Lf joins the levers of the notch bias.
-     - ``tests/test_nodex.py::test_ceiling_q_of_lf_against_a_hand_calculation`` holds the ceiling Q of the drawn 3 nH Lf at -40 C and 4.7 GHz (40.9) against a hand calculation from the drawn length, the sheet resistance and the skin depth within 10 %. The choice of the bias search reports If_osc at the ceiling at every corner, with the maximum setting 0.66 of it at fast_cold, and the loop does not oscillate there. The rppd in series with Lf is one of the search's levers, and no candidate with it passes.
+     - ``tests/test_nodex.py::test_ceiling_q_of_lf_against_a_hand_calculation`` holds the ceiling Q of the drawn 3 nH Lf at -40 C and 4.7 GHz (40.9) against a hand calculation from the drawn length, the sheet resistance and the skin depth within 10 %. The choice of the bias search reports If_osc at the ceiling at every corner, with the maximum setting 0.66 of it at fast_cold, and the loop does not oscillate there. The centred notch, with its drawn terms, rings at the ceiling at fast_cold 15.2 % above its maximum setting, so it does not oscillate at that setting, but with less margin than the binding cases keep (row ``hootir:study:stability_q``). The rppd in series with Lf is one of the search's levers, and no candidate with it passes.
      - built
    * - R18
      - At each corner's If_c the branch's null lies at 4212.9, 4309.0 and 4447.8 MHz, so a rejection of 20 dB cannot pass at fast_cold before centring, and centring then moves the maximum setting against a range only about 20 % wide.
      - high
      - The bias search centres every candidate in the model before it judges it, and every correction round solves If_osc again and fails if the range closes.
-     - The search's part is built: every candidate is centred before it is judged (R13's test), and the committed choice is judged again in the build by ``hootir check-bias``. Each correction round of the drawn notch must solve If_osc again, which waits for the correction (row ``hootir:tool:correction``).
-     - part built
+     - Every candidate is centred before it is judged (R13's test), and the committed choice is judged again in the build by ``hootir check-bias``. Every round of ``hootir centre`` solves If_osc again with the corrected chain at Q 10, at Q 14 cold and at the metal's ceiling, and ends in an error when a binding case comes within 25 % of the maximum setting. The build replays the rounds with ``hootir check-centring``.
+     - built
    * - R19
      - The smaller-Lf lever, the stage spirals and the model file's fit in d all need capacitances for geometry that was never solved, and a fall-back to the edge count repeats R16.
      - high
@@ -150,6 +150,42 @@ Findings
      - The generator (``make spiral-cap``) runs the refinement, the bound and the turns alone once and commits them with the stack's sha256 and the mesh settings. The build checks that the file still belongs to the stack, the mesh counts, the families and the drawn spirals, and pytest reads it. pytest runs FastCap2 only on the strip, the plate and a small one-turn family with a coarse mesh.
      - ``tests/test_spiral_capacitance.py``: ``test_committed_file_belongs_to_this_design``, ``test_another_stack_is_stale``, ``test_other_mesh_counts_are_stale``, ``test_changed_geometry_is_stale``, ``test_changed_solids_are_stale``, ``test_stack_merged_otherwise_is_stale`` and ``test_check_command_on_changed_sizes``. The whole of ``tests/test_capacitance.py`` and ``tests/test_spiral_capacitance.py`` runs in under a minute.
      - built
+   * - R23
+     - A matched Co of 145 to 190 fF is about 2 kohm at 0.5 GHz and hides the drain from the output port. A 20 to 200 ohm resistor in the supply return of Lo raises mu at 0.5 GHz only from 1.00023 to 1.0004 to 1.0008, and a check of mu within 2 % cannot see a margin of 0.0005.
+     - high
+     - The loss sits on the port side of Co with no DC through it, an rppd of about 1 kohm from rfout to vss. The tool and ngspice are compared on mu - 1 and on 1 - abs(S22).
+     - Not built. The stage-2 sizing and the mu post script bring it (rows ``hootir:cell:stage2``, ``hootir:bench:mu_post`` and ``irlna:spec:stability``).
+     - not built
+   * - R24
+     - A 200 um M1 under its cascode, mirrored from a 7.6 um diode at 100 uA, draws 3.24 mA at fast_cold, so the two stages, the notch at its maximum and ibias take 8.07 mA. Over 40 samples at tt one diode for both stages spreads their sum by 0.27 mA (sigma), and 4 of 40 samples pass 8 mA.
+     - high
+     - The budget is held at fast_cold and at the worst of 40 samples at tt, each at nset = 7 with the drawn stage currents, and the bias search takes those currents in place of the design file's.
+     - Not built. The bias mirror brings the two cases (rows ``hootir:cell:bias`` and ``irlna:spec:supply_current``). Until then the centring reports the notch's draw at the maximum setting against the search's budget of 1.7 mA (1.33 mA at most, doc/notch.md).
+     - not built
+   * - R25
+     - The search's pick passes the rejection at fast_cold by 0.2 dB, inside the tool's own accepted error, because the residual at the null sets the rejection there and the R2 test accepts 1 ohm.
+     - high
+     - A candidate passes only with 20 dB at every corner with its null moved by 0.5 % or three sigma of the predicted spread, whichever is larger, and its net resistance moved by 1 ohm either way.
+     - Not built. The search and the centring judge the rejection at the predicted null only, and the centred notch predicts 20.9 dB at fast_cold (row ``hootir:tool:search_margin``).
+     - not built
+   * - R26
+     - The search hashed design/sizes.toml, which a later step writes from the choice, so the next build would find the choice stale. A planted fault that patches design/sizes.toml would also stop on the digest, which the sign-off counts as a crash.
+     - medium
+     - A committed digest covers only inputs that neither its own step nor a later one writes, and a fault's build renders the views from the patched sizes without checking the choice.
+     - The choice hashes design/irlna.toml, whose first cut the search now starts from, and the spiral solves (``tests/test_bias_search.py::test_the_committed_choice_follows_from_its_inputs``). The centring's record hashes design/irlna.toml, the choice and the spiral solves, and design/sizes.toml is written from the record and checked against it (``tests/test_centring.py::test_the_check_finds_edited_sizes``). The fault builds wait for the image_rejection row (rows ``hootir:fault:double_cf`` and ``hootir:fault:half_mn``).
+     - part built
+   * - R27
+     - Stage 1 with its match gave 2.0 to 2.4 dB in the first review's deck, while the chain gives 4.12 dB at tt, so a right noise bench would miss a stage-1 sum by 2 dB.
+     - medium
+     - The noise bench is compared with a Friis sum of stage 1, the notch at node X and stage 2, or with the chain's adjoint noise.
+     - Not built. The noise bench brings it (row ``hootir:bench:noise``).
+     - not built
+   * - R28
+     - A copy of the deck without the factor of 2 was to stand for the .ac check's planted case, which is not a patch applied to a copy and does not say that it is a deliberate test bug.
+     - medium
+     - The case is a patch under tests/faults/ that the test applies to a copy of the deck.
+     - Not built. The .ac check of the sp bench brings it (row ``hootir:bench:sp_ac_check``).
+     - not built
    * - S1
      - A loop at -8 ohm net grows from a 10 mV kick to a 300 mV limit cycle in 8 ns. Both windows then read 300 mV and the ratio is 1.00, which meets the limit (ratios of 1.0003 and 1.00001 in the study `Ring-down ratio of a limit cycle <studies/ring_ratio_limit_cycle.md>`__).
      - high
@@ -186,11 +222,11 @@ Known misses
      - What it shows
      - Why it stays in
    * - ``tests/test_form.py::test_extraction_keeps_schematic_form``
-     - Magic's extraction of notch_core holds Mn as 72 single-finger instances with drawn diffusion areas, Mr as 2 and Mt as 8. The schematic and the plan's device form hold one instance with ng fingers.
+     - Magic's extraction of notch_core holds Mn as 182 single-finger instances with drawn diffusion areas, Mr as 2 and Mt as 16. The schematic and the plan's device form hold one instance with ng fingers.
      - The simulated netlist does not carry the chosen form, so R3 is open for notch_core. The test is marked as an expected failure (xfail, strict) and stands in signoff/pending as ``hootir:form:notch_core``.
    * - ``tests/test_notch.py::test_r3_extracted_core_against_the_branch_model``
-     - At tt and the tool's If_c of 0.3519 mA, the extracted notch_core with the spiral model puts the null at 4246.9 MHz and +1.55 ohm, where the branch model puts it at 4524.9 MHz and 0 ohm. The limit is 20 MHz and 1 ohm.
-     - The extraction's 72 single-finger instances of Mn each carry the model's fixed capacitance, and the wiring adds about 50 fF at the gate. The correction from the drawn branch (row ``hootir:tool:correction``) is the step that sizes against this. The test is marked as an expected failure (xfail, strict) and stands in signoff/pending as ``hootir:form:notch_core``.
+     - At tt and the tool's If_c of 0.4857 mA, the extracted notch_core with the spiral model puts the null at 4356.5 MHz and +0.98 ohm, where the branch model puts it at 4757.3 MHz and 0 ohm. The limit is 20 MHz and 1 ohm.
+     - The extraction's 182 single-finger instances of Mn each carry the model's fixed capacitance, and the wiring adds about 105 fF at the gate. The centring sizes the drawn notch against this (R2). The test is marked as an expected failure (xfail, strict) and stands in signoff/pending as ``hootir:form:notch_core``.
    * - ``tests/test_generator.py::test_ptat_ratio_by_hand``
      - The PTAT cell of the generator, with the plain PMOS mirror that notch_bias draws, gives 0.994 at slow_hot and 0.938 at fast_cold of its current at tt, where kT/q ln K over R gives 1.074 and 0.870.
      - At 1.08 V the drain of Mb sits lower than that of Ma, so the cell follows the supply as much as the temperature. The law models the drawn mirror and the bias bench agrees with it within 0.7 %, so the search judged the cell as drawn. A mirror that holds both drains together is not drawn. The test is marked as an expected failure (xfail, strict) and stands in signoff/pending as ``hootir:miss:ptat_law``.

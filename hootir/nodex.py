@@ -7,9 +7,9 @@ import numpy as np
 from scipy.optimize import brentq
 
 from hootir import inductor, notch, stack
-from hootir.network import Network, NetworkError
+from hootir.network import Network
 from hootir.sizes import KIT
-from hootir.tables import TableError, load_toml
+from hootir.tables import load_toml
 
 F_WANTED_HZ = 5.25e9
 F_IMAGE_HZ = 4.25e9

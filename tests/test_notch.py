@@ -250,7 +250,7 @@ def test_drain_choice_against_ngspice(model, corners, drain, tmp_path):
 # R3: THE EXTRACTED CORE AGAINST THE BRANCH MODEL
 
 @pytest.mark.xfail(strict=True, reason="known miss: Magic's extraction of notch_core (single-finger "
-                   "devices and the wiring of the 72-finger Mn) puts the null far below the branch "
+                   "devices and the wiring of the multi-finger Mn) puts the null far below the branch "
                    "model; listed in signoff/pending as hootir:form:notch_core")
 def test_r3_extracted_core_against_the_branch_model(model, corners, tmp_path):
     assert EXTRACTED.exists(), f"{EXTRACTED} is missing: run make build/extracted/notch_core.spice"

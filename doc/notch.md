@@ -6,18 +6,18 @@ notch is the complete third-order notch that hangs at node X: the spiral Lf from
 
 | Port | Use |
 |---|---|
-| x | node X, the end of Lf and the top plate of Cn |
-| inotch | reference current for If (0.1 mA nominal) |
+| x | node X, the end of Lf and the top plates of Cn |
+| inotch | reference current for If from notch_bias (0.105 mA at the nominal setting by the widths) |
 | vdd | drain of Mn |
 | vss | ground, substrate and the spiral's substrate terminal |
 
 | Device | Size |
 |---|---|
-| Lf | inductor2, w 10 um, s 2.1 um, d 167.5 um, 3 turns (3.00 nH by the sum, 9.895 ohm at Q = 10) |
-| Cn | cap_cmim, 16 um by 16 um |
-| xcore | notch_core: Mn 144 um, L 0.5 um, ng 72; Cf 4 units of 10 um; Mr 8 um and Mt 32 um, L 0.5 um |
+| Lf | inductor2, w 10 um, s 2.1 um, d 174.19 um, 2 turns (1.4998 nH by the sum, 4.948 ohm at Q = 10) |
+| Cn | 2 cap_cmim units of 28.63 um by 28.63 um in parallel |
+| xcore | notch_core: Mn 364 um, L 0.5 um, ng 182; Cf 29 units of 3.99 um; Mr 8 um and Mt 64 um, L 0.5 um |
 
-The sizes are a hand estimate (design/sizes.toml). The plan's first cut has a 5 nH Lf. Drawn, that spiral carries its own metal capacitance, half of it at the gate of Mn, where it shunts the gate and divides the negative resistance seen from the Lf end by roughly the square of the gate's share of the total capacitance. The edge count then in use put 290 fF on that spiral (181 fF by the field solve that has replaced it). With 5 nH, the branch model of the section below found no current in the tables' range that cancels the loss at tt, for Mn of 20 or 30 um at L from 0.25 to 1 um. A 3 nH Lf needs about 470 fF at the image, of which its own metal at the gate is a small part, so we took Lf down to 3 nH and widened Mn and Cf to bring the null back to the image. Mn is drawn in fingers of 2 um, the finger width of the tables. Cn is the size that the 5 nH notch used, and the pole of this cell alone sits near 6.0 GHz. The rest of node X (M1c, Ld1 and the Lc path) will set Cn once stage 1 and stage 2 exist, and the sizing tool replaces all of these sizes.
+The sizes are the bias search's choice as drawn and centred by `hootir centre` (design/sizes.toml, section Centring on the drawn notch below). The search chose Lf of 1.5 nH, Mn of 365.5 um and Cf of 1.33 times the gate capacitance of Mn, and Cn near 2.47 pF for the chain's peak at 5.25 GHz. The drawn Mn keeps whole fingers of 2 um, Cn is split into two units because the kit's cap_cmim is at most 30 um a side, and the count and unit of Cf and the generator's resistor come from the correction against the extracted notch. The hand estimate that came before (Lf of 3 nH, Mn of 144 um, Cf of 4 units of 10 um) is the first cut of design/irlna.toml, from which the search measures its costs.
 
 ## Layout
 
@@ -30,14 +30,14 @@ layout/inductor2.py draws Lf with the kit's KLayout PCell from build/layout/size
 - The script holds Cn, its lead and its link to the outline of the core as drawn, and stops without a GDS when Cn or the lead would lie on the core, or the link would enter it off the plane strip, since either would short x to vss.
 - Each port is labelled on a square of its own metal in the top cell, and the net between LB and the gate carries the label gate.
 
-With the hand estimate and its 3-turn Lf, the cell was 296.0 um by 366.0 um, nearly all of it the spiral and its keep-out. With sizes near the bias search's choice (Mn of 182 fingers, 31 units of 5.69 um in Cf, Cn of 2 units of 28.65 um and the 2-turn Lf), it is 292.2 um by 353.7 um, and Cn of 3 units widens it to 306.9 um.
+With the centred sizes the cell is 299.2 um by 341.8 um and notch_core is 186.2 um by 56.4 um (the layout build of 372dc9c). With the hand estimate and its 3-turn Lf the cell was 296.0 um by 366.0 um. Cn of 3 units would widen it to 306.9 um, past the spiral's keep-out of 278.4 um.
 
 ## Extraction
 
 Magic cannot extract inductor2. It reads the spiral as metal from x to the gate, so the sign-off names the project's own netlist as the cell's `extracted`, and the sign-off's LVS of notch goes through the kit's KLayout deck.
 
 1. layout/extract_notch.tcl reads notch.gds, deletes the one inductor2 use, flattens the rest and extracts it with the settings of the sign-off's own Magic run (devices, coupling and substrate capacitance, no resistance).
-2. `hootir extract-notch` marks every transistor pre_layout=0 as the sign-off does, and adds one inductor2 instance with oxide=0 and the spiral's capacitance to the substrate (127.9 fF, the fit of the committed field solves at the drawn d) as two wiring capacitors of 63.97 fF at x and at the gate. The instance also carries the TopMetal1 leads that layout/notch.tcl draws from the pins (build/layout/notch.leads.tcl). Only metal that carries the current of Lf in series between the label of x and the gate counts, which is the pin of LA down to the label of x and the lead from LB down to the via stack of the gate. The lead from LA on to Cn is a branch of node x and stays out. For the 3-turn Lf the two pieces add 2.91 pH by the sum with the spiral, where the earlier lead file, whose LA piece ran on to Cn, gave 6.55 pH. It stops when a port or a spiral end is not a net of Magic's netlist, and when the committed field solves do not cover the drawn spiral or no longer belong to the design.
+2. `hootir extract-notch` marks every transistor pre_layout=0 as the sign-off does, and adds one inductor2 instance with oxide=0 and the spiral's capacitance to the substrate (96.1 fF for the drawn 2-turn Lf, the fit of the committed field solves at the drawn d) as two wiring capacitors of 48.1 fF at x and at the gate. The instance also carries the TopMetal1 leads that layout/notch.tcl draws from the pins (build/layout/notch.leads.tcl). Only metal that carries the current of Lf in series between the label of x and the gate counts, which is the pin of LA down to the label of x and the lead from LB down to the via stack of the gate. The lead from LA on to Cn is a branch of node x and stays out. For the drawn 2-turn Lf the two pieces add 1.43 pH by the sum with the spiral. For the earlier 3-turn Lf they added 2.91 pH, and 6.55 pH while the LA piece still ran on to Cn. It stops when a port or a spiral end is not a net of Magic's netlist, and when the committed field solves do not cover the drawn spiral or no longer belong to the design.
 
 No netlist holds the inductance of the lead from LA to Cn, because Magic extracts none and the lead file leaves it out. For the chosen branch the core reaches about 84 um past LA, so that lead is about 100 um of TopMetal1 5 um wide, with 79 pH of partial inductance to the middle of the first unit and 95 pH to the middle of the row by hootir.inductor. In series with 2.46 pF that makes Cn look 16 to 20 % larger at 4.25 GHz and 27 to 34 % larger at 5.25 GHz, which the sizing must count until the extraction holds it.
 
@@ -45,7 +45,7 @@ The sign-off's pex item compares this netlist with the schematic (devices, nets 
 
 ## Bench zin
 
-xschem/tb_zin.sch drives node X with an AC current through an ideal choke from vdd and feeds inotch with the sizes' 0.1 mA from the supply, so If is set through the mirror. It sweeps 3.5 to 8 GHz in 1 MHz steps and prints:
+xschem/tb_zin.sch drives node X with an AC current through an ideal choke from vdd and feeds inotch from notch_bias with nset at 4, the nominal setting, so If is set at each corner by the generator and the mirror as drawn. Mn's drain takes its supply through a 0 V source, whose current the bench prints as if_ma. It sweeps 3.5 to 8 GHz in 1 MHz steps and prints:
 
 | Figure | Meaning |
 |---|---|
@@ -55,17 +55,101 @@ xschem/tb_zin.sch drives node X with an AC current through an ideal choke from v
 
 An extreme that lies at an end of the sweep has no parabola, and its figures are not printed. tests/test_zin_bench.py runs the bench's own control block on a series R, L, C branch with a shunt C and holds the figures against a 1 kHz grid of the same network within 0.05 MHz, 0.02 ohm and 0.5 MHz.
 
-The three rows are stretch rows without bounds. The sweep reached 6 GHz until the spiral's capacitance came from the field solve. With less capacitance at node X the pole of the extracted cell moved above 6 GHz at fast_cold, the bench printed no pole there, and the row went unmeasured at every corner, so the sweep now reaches 8 GHz.
+notch_null_frequency is a binding row of signoff/irlna.toml with the bounds 4185 and 4315 MHz at every corner, the window within which the chain keeps 20 dB of rejection (R13). The other two rows are stretch rows without bounds. Because the bench holds notch_bias, which has no layout yet, the sign-off runs the extracted notch with the schematic of notch_bias and marks the row as met on the schematic. The row therefore stands in signoff/pending until notch_bias is laid out.
 
-The figures below come from `make signoff` on the extracted notch (signoff 1.6c, verdict OPEN), and the schematic column from `signoff sim signoff/irlna.toml zin --schematic` on the same sources, all on e37a746. The mirror gives the same If in both.
+The figures below come from `make signoff` on 372dc9c (signoff 1.6c, verdict OPEN).
 
-| Corner | If | f_zero_mhz | r_zero_ohm | f_pole_mhz | Schematic f_zero_mhz, r_zero_ohm, f_pole_mhz |
+| Corner | if_ma | f_zero_mhz | r_zero_ohm | f_pole_mhz |
+|---|---|---|---|---|
+| tt | 0.928 | 4255.4 | -0.97 | 4952.2 |
+| slow_hot | 0.864 | 4224.2 | +1.12 | 4896.4 |
+| fast_cold | 0.939 | 4259.5 | -3.18 | 5043.0 |
+
+The pole now sits near 5 GHz, because Cn grew from 0.4 pF to 2.46 pF. Until 372dc9c the bench fed inotch from an ideal 0.1 mA source, and the hand estimate's extracted null sat between 4187.0 and 4195.9 MHz (`make signoff` on f6bcf15).
+
+## Centring on the drawn notch
+
+The bias search centres each candidate in the model, but the drawn notch puts its null elsewhere. Magic splits Mn into single-finger instances, each with the model's own capacitances, and the wiring adds 105 fF from the gate to ground, 26 fF from the gate to the source of Mn and 107 fF from that source to ground (the extraction of 372dc9c). `hootir centre` (`make centre JOBS=3`) therefore carries the choice to drawn sizes and closes the loop through the extraction (R2). design/centring.toml records every round, and design/sizes.toml is written from its last.
+
+### Drawn sizes
+
+- Mn takes the nearest even count of 2 um fingers, 182 for the choice's 365.5 um.
+- Cn keeps the choice's capacitance in as few units as the kit's 30 um cap_cmim allows, two of 28.63 um.
+- Mt is 8 times Mr (the design file's `[centring] mirror_ratio`), so that notch_bias gives about 0.105 mA rather than the 0.23 mA that Mt of 1:4 needs. At 1:4 the diode Mr held inotch so high that the legs of the setting mirror left saturation at slow_hot, and the drawn If there fell to 0.78 of what the generator's law gives (a first run of `make centre`).
+- The unit leg of the setting mirror takes the count of 2 um fingers that keeps the generator's core near the law's own 12.5 uA (4 fingers). The length of the generator's rppd then sets the core current on the 10 nm grid.
+- The Cf unit is the largest square on the 10 nm grid whose one step moves the null by at most 16.25 MHz at every corner, an eighth of the window. The tool takes the null's slope against Cf at each corner and the current it draws there. Where a corrected round breaks the rule, the unit is chosen again.
+
+### Rounds
+
+Each round draws and extracts the notch in build/centring/round_N through the Makefile's `drawn-notch` target, then runs one ngspice .ac of the extracted notch fed by notch_bias at setting 4 at each corner (hootir/templates/drawn_zin.sp.j2). The deck finds the null as the zin bench does. The tool then fits two terms at each corner, a capacitance from the gate of Mn to ground and a resistance in series with Lf, which put the model's null of the cell and its real part on the drawn ones at the drawn current. The drawn If over the model's is kept as a third term. With these terms the tool re-centres the notch: it picks the Cf count of least worst-corner null error, with If at tt set to cancel 1.2 times the loss (the choice's fraction), and the generator's resistor that gives that If.
+
+Each round also solves If_osc again with the corrected chain, at Q 10 at every corner, at Q 14 at -40 C at fast_cold and at the metal's ceiling at -40 C at every corner, and ends in an error when the maximum setting is not 25 % clear in one of the first two kinds of case. The loop stops when the Cf count, its unit and the core current (within 0.5 %) settle. It ends in an error that prints each round's drawn nulls, and writes nothing, after four rounds or when the settled null at tt lies outside the window. It also ends in an error when the drawn If lies more than 5 % off the generator's law at a corner.
+
+`make centre JOBS=3` on the sources of 372dc9c ran three rounds. In each row the prediction was made before the round was drawn, with the terms of the round before, and the rejection of the drawn notch is the chain's with the terms fitted to it.
+
+| Round | Cf | rs | Corner | Predicted null | Drawn null | Drawn If | Gate term | Series term | Predicted rejection | Rejection as drawn |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | 28 of 5.87 um | 41.50 um | tt | 4269.5 MHz | 3982.0 MHz | 0.958 mA | 142.5 fF | +0.14 ohm | 29.5 dB | 11.0 dB |
+| | | | slow_hot | 4273.0 MHz | 3967.8 MHz | 0.892 mA | 143.9 fF | +0.13 ohm | 24.5 dB | 8.7 dB |
+| | | | fast_cold | 4230.1 MHz | 3966.6 MHz | 0.969 mA | 142.3 fF | +0.13 ohm | 20.2 dB | 12.5 dB |
+| 2 | 30 of 3.99 um | 41.52 um | tt | 4261.4 MHz | 4238.8 MHz | 0.957 mA | 153.1 fF | +0.00 ohm | 29.9 dB | 29.5 dB |
+| | | | slow_hot | 4225.8 MHz | 4208.4 MHz | 0.892 mA | 151.9 fF | +0.10 ohm | 25.9 dB | 24.5 dB |
+| | | | fast_cold | 4271.4 MHz | 4242.6 MHz | 0.969 mA | 155.0 fF | -0.16 ohm | 20.6 dB | 21.1 dB |
+| 3 | 29 of 3.99 um | 42.99 um | tt | 4256.2 MHz | 4255.4 MHz | 0.928 mA | 153.5 fF | -0.00 ohm | 30.3 dB | 30.3 dB |
+| | | | slow_hot | 4225.1 MHz | 4224.2 MHz | 0.864 mA | 152.3 fF | +0.09 ohm | 25.3 dB | 25.3 dB |
+| | | | fast_cold | 4260.4 MHz | 4259.5 MHz | 0.939 mA | 155.4 fF | -0.17 ohm | 20.9 dB | 20.9 dB |
+
+- Before the correction the drawn null lay 264 to 305 MHz below the model's at every corner, and the drawn notch kept 8.7 to 12.5 dB of rejection.
+- The gate term is about 150 fF at every corner and the series term under 0.2 ohm, so the extraction mostly adds capacitance at the gate. The correction halved Cf and took the unit from 5.87 um to 3.99 um to keep the step rule.
+- Round 2 missed its prediction by 17 to 29 MHz, because the gate term does not carry over exactly to a bank of half the capacitance. Round 3 changed Cf by one unit and the resistor by 3.5 %, and met its prediction within 1 MHz.
+- The drawn If is within 1.5 % of the model's at every corner.
+
+### The centred notch
+
+The figures of the settled notch, with the terms of round 3, from the same run:
+
+| Corner | If at nset 4 | Null | Error | R at null | Predicted rejection | One Cf unit | Notch supply at nset 7 |
+|---|---|---|---|---|---|---|---|
+| tt | 0.928 mA | 4255.4 MHz | +5.4 MHz | -0.97 ohm | 30.3 dB | -14.6 MHz | 1.321 mA |
+| slow_hot | 0.864 mA | 4224.2 MHz | -25.8 MHz | +1.12 ohm | 25.3 dB | -13.6 MHz | 1.239 mA |
+| fast_cold | 0.939 mA | 4259.5 MHz | +9.5 MHz | -3.18 ohm | 20.9 dB | -15.8 MHz | 1.327 mA |
+
+The worst corner is slow_hot, 25.8 MHz below the image, which leaves 39.2 MHz to the window's edge. The nulls spread over 35.3 MHz. Centring the middle of the three exactly would need about half a unit, so the count of least worst-corner error leaves the middle 8 MHz low. The notch draws at most 1.33 mA at the maximum setting, inside the 1.7 mA that the search allows it.
+
+The drift of the null from tt, term by term, puts each term of the corner alone into the tt notch:
+
+| Corner | MIM of Cf and Cn | Mn and the mirror | Loss of Lf | Drawn terms | All together |
 |---|---|---|---|---|---|
-| tt | 0.441 mA | 4196.8 | +0.27 | 5993.4 | 4487.9, -1.59, 6213.8 |
-| slow_hot | 0.417 mA | 4187.7 | +4.31 | 5892.1 | 4488.8, +2.88, 6120.0 |
-| fast_cold | 0.469 mA | 4191.7 | -5.00 | 6109.9 | 4468.8, -7.37, 6322.7 |
+| slow_hot | -40.2 MHz | +15.4 MHz | -4.0 MHz | +2.4 MHz | -31.2 MHz |
+| fast_cold | +44.9 MHz | -29.4 MHz | -5.2 MHz | -4.2 MHz | +4.1 MHz |
 
-The mirror gives 0.441 mA at tt from 0.1 mA, 10 % above the 1:4 width ratio, because Mt's drain sits near 0.75 V and Mr's near 0.47 V.
+The MIM corner moves the null by about 42 MHz either way, and the devices, at each corner's own current, take back 15 MHz at slow_hot and 29 MHz at fast_cold. At slow_hot the devices take back only 15 MHz of the MIM's 40 MHz, which is why that corner is the worst.
+
+| Case | If at nset 7 | If_osc | Oscillation setting | If_osc over the maximum |
+|---|---|---|---|---|
+| tt, slow_hot and fast_cold, Q 10 | 1.160, 1.080, 1.174 mA | none up to the tables' range | | |
+| fast_cold, Q 14 at -40 C | 1.174 mA | 1.778 mA | 14.7 | +51.5 % |
+| tt, metal ceiling at -40 C | 1.160 mA | 2.797 mA | 28.2 | +141.2 % |
+| slow_hot, metal ceiling at -40 C | 1.080 mA | none | | |
+| fast_cold, metal ceiling at -40 C | 1.174 mA | 1.352 mA | 9.3 | +15.2 % |
+
+The range holds in every binding case. At the metal's ceiling at fast_cold the loop would ring 15.2 % above the maximum setting, inside the 25 % that the binding cases keep. It does not ring at the maximum, so no listed miss arises, but the margin is thin, and the ceiling case with the drawn terms falls from the +52.5 % of the search's choice.
+
+### Checks
+
+tests/test_centring_drawn.py runs the tool's deck on the extracted notch that the build made from design/sizes.toml. The figures come from `make test` on 372dc9c.
+
+| Check | Tool | Second figure | Limit |
+|---|---|---|---|
+| Predicted null of round 3, slow_hot | 4225.06 MHz | 4224.20 MHz, ngspice on the extraction | 15 MHz |
+| Predicted null of round 3, fast_cold | 4260.42 MHz | 4259.47 MHz | 15 MHz |
+| The tool's deck against the zin bench, every corner | tool's deck | `signoff sim signoff/irlna.toml zin` on the same extraction | 0.05 MHz, 0.01 ohm |
+| One Cf unit, tt | -14.58 MHz | -13.09 MHz, ngspice with one unit added to the extraction | 15 % |
+| One Cf unit, fast_cold | -15.80 MHz | -14.01 MHz | 15 % |
+| MIM drift, slow_hot | -40.2 MHz | -41.3 MHz by hand, the count times the tt step times the MIM corner's change | 10 % |
+| MIM drift, fast_cold | +44.9 MHz | +41.3 MHz by hand | 10 % |
+
+The tool's step is 11 to 13 % larger than the one that ngspice finds, so the step rule errs on the safe side. tests/test_centring.py runs the loop on a fake drawn notch, which is the model with known terms. It checks that the fit recovers the terms, that the loop settles in two rounds and that the second round's prediction meets the fake's null. It also checks the worst corner with unequal errors in both orders and of opposite sign, the window at 4314.9 and 4315.1 MHz and at 4185.1 and 4184.9 MHz, a drawn If 4.9 and 5.1 % off the law, a loop that does not settle in its count, a round without a corner and a garbled drawn null. The command ends in an error with nothing written when a round's build fails. tests/test_drawn.py holds the deck's readers against missing, garbled and short output. The build runs `hootir check-centring`, which replays the rounds on the recorded drawn nulls and fails on a changed input, a round that now draws other sizes, a moved figure or sizes that are not the last round's.
 
 ## Spiral capacitance from the field solve
 
@@ -258,9 +342,9 @@ That is 4320 candidates. For each one the tool:
 2. Solves Cn for the chain's peak at 5.25 GHz at tt, without the damping resistor of Cn.
 3. Judges it. The predicted image rejection must be at least 20 dB at every corner at the nominal setting. The maximum setting must be clear of oscillation at 1/0.8 of its current in every case (Q 10 at every corner, and Q 14 cold at fast_cold). The notch's own draw at the maximum setting (If, the reference into Mr and the generator's core) must stay within 1.7 mA at every corner, which is the specification's 8 mA less the two stages' 6 mA and 0.3 mA kept for the bias network.
 
-The setting mirror feeds Mr with a unit current times (8 + nset), so the nominal setting 4 draws 12 units and the maximum 7 draws 15. The search takes the maximum If as 1.25 times the nominal If. The cost of a candidate is the S21 it loses and the NF it adds at tt against the sizes' branch with no levers and the whole loss cancelled. The tool picks the passing candidate of least cost, and of equal costs the first in the grid. When none passes it ends in an error, writes nothing and prints the best candidate with its shortfall.
+The setting mirror feeds Mr with a unit current times (8 + nset), so the nominal setting 4 draws 12 units and the maximum 7 draws 15. The search takes the maximum If as 1.25 times the nominal If. The cost of a candidate is the S21 it loses and the NF it adds at tt against the first cut's branch with no levers and the whole loss cancelled. The tool picks the passing candidate of least cost, and of equal costs the first in the grid. When none passes it ends in an error, writes nothing and prints the best candidate with its shortfall.
 
-The choice is committed in design/notch_bias.toml with a sha256 of the design file, the sizes and the spiral solves. The build runs `hootir check-bias`, which judges the choice again, solves its oscillation cases again, and fails on a changed input, a choice that no longer passes, or a figure that moved by more than 0.1 % (0.5 MHz on the null, 0.05 dB on the rejection).
+The choice is committed in design/notch_bias.toml with a sha256 of the design file and the spiral solves. The search reads its first cut from the design file, so writing design/sizes.toml never makes the choice stale (R26). The build runs `hootir check-bias`, which judges the choice again, solves its oscillation cases again, and fails on a changed input, a choice that no longer passes, or a figure that moved by more than 0.1 % (0.5 MHz on the null, 0.05 dB on the rejection).
 
 ### Laws and levers tried
 
@@ -348,7 +432,7 @@ The null error is -1.3, +3.8 and -3.8 MHz. The rejection at fast_cold has 0.2 dB
 | slow_hot, metal ceiling at -40 C | 1.1427 mA | 2.6457 mA | 26.7 | 4658.2 MHz | +131.5 % |
 | fast_cold, metal ceiling at -40 C | 1.1875 mA | 1.8111 mA | 14.9 | 5258.9 MHz | +52.5 % |
 
-The oscillation setting is If_osc in units of the setting mirror, the nset that would draw it (the maximum is 7). The rule asks for at least +25 % in the first four cases. At the metal's ceiling the loop stays clear by 52.5 % at fast_cold, so no listed miss arises. The drawn notch still holds the hand estimate, so these sizes and currents wait for the centring step, which draws them and corrects them against the extraction.
+The oscillation setting is If_osc in units of the setting mirror, the nset that would draw it (the maximum is 7). The rule asks for at least +25 % in the first four cases. At the metal's ceiling the loop stays clear by 52.5 % at fast_cold, so no listed miss arises. The centring draws these sizes and corrects them against the extraction (section Centring on the drawn notch).
 
 ## Checks of node X and the search
 
@@ -356,7 +440,7 @@ The figures come from `pytest -s` of tests/test_nodex_sim.py, tests/test_nodex.p
 
 | Check | Tool | Second figure | Limit |
 |---|---|---|---|
-| If_osc at fast_cold, Q 14, sizes' branch, Cn 35.2 um | 1.0058 mA | 0.9283 mA, kicked transient in ngspice (-7.7 %) | 10 % |
+| If_osc at fast_cold, Q 14, first cut's branch, Cn 35.2 um | 1.0058 mA | 0.9283 mA, kicked transient in ngspice (-7.7 %) | 10 % |
 | Ring frequency there | 4663.8 MHz | 4668.7 MHz | 2 % |
 | Gain at 5.25 GHz, tt, 0.4 mA | -19.955 dB | -20.071 dB, ngspice .ac | 1 dB |
 | Cost of 15 ohm in series with Cn | -9.699 dB | -9.532 dB | 0.3 dB |
@@ -369,9 +453,11 @@ tests/test_nodex_sim.py writes the ngspice deck from the same list of elements a
 
 ## Findings for the sizing
 
-- The extracted null sits at 4188 to 4197 MHz, 53 to 62 MHz below the image, and 277 to 301 MHz below the schematic. The extraction splits Mn into 72 single-finger instances, each with the model's fixed capacitance, and adds 30 fF from the gate to vss, 12 fF to vdd and 11 fF to src in wiring. The R3 check above shows the same shift on notch_core alone. The correction from the drawn branch must size against this.
-- With the reference current of the sizes, the net real part at the null is +0.3 ohm at tt, +4.3 ohm at slow_hot and -5.0 ohm at fast_cold in the extraction. If_c spreads from 0.163 mA at fast_cold to 0.650 mA at slow_hot at Q = 10 (4.0 times), which is the range that the notch bias must serve.
-- With If at each corner's If_c, the branch's null moves from 4402 MHz at slow_hot to 4694 MHz at fast_cold, because the current itself moves the gate capacitance. At one reference current the schematic null moves by only 20 MHz. The centring must count both.
-- The spiral's capacitance to the substrate now comes from field solves (128.1 fF for Lf). The edge count that stood before it (203.4 fF) put the extracted null about 153 MHz lower.
-- The bias search passes 40 of 4320 candidates on the first-cut node X, all with Lf of 1.5 nH, and its choice predicts 20.2 dB of rejection at fast_cold. The generator's law barely matters once the cell's PMOS mirror is modelled as drawn, because at 1.08 V the cell follows the supply as much as the temperature.
-- With Cn near 1.9 pF, node X leaves the loop a wide margin (If_osc at least 1.5 times the maximum setting in every case), and damping resistors cost many dB of S21. Stage sizing sets node X again, and the margin and the search must follow it.
+- The drawn notch puts its null about 290 MHz below the model's, because Magic's single-finger Mn and the wiring add about 150 fF at the gate of Mn. The correction takes that out, and the centred notch sits at 4224.2 to 4259.5 MHz in the extraction at the nominal setting, inside the window at every corner.
+- With the correction, Cf fell to 29 units of 3.99 um. The bank's routing is now a large share of the capacitance on the source of Mn, and the gate term grows by about 10 fF when the bank halves, so a correction carries over well only for small changes of Cf.
+- The predicted rejection at fast_cold is 20.9 dB, 0.9 dB over the row. Mismatch is not counted yet, and the search's rule that keeps room for the model's own error (R25) is not built.
+- The worst null error is 25.8 MHz at slow_hot, where the devices take back only 15 MHz of the MIM's 40 MHz. The inversion level of Mn is not searched, and it is the lever that would balance the two.
+- At the metal's ceiling at fast_cold the loop rings 15.2 % above the maximum setting. The binding cases hold 51.5 % and more.
+- The lead from LA to Cn (about 100 um of TopMetal1) carries 80 to 95 pH that no netlist holds. It does not sit in series with Lf, but it makes Cn look larger to node X, which stage sizing must count.
+- Mt of 1:4 with the 0.23 mA reference that it needs put the setting mirror out of saturation at slow_hot. The drawn mirror of 1:8 keeps the drawn If within 1.5 % of the generator's law at every corner.
+- Findings of the hand estimate that still hold: the current itself moves the gate capacitance by hundreds of MHz over If_c, and the spiral's capacitance must come from the field solves (the edge count put the null about 153 MHz lower).

@@ -1,30 +1,30 @@
 # notch_core
 
-notch_core holds the active part of the third-order notch: the notch transistor Mn, the If mirror Mr and Mt, and the Cf bank. The spiral Lf joins it from node X to the gate of Mn in the cell [notch](notch.md). The sizes are a hand estimate and stand in design/sizes.toml until the sizing tool writes that file. Mn, the Cf units and Lf differ from the plan's first cut, because the drawn Lf adds its own metal capacitance at the gate of Mn (see [notch](notch.md)).
+notch_core holds the active part of the third-order notch: the notch transistor Mn, the If mirror Mr and Mt, and the Cf bank. The spiral Lf joins it from node X to the gate of Mn in the cell [notch](notch.md). The sizes are those that `hootir centre` draws from the bias search's choice and corrects against the extracted notch (design/sizes.toml, see [notch](notch.md), section Centring on the drawn notch).
 
 ## Circuit
 
-Mn is a source follower with its drain on vdd and its gate biased at vdd through Lf. Cf runs from its source to ground, and the tail Mt sinks If from the same node (src). The gate then sees a capacitive impedance with a negative real part, which cancels the loss of Lf at the image frequency. A reference current into inotch sets If through the diode Mr, mirrored 1:4 by Mt.
+Mn is a source follower with its drain on vdd and its gate biased at vdd through Lf. Cf runs from its source to ground, and the tail Mt sinks If from the same node (src). The gate then sees a capacitive impedance with a negative real part, which cancels the loss of Lf at the image frequency. A reference current into inotch sets If through the diode Mr, mirrored 1:8 by Mt.
 
 | Port | Use |
 |---|---|
 | gate | gate of Mn, to Lf |
-| inotch | reference current for If (0.1 mA nominal) |
+| inotch | reference current for If (0.105 mA at the nominal setting by the widths) |
 | vdd | drain of Mn |
 | vss | ground, tail, Cf bottom plates and substrate |
 
 | Device | Size | Dummies |
 |---|---|---|
-| Mn | sg13_lv_nmos, 144 um, L 0.5 um, ng 72 | one finger at each end |
-| Mt | sg13_lv_nmos, 32 um, L 0.5 um, ng 8 | one finger at each end of the mirror row |
+| Mn | sg13_lv_nmos, 364 um, L 0.5 um, ng 182 | one finger at each end |
+| Mt | sg13_lv_nmos, 64 um, L 0.5 um, ng 16 | one finger at each end of the mirror row |
 | Mr | sg13_lv_nmos, 8 um, L 0.5 um, ng 2 | shared with Mt |
-| Cf | 4 cap_cmim units of 10 um by 10 um (606 fF), a 2 by 2 array | ring of 12 units |
+| Cf | 29 cap_cmim units of 3.99 um by 3.99 um (749 fF at tt), a 5 by 7 array with 6 holes | ring of 28 units and the 6 holes |
 
 Every transistor is one instance with ng fingers and rfmode 0. Dummies are separate instances with all terminals on vss.
 
 ## Layout
 
-layout/notch_core.tcl draws the cell with the kit's Magic generators from build/layout/sizes.tcl, which hootir writes from the sizes. The Cf bank sits on top. Mn sits below it, centred, and the mirror row lies to its right in the order dummy, Mt, Mt, Mr, Mt, Mt, dummy, so that Mr and Mt share one centroid. A ring of substrate taps surrounds each row. With the sizes above the cell is 82.4 um by 63.1 um. The generator also writes build/layout/notch_core.pins.tcl with the places of its pins and of the M5 plane, which the cell notch reads.
+layout/notch_core.tcl draws the cell with the kit's Magic generators from build/layout/sizes.tcl, which hootir writes from the sizes. The Cf bank sits on top. Mn sits below it, centred, and the mirror row lies to its right in two-finger units in the order dummy, four of Mt, Mr, four of Mt, dummy, so that Mr and Mt share one centroid. A ring of substrate taps surrounds each row. With the sizes above the cell is 186.2 um by 56.4 um (the layout build of 372dc9c). The generator also writes build/layout/notch_core.pins.tcl with the places of its pins and of the M5 plane, which the cell notch reads.
 
 ## Cf bank
 
@@ -81,22 +81,22 @@ The runs below used temporary copies of the design's sizes with only the Cf entr
 
 The same runs passed for 1, 2, 3, 5, 7, 10, 11, 12, 14, 17, 19, 50, 65, 101 and 110 units of 3 um, 55 and 80 units of 4 um, 33 units of 3.5 um, 100 units of 5 um, 62 units of 2.5 um, 62 units of 3 um by 5 um, 63 units of 5 um by 3 um and 9 units of 9 um.
 
-A bank of 8 units of 20 um makes notch_core 132.6 um wide. The core alone passes, but in notch it reaches Cn and shorts x to vss, because layout/notch.tcl places the core without a check against Cn. A generator with the ties of the holes left out gave an LVS failure of notch_core, with the top plates of the holes as nets of their own.
+A bank of 8 units of 20 um makes notch_core 132.6 um wide. With the notch's floorplan of that time it reached Cn and shorted x to vss, which LVS of notch caught. layout/notch.tcl now holds Cn and its lead clear of the core as drawn and stops otherwise. A generator with the ties of the holes left out gave an LVS failure of notch_core, with the top plates of the holes as nets of their own.
 
 ## Sign-off figures
 
-The core bench (xschem/tb_core.sch) biases the gate at vdd through an ideal choke, drives it with an AC current at 4.25 GHz and feeds inotch with 0.1 mA from the supply. The values below come from `make signoff` on the extracted cell with the Cf routing described above (signoff 1.6c, verdict OPEN, 2026-12-23).
+The core bench (xschem/tb_core.sch) biases the gate at vdd through an ideal choke, drives it with an AC current at 4.25 GHz and feeds inotch from notch_bias at the nominal setting (nset = 4). The sign-off runs the extracted notch_core with the schematic of notch_bias, which has no layout yet. The values below come from `signoff sim signoff/irlna.toml core` on 372dc9c, which gives the same figures as `make signoff` at tt.
 
 | Corner | rgate_ohm | xgate_ohm | if_ma |
 |---|---|---|---|
-| tt | -12.66 | -90.56 | 0.441 |
-| slow_hot | -10.08 | -91.06 | 0.417 |
-| fast_cold | -16.14 | -89.48 | 0.469 |
+| tt | -6.63 | -42.38 | 0.928 |
+| slow_hot | -5.39 | -42.06 | 0.864 |
+| fast_cold | -7.95 | -42.71 | 0.939 |
 
-On the schematic netlist the same bench gives -17.77 ohm and -105.00 ohm at tt (`signoff sim signoff/irlna.toml core --schematic`). The extraction adds 123 fF of wiring capacitance, 33 fF of it from src to vss and 30 fF from the gate to vss, and splits every transistor into single fingers with drawn diffusion areas.
+The hand estimate showed -12.66, -10.08 and -16.14 ohm with 0.1 mA from an ideal source (`make signoff` on f6bcf15). The wider Mn and the smaller Cf give less negative resistance per mA, and the smaller Lf of the centred notch has less loss to cancel (4.95 ohm at Q = 10 against 9.9 ohm).
 
 ## Findings for the sizing
 
-- The mirror gives 0.441 mA at tt from 0.1 mA, 10 % above the 1:4 width ratio, because Mt's drain sits well above Mr's. hootir.notch already gives the reference current for If_c at each device's own Vds (91.2 uA at tt), and the tool must set the ratio the same way.
-- At tt the extracted gate alone shows -12.7 ohm against the 9.9 ohm of the 3 nH Lf at Q = 10. Seen through Lf and its 102 fF of metal at the gate, the notch cell keeps +1.0 ohm at its null (see [notch](notch.md)).
-- The extracted form differs from the schematic form, because every transistor is split into single fingers. tests/test_notch.py measures how far this moves the branch (R3, 242 MHz down at tt), and the design review table lists the difference under Known misses.
+- The mirror gives 0.928 mA at tt from about 0.11 mA, near 8.8 times the reference where the widths give 8, because Mt's drain sits well above Mr's. The centring takes the mirror from the tables at each device's own Vds, and its drawn If agrees with the model within 1.5 % at every corner.
+- The extraction splits every transistor into single fingers with drawn diffusion areas, and the wiring adds 105 fF from the gate to ground and 107 fF from src to ground. Together they move the null of the notch by about 290 MHz, which the centring corrects.
+- The extracted form differs from the schematic form, because every transistor is split into single fingers. tests/test_notch.py measures how far this moves the branch (R3), and the design review table lists the difference under Known misses.
