@@ -514,15 +514,22 @@ def render(result, search):
                   f"supply_maximum_ma = {_number(pick.supply_a[corner] * 1e3)}",
                   f"null_mhz = {_number(pick.null_hz[corner] / 1e6)}",
                   f"rejection_db = {_number(pick.rejection_db[corner])}"]
-    for item in result["stability"]:
-        lines += ["", "[[stability]]", f'case = "{item.label}"', f'corner = "{item.corner}"',
-                  f"if_maximum_ma = {_number(item.if_maximum_a * 1e3)}"]
-        if item.if_osc_a is not None:
-            lines += [f"if_osc_ma = {_number(item.if_osc_a * 1e3)}",
-                      f"ring_mhz = {_number(item.ring_hz / 1e6)}",
-                      f"osc_setting = {_number(item.setting)}",
-                      f"margin = {_number(item.margin)}"]
+    lines += stability_lines(result["stability"])
     return "\n".join(lines) + "\n"
+
+
+def stability_lines(items, number=_number):
+    """The [[stability]] entries of a committed file, one case each."""
+    lines = []
+    for item in items:
+        lines += ["", "[[stability]]", f'case = "{item.label}"', f'corner = "{item.corner}"',
+                  f"if_maximum_ma = {number(item.if_maximum_a * 1e3)}"]
+        if item.if_osc_a is not None:
+            lines += [f"if_osc_ma = {number(item.if_osc_a * 1e3)}",
+                      f"ring_mhz = {number(item.ring_hz / 1e6)}",
+                      f"osc_setting = {number(item.setting)}",
+                      f"margin = {number(item.margin)}"]
+    return lines
 
 
 def summary(judgement):

@@ -11,7 +11,7 @@ from hootir.nodex import (Branch, Case, ChainError, Correction, F_IMAGE_HZ, NO_C
                           impedance)
 from hootir.drawn import Measured
 from hootir.sizes import (GENERATOR, LAWS, SizesError, finger_um, output_ratio, output_units,
-                          read_first_cut, read_sizes)
+                          read_first_cut, read_sizes_text)
 from hootir.tables import TableError, load_toml
 
 ORIGIN = "hootir centre"
@@ -281,16 +281,12 @@ class Centring:
                             self.law(drawn.rs_l_um)["tt"].current_a, self.nominal_ratio(drawn),
                             self._generator(drawn))
 
-    def chain(self, drawn, folder=None):
+    def chain(self, drawn):
         """The chain around the drawn sizes, read back from their text."""
         key = replace(drawn, cf_units=0, rs_l_um=0.0)
         if key not in self._chains:
-            text = self.sizes_text(drawn)
-            path = Path(folder or "build/centring") / "model_sizes.toml"
-            path.parent.mkdir(parents=True, exist_ok=True)
-            path.write_text(text, encoding="utf-8")
             try:
-                sizes = read_sizes(path)
+                sizes = read_sizes_text(self.sizes_text(drawn), "the drawn sizes")
             except SizesError as error:
                 raise CentringError(f"the drawn sizes do not read back: {error}") from None
             self._chains[key] = self.search.chain.with_sizes(sizes)
@@ -850,14 +846,7 @@ def render(result, model):
                   f"supply_maximum_ma = {_number(result.supply_a[name] * 1e3)}"]
         for term, value in prediction.drift_hz.get(name, {}).items():
             lines.append(f"drift_{term}_mhz = {_number(value / 1e6)}")
-    for item in result.stability:
-        lines += ["", "[[stability]]", f'case = "{item.label}"', f'corner = "{item.corner}"',
-                  f"if_maximum_ma = {_number(item.if_maximum_a * 1e3)}"]
-        if item.if_osc_a is not None:
-            lines += [f"if_osc_ma = {_number(item.if_osc_a * 1e3)}",
-                      f"ring_mhz = {_number(item.ring_hz / 1e6)}",
-                      f"osc_setting = {_number(item.setting)}",
-                      f"margin = {_number(item.margin)}"]
+    lines += bias_search.stability_lines(result.stability, _number)
     for entry in result.rounds:
         lines += ["", "[[round]]", f"number = {entry.number}", f"settled = "
                   f"{'true' if entry.settled else 'false'}"] + _drawn_lines(entry.drawn)

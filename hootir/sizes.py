@@ -352,6 +352,16 @@ def read_sizes(path):
     return _read_cells(path, _document(path))
 
 
+def read_sizes_text(text, name):
+    """Check the text of a sizes file that is not written yet; name stands for its path in
+    messages."""
+    try:
+        document = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise SizesError(f"{name}: not valid TOML ({error})") from None
+    return _read_cells(name, document)
+
+
 FIRST_CUT = "first_cut"
 
 

@@ -94,14 +94,14 @@ KLAYOUT_PYTHON = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
 CN = read_sizes(ROOT / "design" / "sizes.toml")["cn"]
 
 
-def draw_notch(tmp_path, edit=None):
+def draw_notch(tmp_path, parts=BUILT, edits=()):
+    """Run layout/notch.tcl on copies of its parts, each edit (file, old, new) applied once."""
     for part in PARTS:
-        assert (BUILT / part).exists(), f"build/layout/{part} is missing: run make layout"
-        (tmp_path / part).write_bytes((BUILT / part).read_bytes())
-    if edit:
-        name, old, new = edit
+        assert (parts / part).exists(), f"{parts / part} is missing: run make layout"
+        (tmp_path / part).write_bytes((parts / part).read_bytes())
+    for name, old, new in edits:
         text = (tmp_path / name).read_text()
-        assert old in text
+        assert old in text, f"{name} has no {old!r}"
         (tmp_path / name).write_text(text.replace(old, new, 1))
     gds = tmp_path / "notch.gds"
     environment = dict(os.environ, NOTCH_SIZES=str(tmp_path / "sizes.tcl"), NOTCH_GDS=str(gds))
@@ -131,7 +131,7 @@ def test_notch_draws_from_its_parts(tmp_path):
      "units 0 is not a positive integer"),
 ])
 def test_bad_notch_parts_stop_without_gds(tmp_path, edit, message):
-    done, gds = draw_notch(tmp_path, edit)
+    done, gds = draw_notch(tmp_path, edits=[edit])
     assert done.returncode != 0
     assert message in done.stderr
     assert not gds.exists()
@@ -176,22 +176,6 @@ def chosen_parts(tmp_path_factory):
     return folder
 
 
-def draw_chosen_notch(tmp_path, parts, edits=()):
-    for part in PARTS:
-        (tmp_path / part).write_bytes((parts / part).read_bytes())
-    for name, old, new in edits:
-        text = (tmp_path / name).read_text()
-        assert old in text, f"{name} has no {old!r}"
-        (tmp_path / name).write_text(text.replace(old, new, 1))
-    gds = tmp_path / "notch.gds"
-    environment = dict(os.environ, NOTCH_SIZES=str(tmp_path / "sizes.tcl"), NOTCH_GDS=str(gds))
-    done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC),
-                           str(ROOT / "layout" / "notch.tcl")],
-                          cwd=tmp_path, env=environment, stdin=subprocess.DEVNULL,
-                          capture_output=True, text=True, timeout=300)
-    return done, gds
-
-
 def cap_uses(gds):
     """Uses of each cap_cmim cell in the top cell of a GDS, by KLayout."""
     script = ("import sys, pya\n"
@@ -210,7 +194,7 @@ def cap_uses(gds):
     (3, 23.4, "306.935 x 353.735 um")])
 def test_notch_draws_the_chosen_branch(tmp_path, chosen_parts, units, side, size):
     cn = f"set size(cn.w_um) {side}\nset size(cn.l_um) {side}\nset size(cn.units) {units}"
-    done, gds = draw_chosen_notch(tmp_path, chosen_parts, [("sizes.tcl", CN_LINES, cn)])
+    done, gds = draw_notch(tmp_path, chosen_parts, [("sizes.tcl", CN_LINES, cn)])
     assert done.returncode == 0, done.stderr
     assert f"notch: {size}, Cn {units} x {side} x {side} um" in done.stdout
     uses = cap_uses(gds)
@@ -221,7 +205,7 @@ def test_notch_draws_the_chosen_branch(tmp_path, chosen_parts, units, side, size
 
 
 def test_chosen_leads_hold_only_the_series_metal(tmp_path, chosen_parts):
-    done, gds = draw_chosen_notch(tmp_path, chosen_parts)
+    done, gds = draw_notch(tmp_path, chosen_parts)
     assert done.returncode == 0, done.stderr
     assert (tmp_path / "notch.leads.tcl").read_text().splitlines() == [
         "set lead(la) {-6.050 -1.000 -6.050 -2.000 10.000}",
@@ -238,7 +222,7 @@ def test_chosen_leads_hold_only_the_series_metal(tmp_path, chosen_parts):
      "too narrow for the M5 link"),
 ])
 def test_chosen_notch_clear_of_its_core_or_no_gds(tmp_path, chosen_parts, edit, message):
-    done, gds = draw_chosen_notch(tmp_path, chosen_parts, [edit])
+    done, gds = draw_notch(tmp_path, chosen_parts, [edit])
     assert done.returncode != 0
     assert message in done.stderr
     assert not gds.exists() and not (tmp_path / "notch.leads.tcl").exists()
