@@ -40,13 +40,13 @@ Findings
      - The kit's PCell, Magic's generator and the LVS deck read inductor2's d as the inner opening. A 5 nH spiral of 3 turns, 10 um wide at 2.1 um spacing, is 315 um outside and 247 um inside, and 315 um written as d draws about 6.7 nH and moves the notch to about 3.7 GHz.
      - high
      - design/sizes.toml stores the kit's d. One function converts between inner and outer diameter for the tool, the layout generator and the model.
-     - ``tests/test_model_lib.py::test_r4_lf_through_sizes_schematic_and_layout`` takes the 3 nH Lf from design/sizes.toml (d 167.5 um, from ``hootir spiral``), finds the same d on the XLf line of xschem/notch.spice, reads the d that the kit's LVS deck measured in the sign-off run (167.552 um), and runs the committed model at that d in ngspice: 3.0008 nH, within 2 % of 3 nH. ``tests/test_inductor.py::test_first_cut_diameters`` holds the conversion (247 um inside is 315.4 um outside), and ``tests/test_layout.py::test_bad_spiral_sizes_stop_without_gds`` stops a d that the PCell would silently raise.
+     - ``tests/test_model_lib.py::test_r4_lf_through_sizes_schematic_and_layout`` takes the 1.5 nH Lf from design/sizes.toml (2 turns, d 174.19 um, from ``hootir spiral``), finds the same d on the XLf line of xschem/notch.spice, reads the d that the kit's LVS deck measured in the sign-off run (174.216 um), and runs the committed model at that d in ngspice: 1.5001 nH, within 2 % of 1.5 nH. ``tests/test_inductor.py::test_first_cut_diameters`` holds the conversion (247 um inside is 315.4 um outside), and ``tests/test_layout.py::test_bad_spiral_sizes_stop_without_gds`` stops a d that the PCell would silently raise.
      - built
    * - R5
      - A 5 nH TopMetal2 spiral has about 265 fF of metal capacitance to substrate. If the spirals are cut out and their capacitance lives only in the model, the extracted netlist holds roughly a quarter of what Magic finds and pex fails. Magic in fact finds far less on the kit's cell: it takes the PCell's no-fill layers as blockages of the edge fields and counts the area alone (96 fF for the first-cut spiral, 236 fF on the metal alone).
      - medium
      - The project's extraction keeps each spiral's metal capacitance as wiring capacitors at its terminals, and the extracted inductor2 instances turn the model's own oxide capacitance off to avoid counting it twice. The extraction must hold at least half of the capacitance that Magic finds.
-     - The sign-off's pex item passes on notch with the project's netlist (256.9 fF against Magic's 198.3 fF in the sign-off run that doc/notch.md names). ``tests/test_extraction.py::test_r5_extraction_against_magic_from_the_signoff_run`` reads Magic's netlist from the sign-off run and holds the difference to what the field solve adds to the spiral's area term within 3 fF. ``tests/test_model_lib.py::test_end_capacitance_against_hand_value`` checks the model's end capacitors. The capacitance itself is R16's.
+     - The sign-off's pex item passes on notch with the project's netlist (396.4 fF against Magic's 346.1 fF in the sign-off run that doc/notch.md names). ``tests/test_extraction.py::test_r5_extraction_against_magic_from_the_signoff_run`` reads Magic's netlist from the sign-off run and holds the difference to what the field solve adds to the spiral's area term within 3 fF. ``tests/test_model_lib.py::test_end_capacitance_against_hand_value`` checks the model's end capacitors. The capacitance itself is R16's.
      - built
    * - R6
      - With k = 0.02 between Lg and Lo, S11 at 5.25 GHz moves from -13.5 dB to -8.8 dB. Two 180 um spirals 250 um apart have k near 0.9 %.

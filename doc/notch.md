@@ -41,7 +41,7 @@ Magic cannot extract inductor2. It reads the spiral as metal from x to the gate,
 
 No netlist holds the inductance of the lead from LA to Cn, because Magic extracts none and the lead file leaves it out. For the chosen branch the core reaches about 84 um past LA, so that lead is about 100 um of TopMetal1 5 um wide, with 79 pH of partial inductance to the middle of the first unit and 95 pH to the middle of the row by hootir.inductor. In series with 2.46 pF that makes Cn look 16 to 20 % larger at 4.25 GHz and 27 to 34 % larger at 5.25 GHz, which the sizing must count until the extraction holds it.
 
-The sign-off's pex item compares this netlist with the schematic (devices, nets and the spiral's w, s, d and nr_r) and requires at least half of the capacitance that Magic finds. The project's netlist holds 256.9 fF against Magic's 198.3 fF, because Magic counts the spiral's area alone (see [Spiral inductor model](inductor.md), section Capacitance to the substrate). tests/test_extraction.py holds the difference to what the field solve adds to that area within 3 fF (R5).
+The sign-off's pex item compares this netlist with the schematic (devices, nets and the spiral's w, s, d and nr_r) and requires at least half of the capacitance that Magic finds. The project's netlist holds 396.4 fF against Magic's 346.1 fF (`make signoff` and `pytest -s tests/test_extraction.py` on 372dc9c), because Magic counts the spiral's area alone (see [Spiral inductor model](inductor.md), section Capacitance to the substrate). tests/test_extraction.py holds the difference to what the field solve adds to that area within 3 fF (R5).
 
 ## Bench zin
 
