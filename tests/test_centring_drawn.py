@@ -20,7 +20,7 @@ REPEAT_LIMIT_HZ = 0.5e6  # the build's drawn null against the recorded one
 BENCH_LIMIT_HZ = 0.05e6  # the tool's deck against the sign-off's zin bench
 BENCH_LIMIT_OHM = 0.01
 STEP_LIMIT = 0.15  # relative, one Cf unit by the model against ngspice
-DRIFT_LIMIT = 0.10  # relative, the MIM drift against the hand estimate
+DRIFT_LIMIT = 0.10  # relative, the MIM drift against the count times the step
 
 
 @pytest.fixture(scope="module")
@@ -122,14 +122,15 @@ def test_one_cf_unit_moves_the_null_as_the_tool_says(tmp_path, record, views, me
 
 
 @pytest.mark.parametrize("corner", ["slow_hot", "fast_cold"])
-def test_the_mim_drift_follows_the_bank_by_hand(record, corner):
+def test_the_mim_drift_follows_the_count_and_the_step(record, corner):
     # A bank of N units whose one unit moves the null by a step moves it by N times the
     # step for every unit's worth of change, so a MIM corner of a relative change d moves it
     # by about N step d. The area term holds the corner; the perimeter term does not.
     side = record["drawn"]["cf_unit_um"]
     tt, other = CORNERS["tt"], CORNERS[corner]
     change = notch.mim_capacitance(side, side, other) / notch.mim_capacitance(side, side, tt) - 1
-    hand = record["drawn"]["cf_units"] * record["corner"]["tt"]["step_mhz"] * change
+    estimate = record["drawn"]["cf_units"] * record["corner"]["tt"]["step_mhz"] * change
     tool = record["corner"][corner]["drift_mim_mhz"]
-    print(f"{corner}: MIM drift {tool:+.1f} MHz by the tool, {hand:+.1f} MHz by hand")
-    assert tool == pytest.approx(hand, rel=DRIFT_LIMIT)
+    print(f"{corner}: MIM drift {tool:+.1f} MHz by the tool, {estimate:+.1f} MHz from the "
+          "count and the step")
+    assert tool == pytest.approx(estimate, rel=DRIFT_LIMIT)

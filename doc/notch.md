@@ -146,8 +146,8 @@ tests/test_centring_drawn.py runs the tool's deck on the extracted notch that th
 | The tool's deck against the zin bench, every corner | tool's deck | `signoff sim signoff/irlna.toml zin` on the same extraction | 0.05 MHz, 0.01 ohm |
 | One Cf unit, tt | -14.58 MHz | -13.09 MHz, ngspice with one unit added to the extraction | 15 % |
 | One Cf unit, fast_cold | -15.80 MHz | -14.01 MHz | 15 % |
-| MIM drift, slow_hot | -40.2 MHz | -41.3 MHz by hand, the count times the tt step times the MIM corner's change | 10 % |
-| MIM drift, fast_cold | +44.9 MHz | +41.3 MHz by hand | 10 % |
+| MIM drift, slow_hot | -40.2 MHz | -41.3 MHz, the count times the tt step times the MIM corner's change | 10 % |
+| MIM drift, fast_cold | +44.9 MHz | +41.3 MHz, the same product | 10 % |
 
 The tool's step is 11 to 13 % larger than the one that ngspice finds, so the step rule errs on the safe side. tests/test_centring.py runs the loop on a fake drawn notch, which is the model with known terms. It checks that the fit recovers the terms, that the loop settles in two rounds and that the second round's prediction meets the fake's null. It also checks the worst corner with unequal errors in both orders and of opposite sign, the window at 4314.9 and 4315.1 MHz and at 4185.1 and 4184.9 MHz, a drawn If 4.9 and 5.1 % off the law, a loop that does not settle in its count, a round without a corner and a garbled drawn null. The command ends in an error with nothing written when a round's build fails. tests/test_drawn.py holds the deck's readers against missing, garbled and short output. The build runs `hootir check-centring`, which replays the rounds on the recorded drawn nulls and fails on a changed input, a round that now draws other sizes, a moved figure or sizes that are not the last round's.
 
