@@ -492,8 +492,9 @@ class Centring:
         found = {}
         for corner in self.corners:
             current = state.if_a[corner.name]
-            high, low = (self.cell_null(chain, self.branch(drawn, count * (1 + sign * SENSITIVITY_STEP)),
-                                        corner, current).f_hz for sign in (1, -1))
+            high, low = (
+                self.cell_null(chain, self.branch(drawn, count * (1 + sign * SENSITIVITY_STEP)),
+                               corner, current).f_hz for sign in (1, -1))
             found[corner.name] = (high - low) / (2 * SENSITIVITY_STEP)
         return found
 

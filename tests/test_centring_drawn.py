@@ -13,7 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 RECORD = ROOT / "design" / "centring.toml"
 VALUES = ROOT / "build" / "signoff" / "irlna.sim.zin" / "spec" / "values.csv"
 SIM_TIMEOUT_S = 600  # a hang guard only
-CORNERS = {corner.name: corner for corner in notch.read_corners(ROOT / "signoff" / "irlna.limits.toml")}
+LIMITS = ROOT / "signoff" / "irlna.limits.toml"
+CORNERS = {corner.name: corner for corner in notch.read_corners(LIMITS)}
 
 PREDICTION_LIMIT_HZ = 15e6  # the tool's corrected null against ngspice on the extraction
 REPEAT_LIMIT_HZ = 0.5e6  # the build's drawn null against the recorded one
