@@ -244,6 +244,16 @@ def _plot(arguments):
         print(path)
 
 
+def _centring_inputs(command):
+    command.add_argument("--design", default="design/irlna.toml")
+    command.add_argument("--choice", default="design/notch_bias.toml")
+    command.add_argument("--tables", default="build/tables", help="folder of the tables")
+    command.add_argument("--limits", default="signoff/irlna.limits.toml")
+    command.add_argument("--config", default="signoff/irlna.toml",
+                         help="sign-off configuration with the null's row")
+    command.add_argument("--capacitance", default=CAPACITANCE, help="committed field solves")
+
+
 def _parser():
     parser = argparse.ArgumentParser(prog="hootir", description="Sizing tool of the image-reject LNA.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -368,13 +378,7 @@ def _parser():
 
     command = commands.add_parser("centre", help="draw the choice, centre its null on the "
                                   "extracted notch, and write the sizes")
-    command.add_argument("--design", default="design/irlna.toml")
-    command.add_argument("--choice", default="design/notch_bias.toml")
-    command.add_argument("--tables", default="build/tables", help="folder of the tables")
-    command.add_argument("--limits", default="signoff/irlna.limits.toml")
-    command.add_argument("--config", default="signoff/irlna.toml",
-                         help="sign-off configuration with the null's row")
-    command.add_argument("--capacitance", default=CAPACITANCE, help="committed field solves")
+    _centring_inputs(command)
     command.add_argument("--work", default="build/centring", help="folder of the rounds")
     command.add_argument("--jobs", type=int, default=1, help="ngspice runs side by side")
     command.add_argument("--out", default="design/centring.toml")
@@ -385,12 +389,7 @@ def _parser():
                                   "and the sizes still follow from their inputs")
     command.add_argument("--record", default="design/centring.toml")
     command.add_argument("--sizes", default="design/sizes.toml")
-    command.add_argument("--design", default="design/irlna.toml")
-    command.add_argument("--choice", default="design/notch_bias.toml")
-    command.add_argument("--tables", default="build/tables", help="folder of the tables")
-    command.add_argument("--limits", default="signoff/irlna.limits.toml")
-    command.add_argument("--config", default="signoff/irlna.toml")
-    command.add_argument("--capacitance", default=CAPACITANCE, help="committed field solves")
+    _centring_inputs(command)
     command.set_defaults(run=_check_centring)
 
     command = commands.add_parser("plot", help="draw gm/ID and fT against current density")

@@ -161,7 +161,7 @@ if {[catch {
     # M5 LINK
     # From the plate of Cn to the core's plane strip, which is on vss. A link at
     # a height that the plate and the strip share runs straight across; otherwise
-    # a leg under the plate's right edge takes it to the strip.
+    # a leg down from the plate's right edge takes it to the strip below.
     lassign $core(plane) strip_x1 strip_y1 strip_x2 strip_y2
     lassign [turned $strip_x2 $strip_y2] strip_left strip_bottom
     lassign [turned $strip_x1 $strip_y1] strip_right strip_top
@@ -179,10 +179,7 @@ if {[catch {
         set link_y [expr {($shared_low + $shared_high - $link_width) / 2.0}]
         set link_boxes [list [list $link_x1 $link_y $link_x2 [expr {$link_y + $link_width}]]]
     } elseif {$low > $plate_y2 - $link_margin} {
-        set link_y $low
-        set link_boxes [list \
-            [list $link_x1 [expr {$plate_y2 - $link_margin}] $cn_right [expr {$link_y + $link_width}]] \
-            [list $link_x1 $link_y $link_x2 [expr {$link_y + $link_width}]]]
+        fail "the core's plane strip ([shown $strip]) lies above Cn, where this floorplan never puts it"
     } else {
         set link_y [expr {$high - $link_width}]
         set link_boxes [list \
