@@ -31,7 +31,7 @@ $(VENV): pyproject.toml
 	.venv/bin/pip install -q --no-deps -e .
 	touch $@
 
-.PHONY: all schematics layout extraction models drawn-notch spiral-cap bias-search centre benches tables \
+.PHONY: all schematics layout extraction models drawn-notch spiral-cap bias-search centre mismatch benches tables \
 	test-table plots signoff test clean
 
 all: schematics layout extraction models benches
@@ -218,6 +218,15 @@ centre: $(CAPACITANCE_CHECKED) tables | $(VENV)
 	$(PYTHON) -m hootir centre --design $(DESIGN) --choice $(CHOICE) --config $(CONFIG) \
 		--tables $(TABLE_DIR) --capacitance $(CAPACITANCE) --jobs $(JOBS) --work build/centring \
 		--out $(CENTRING) --sizes-out $(SIZES)
+
+# SPREAD
+# The tool's sigma of the null over the kit's local mismatch, term by term, on the notch as
+# the zin bench simulates it, and again on the schematic's instances, where Mn is one
+# device of many fingers.
+mismatch: $(CENTRING_CHECKED) build/extraction/notch.spice build/xschem/notch.spice \
+		build/xschem/notch_bias.spice | $(VENV)
+	$(PYTHON) -m hootir mismatch --out build/mismatch/extracted.txt
+	$(PYTHON) -m hootir mismatch --notch build/xschem/notch.spice --out build/mismatch/schematic.txt
 
 # SIGN-OFF
 signoff: all

@@ -75,9 +75,9 @@ Findings
    * - R10
      - The kit applies per-instance offsets of W and L that do not shrink with area. Over 12 seeds the notch sigma is 4.2 MHz with Mn as one ng 8 instance, 0.9 MHz as eight instances and 0.26 MHz from the MIM alone, and a Pelgrom model of MIM area and Vth misses by 5 to 15 times.
      - medium
-     - The tool follows the kit's statistical model term by term, applied over the instance count of the extracted netlist. The notch bench takes f_notch from an interpolated minimum of a fine sweep.
-     - Not built. The mismatch step brings the test of 40 seeds of the bare branch in both instance forms, with the tool's sigma within a factor of 1.5 of each. The notch bench brings the check that a 0.5 % change of Cf moves the printed f_notch as a direct .ac run shows (rows ``hootir:tool:mismatch`` and ``hootir:bench:notch``).
-     - not built
+     - The tool follows the kit's statistical model term by term, applied over the instance count of the netlists that the bench simulates (``hootir mismatch``). The notch bench takes f_notch from an interpolated minimum of a fine sweep.
+     - ``tests/test_mismatch.py::test_the_predicted_sigma_meets_the_monte_carlo_sigma`` holds the tool's sigma of the extracted notch (182 single-finger instances of Mn) against the zin bench's 40 samples at tt (2.100 against 2.180 MHz), and ``test_the_spread_follows_the_instance_form`` does the same on the schematic's instances, where Mn is one device of 182 fingers (6.535 against 6.52 MHz). Both hold the 90 % interval of a 40-sample sigma, tighter than the factor of 1.5. ``test_the_cf_term_by_hand`` checks the MIM term, and ``test_the_null_moves_with_if_as_ngspice_shows`` the path through If. The check that a 0.5 % change of Cf moves the printed f_notch of the LNA's notch bench as a direct .ac run shows waits for that bench (row ``hootir:bench:notch``).
+     - part built
    * - R11
      - Without a cascode, Re(Zin) falls to -13.4 ohm near 1.9 GHz at tt (-24.6 ohm at fast_cold) for every If, including zero and with the notch removed, and mu_min is near -1 at every corner. Cgd of M1 (116 fF) and a node X that is inductive below the band give the Miller term its negative sign.
      - high
@@ -142,8 +142,8 @@ Findings
      - ``signoff validate`` stops with "the [[spec]] row 'notch_spread' needs a name of its own" when the project adds a row of that name, so the whole sign-off run ends in an error.
      - medium
      - The notch cell's spread is the project's row notch_null_spread on zin.f_zero_mhz, and the specification's row notch_spread stays pending until the LNA's notch bench exists.
-     - Not built. The spread step adds the row (rows ``hootir:tool:mismatch`` and ``hootir:study:spread``).
-     - not built
+     - ``signoff/irlna.toml`` holds the project's row notch_null_spread on zin.f_zero_mhz (40 samples, sigma, stretch, cell notch), and ``signoff run`` validates the configuration and prints 2.180 MHz for it. The specification's row notch_spread waits for the LNA's notch bench (row ``hootir:bench:notch``).
+     - built
    * - R22
      - Three solves of Lf in pytest, one of them with every mesh count doubled, would take a quarter of an hour or more, and a hand check of the turns against a solve that holds the leads compares unlike things.
      - medium

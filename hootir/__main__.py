@@ -3,8 +3,8 @@ import sys
 from pathlib import Path
 
 from hootir import (bias_search, capacitance, centring, drawn, extraction, form, generator,
-                    inductor, model_lib, network, nodex, notch, render, spiral_capacitance, stack,
-                    tables)
+                    inductor, mismatch, model_lib, network, nodex, notch, render,
+                    spiral_capacitance, stack, tables)
 from hootir.sizes import SizesError, layout_params, read_sizes
 
 
@@ -236,6 +236,21 @@ def _check_centring(arguments):
                     "follows from its inputs and the recorded drawn nulls, and so do the sizes")
 
 
+def _mismatch(arguments):
+    # The kit's files and the netlists are read first, so that a fault in them stops the
+    # command before the model is built
+    coefficients = mismatch.read_coefficients(arguments.models)
+    bench = mismatch.read_bench(arguments.notch, arguments.bias)
+    model = _centring(arguments)
+    spread = mismatch.Spread(model, arguments.record, bench, coefficients)
+    spreads = spread.all_corners()
+    lines = mismatch.report(spreads, model.window_hz, spread.coefficients, spread.setting)
+    text = "\n".join(lines) + "\n"
+    print(text, end="")
+    if arguments.out:
+        _write_whole(Path(arguments.out), text)
+
+
 def _plot(arguments):
     from hootir import plot
 
@@ -385,6 +400,18 @@ def _parser():
     command.add_argument("--sizes-out", default="design/sizes.toml")
     command.set_defaults(run=_centre, sizes="design/sizes.toml")
 
+    command = commands.add_parser("mismatch", help="predict the spread of the centred null "
+                                  "from the kit's local mismatch, term by term")
+    command.add_argument("--record", default="design/centring.toml")
+    command.add_argument("--notch", nargs="+", default=["build/extraction/notch.spice"],
+                         help="netlists of the notch as the zin bench simulates it")
+    command.add_argument("--bias", nargs="+", default=["build/xschem/notch_bias.spice"],
+                         help="netlists of the generator as the zin bench simulates it")
+    command.add_argument("--models", help="the kit's ngspice models (default: under PDK_ROOT)")
+    command.add_argument("--out", help="file of the report")
+    _centring_inputs(command)
+    command.set_defaults(run=_mismatch)
+
     command = commands.add_parser("check-centring", help="check that the committed centring "
                                   "and the sizes still follow from their inputs")
     command.add_argument("--record", default="design/centring.toml")
@@ -414,7 +441,7 @@ def main(argv=None):
             notch.NotchError, capacitance.CapacitanceError, stack.StackError,
             spiral_capacitance.SpiralCapacitanceError, bias_search.SearchError, nodex.ChainError,
             network.NetworkError, generator.GeneratorError, centring.CentringError,
-            drawn.DrawnError, OSError) as error:
+            drawn.DrawnError, mismatch.MismatchError, OSError) as error:
         print(f"hootir: {_one_line(error)}", file=sys.stderr)
         return 1
 

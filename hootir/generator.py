@@ -9,6 +9,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from hootir import inductor, notch, stack
+from hootir.notch import NO_OFFSET, offset_point
 from hootir.tables import TableError
 
 KIT = Path("ihp-sg13g2")
@@ -33,6 +34,7 @@ MIRROR_SPAN = (0.2, 5.0)  # of that current, times the current of Mb
 MIRROR_LEAST_V = 0.05  # of drain voltage on Mc, the lowest Vds of the tables above 0
 PTAT_GM_ID_MIN = 20.0  # 1/V, of Ma at tt
 KEPT = ("vgs", "vds", "vsb", "gm_id", "id_w")  # of Ma and Mb at the solution
+CELL_DEVICES = ("ma", "mb", "mc", "md")
 
 
 class GeneratorError(Exception):
@@ -174,9 +176,18 @@ class Resistors:
                                  f"(has {', '.join(self.sections)})")
         return self.sections[name]
 
-    def resistance(self, kind, w_um, l_um, corner):
-        """R of one straight resistor (b = 0) at a corner, ohm."""
+    def resistance(self, kind, w_um, l_um, corner, local=None):
+        """R of one straight resistor (b = 0) at a corner, ohm.
+
+        local moves the sheet resistance (relative, key rsh) and the effective width and
+        length (um, keys w_um and l_um) as the r3_cmc model's local mismatch does."""
+        local = dict(local or {})
+        unknown = sorted(set(local) - {"rsh", "w_um", "l_um"})
+        if unknown:
+            raise GeneratorError(f"no local mismatch {', '.join(unknown)} of a resistor")
         if kind == STRIP:
+            if local:
+                raise GeneratorError("the TopMetal2 strip has no local mismatch in the kit")
             return self.strip(w_um, l_um, corner.temp)
         if kind not in self.devices:
             raise GeneratorError(f"the kit has no resistor {kind!r} (it has "
@@ -201,12 +212,14 @@ class Resistors:
         # factor of r0 cancels there, and at a few tenths of a volt it moves R by under 1e-6.
         w, l = p("w") * 1e6, p("l") * 1e6
         contacts = [c for c in (p("c1"), p("c2")) if c > 0]
-        weff = w + p("xw") + p("nwxw") / w + p("fdxwinf") * (1 - math.exp(-w / p("fdrw")))
-        leff = l + 0.5 * len(contacts) * (p("xl") + p("xlw") / w)
+        weff = (w + p("xw") + p("nwxw") / w + p("fdxwinf") * (1 - math.exp(-w / p("fdrw")))
+                + local.get("w_um", 0.0))
+        leff = l + 0.5 * len(contacts) * (p("xl") + p("xlw") / w) + local.get("l_um", 0.0)
         dt = corner.temp + p("trise") - p("tnom")
         tc1, tc2 = (p(f"tc{n}") + p(f"tc{n}w") / weff + 0.5 * len(contacts)
                     * (p(f"tc{n}l") + p(f"tc{n}wl") / weff) / leff for n in (1, 2))
-        body = p("rsh") * leff / weff * (1 + dt * (tc1 + dt * tc2))
+        body = (p("rsh") * (1 + local.get("rsh", 0.0)) * leff / weff
+                * (1 + dt * (tc1 + dt * tc2)))
         ends = (p("rc") + p("rcw") / w) * sum(1 / c for c in contacts) if p("rc") > 0 else 0.0
         ends *= 1 + dt * (p("tc1rc") + dt * p("tc2rc"))
         return (body + ends) / p("m")
@@ -293,11 +306,11 @@ class Point:
     steps: int = 0
 
 
-def _diode(table, model, l_um, w_um, current_a, what):
+def _diode(table, model, l_um, w_um, current_a, what, offset=NO_OFFSET):
     """A diode-connected device at a current, with Vds equal to Vgs."""
     vgs = DIODE_START_V
     for _ in range(DIODE_STEPS):
-        point = table.point(model, l_um, vgs, 0.0, id_w=current_a / w_um, w_um=w_um)
+        point = _at_current(table, model, l_um, vgs, 0.0, current_a, w_um, offset)
         if abs(point["vgs"] - vgs) <= DIODE_TOLERANCE_V:
             return point
         vgs = point["vgs"]
@@ -305,22 +318,43 @@ def _diode(table, model, l_um, w_um, current_a, what):
                          f"within {DIODE_STEPS} steps")
 
 
-def balance(table, sizes, r_ohm, current_a, vdd):
+def _at_current(table, model, l_um, vds, vsb, current_a, w_um, offset):
+    """A device at a current, with an offset of its local mismatch."""
+    point = table.point(model, l_um, vds, vsb, id_w=current_a / (1 + offset.beta) / w_um,
+                        w_um=w_um)
+    return offset_point(point, offset)
+
+
+def at_gate(table, model, l_um, vds, vsb, vgs, w_um, offset=NO_OFFSET):
+    """A device at a gate voltage, with an offset of its local mismatch."""
+    return offset_point(table.point(model, l_um, vds, vsb, vgs=vgs - offset.dvth_v, w_um=w_um),
+                        offset)
+
+
+def balance(table, sizes, r_ohm, current_a, vdd, offsets=None):
     """Vgs(Ma) - Vgs(Mb) - I R at the current I of Mb, V; the cell's current is its root.
 
     The PMOS mirror is the drawn one: Md is the diode over Mb, so the drain of Mb sits at
     vdd less Vsg of Md, and Mc copies the current of Md into Ma at the drain voltage of Ma.
+    offsets gives the local mismatch of ma, mb, mc and md by name.
     """
-    md = _diode(table, PMOS, sizes.p_l_um, sizes.p_w_um, current_a, "Md")
+    offsets = offsets or {}
+    unknown = sorted(set(offsets) - set(CELL_DEVICES))
+    if unknown:
+        raise GeneratorError(f"the cell has no device {', '.join(unknown)} (it has "
+                             f"{', '.join(CELL_DEVICES)})")
+    md = _diode(table, PMOS, sizes.p_l_um, sizes.p_w_um, current_a, "Md",
+                offsets.get("md", NO_OFFSET))
 
     def excess(current):
         # What Mc gives at the drain voltage that Ma sets for a current, less that current.
         # With Ma's gate near vdd, Mc has no drain voltage left and gives nothing.
-        ma = _diode(table, NMOS, sizes.l_um, sizes.wa_um, current, "Ma")
+        ma = _diode(table, NMOS, sizes.l_um, sizes.wa_um, current, "Ma",
+                    offsets.get("ma", NO_OFFSET))
         if vdd - ma["vgs"] < MIRROR_LEAST_V:
             return -current
-        return table.point(PMOS, sizes.p_l_um, vdd - ma["vgs"], 0.0, vgs=md["vgs"],
-                           w_um=sizes.p_w_um)["id"] - current
+        return at_gate(table, PMOS, sizes.p_l_um, vdd - ma["vgs"], 0.0, md["vgs"],
+                       sizes.p_w_um, offsets.get("mc", NO_OFFSET))["id"] - current
 
     low, high = current_a * MIRROR_SPAN[0], current_a * MIRROR_SPAN[1]
     if not excess(low) > 0 > excess(high):
@@ -332,21 +366,24 @@ def balance(table, sizes, r_ohm, current_a, vdd):
     if not result.converged:
         raise GeneratorError(f"{table.path}: the current that Mc copies of {current_a:.4g} A "
                              f"is not settled within {MIRROR_STEPS} steps")
-    ma = _diode(table, NMOS, sizes.l_um, sizes.wa_um, current_a_side, "Ma")
+    ma = _diode(table, NMOS, sizes.l_um, sizes.wa_um, current_a_side, "Ma",
+                offsets.get("ma", NO_OFFSET))
     drop = current_a * r_ohm
     drain = vdd - md["vgs"] - drop
     if drain <= 0:
         raise TableError(f"Mb has no drain voltage left at {current_a:.4g} A")
     wb = sizes.k * sizes.wa_um
-    mb = table.point(NMOS, sizes.l_um, drain, drop, id_w=current_a / wb, w_um=wb)
+    mb = _at_current(table, NMOS, sizes.l_um, drain, drop, current_a, wb,
+                     offsets.get("mb", NO_OFFSET))
     return ma["vgs"] - mb["vgs"] - drop, ma, mb
 
 
-def solve_cell(table, sizes, r_ohm, vdd):
+def solve_cell(table, sizes, r_ohm, vdd, offsets=None):
+    """The cell's current, with the local mismatch of its devices where offsets gives it."""
     scanned = []
     for current in SCAN_A:
         try:
-            value = balance(table, sizes, r_ohm, current, vdd)[0]
+            value = balance(table, sizes, r_ohm, current, vdd, offsets)[0]
         except TableError:
             # Currents outside the tables bound the scan at either end
             if scanned:
@@ -355,10 +392,10 @@ def solve_cell(table, sizes, r_ohm, vdd):
         if scanned and scanned[-1][1] > 0 >= value:
             low = scanned[-1][0]
             try:
-                root, result = brentq(lambda i: balance(table, sizes, r_ohm, i, vdd)[0], low, current,
-                                      xtol=ROOT_TOLERANCE_A, maxiter=ROOT_STEPS, full_output=True,
-                                      disp=False)
-                _, ma, mb = balance(table, sizes, r_ohm, root, vdd)
+                root, result = brentq(lambda i: balance(table, sizes, r_ohm, i, vdd, offsets)[0],
+                                      low, current, xtol=ROOT_TOLERANCE_A, maxiter=ROOT_STEPS,
+                                      full_output=True, disp=False)
+                _, ma, mb = balance(table, sizes, r_ohm, root, vdd, offsets)
             except TableError as error:
                 raise GeneratorError(str(error)) from None
             if not result.converged:

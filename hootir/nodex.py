@@ -163,11 +163,21 @@ class Chain:
         self._points = {}
         self._spirals = {}
         self.corrections = {}  # corner name: Correction of the drawn notch
+        self.mn_offset = notch.NO_OFFSET  # local mismatch of Mn
+        self.wiring = ()  # (name, node, node, F) of an extracted notch's wiring capacitance
 
     def with_sizes(self, sizes):
         """The same chain around a notch of other sizes, with no corrections."""
         return Chain(self.tables, self.design, sizes, self.corners.values(), self.capacitances,
                      self.resistor_ratio)
+
+    def with_mn_offset(self, offset):
+        """The same chain and corrections with Mn carrying a local mismatch."""
+        other = self.with_sizes(self.sizes)
+        other.corrections = dict(self.corrections)
+        other.wiring = self.wiring
+        other.mn_offset = offset
+        return other
 
     # operating points
 
@@ -191,6 +201,8 @@ class Chain:
         if key not in self._points:
             if self._base is None:
                 self._base = notch.OperatingPoints(self.tables, self.sizes, self.corners.values())
+                if self.mn_offset != notch.NO_OFFSET:
+                    self._base = self._base.shifted(self.mn_offset)
             self._points[key] = self._base.scaled(key)
         return self._points[key]
 
@@ -305,6 +317,7 @@ class Chain:
         found.append(_mos("mr", bias["mr"], sizes["mr"]["model"], sizes["mr"]["l_um"],
                           ("mirror", "mirror", "gnd", "gnd")))
         found.append(("iref", "iref", ("vdd", "mirror"), (bias["iref_a"],)))
+        found += [("c", name, (a, b), (c_f,)) for name, a, b, c_f in self.wiring]
         return found
 
     def network(self, branch, corner, if_a, case, cn_f=None, f_ring_hz=None, noise=False):

@@ -142,6 +142,33 @@ def paper_zin(f_hz, l_h, ceq_f, cu_f):
 
 # DEVICES
 
+@dataclass(frozen=True)
+class Offset:
+    """A device's local mismatch as the model applies it: a threshold shift, and relative
+    changes of its current factor and of its capacitances. A device with an offset carries
+    (1 + beta) times the table's current at Vgs - dvth_v, with its conductances and noise,
+    and (1 + cap) times the table's capacitances there."""
+    dvth_v: float = 0.0
+    beta: float = 0.0
+    cap: float = 0.0
+
+
+NO_OFFSET = Offset()
+
+
+def offset_point(point, offset):
+    """A table point of a device with an offset, the point read at the shifted Vgs."""
+    if offset == NO_OFFSET:
+        return point
+    moved = dict(point)
+    for name in ("id", "gm", "gmb", "gds", "sid"):
+        moved[name] = point[name] * (1 + offset.beta)
+    for name in CAPACITANCES:
+        moved[name] = point[name] * (1 + offset.cap)
+    moved["vgs"] = point["vgs"] + offset.dvth_v
+    return moved
+
+
 class OperatingPoints:
     """Operating points of the notch devices at the corners, from the tables."""
 
@@ -150,6 +177,7 @@ class OperatingPoints:
         self.sizes = sizes
         self.corners = {corner.name: corner for corner in corners}
         self.factor = 1.0  # width of Mn over the sizes' width
+        self.offset = NO_OFFSET  # of Mn
         self._mn = {}
         self._bias = {}
         for corner in corners:
@@ -167,11 +195,20 @@ class OperatingPoints:
         other._bias = {}
         return other
 
+    def shifted(self, offset):
+        """The same points with Mn carrying a local mismatch."""
+        other = copy.copy(self)
+        other.offset = offset
+        other._mn = {}
+        other._bias = {}
+        return other
+
     def mn_path(self, name):
         """Operating points of Mn of the sizes' width against its source voltage, gate and
         drain at vdd."""
         if name not in self._mn:
-            self._mn[name] = _MnPath(self.tables.corner(name), self.sizes["mn"], self.corners[name].vdd)
+            self._mn[name] = _MnPath(self.tables.corner(name), self.sizes["mn"],
+                                     self.corners[name].vdd, self.offset)
         return self._mn[name]
 
     def span_a(self, name):
@@ -210,11 +247,14 @@ def _scale(point, factor):
 
 
 class _MnPath:
-    def __init__(self, table, mn, vdd):
-        top = min(float(table.axes["vsb"][-1]), vdd - float(table.axes["vgs"][0]))
-        count = int(math.floor(top / BIAS_STEP_V + 1e-9)) + 1
-        self.vs = np.linspace(0.0, (count - 1) * BIAS_STEP_V, count)
-        points = [table.point(mn["model"], mn["l_um"], vdd - vs, vs, vgs=vdd - vs, w_um=mn["w_um"])
+    def __init__(self, table, mn, vdd, offset=NO_OFFSET):
+        # The gate and drain sit at vdd; the table is read at Vgs less the offset's threshold
+        top = min(float(table.axes["vsb"][-1]), vdd - offset.dvth_v - float(table.axes["vgs"][0]))
+        start = max(0.0, vdd - offset.dvth_v - float(table.axes["vgs"][-1]))
+        count = int(math.floor((top - start) / BIAS_STEP_V + 1e-9)) + 1
+        self.vs = np.linspace(start, start + (count - 1) * BIAS_STEP_V, count)
+        points = [offset_point(table.point(mn["model"], mn["l_um"], vdd - vs, vs,
+                                           vgs=vdd - vs - offset.dvth_v, w_um=mn["w_um"]), offset)
                   for vs in self.vs]
         values = {name: np.array([point[name] for point in points])
                   for name, value in points[0].items() if isinstance(value, float)}

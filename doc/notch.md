@@ -151,6 +151,75 @@ tests/test_centring_drawn.py runs the tool's deck on the extracted notch that th
 
 The tool's step is 11 to 13 % larger than the one that ngspice finds, so the step rule errs on the safe side. tests/test_centring.py runs the loop on a fake drawn notch, which is the model with known terms. It checks that the fit recovers the terms, that the loop settles in two rounds and that the second round's prediction meets the fake's null. It also checks the worst corner with unequal errors in both orders and of opposite sign, the window at 4314.9 and 4315.1 MHz and at 4185.1 and 4184.9 MHz, a drawn If 4.9 and 5.1 % off the law, a loop that does not settle in its count, a round without a corner and a garbled drawn null. The command ends in an error with nothing written when a round's build fails. tests/test_drawn.py holds the deck's readers against missing, garbled and short output. The build runs `hootir check-centring`, which replays the rounds on the recorded drawn nulls and fails on a changed input, a round that now draws other sizes, a moved figure or sizes that are not the last round's.
 
+## Spread of the null
+
+Local mismatch moves the null of each part away from the centred one. `hootir mismatch` (`make mismatch`) predicts its sigma term by term and the zin bench measures it over 40 fixed-seed samples at tt, in the row notch_null_spread.
+
+### How the tool predicts it
+
+Each term is one kind of local variation of one device of the netlists that the zin bench simulates, the extracted notch and the schematic of notch_bias. The kit's mismatch model files give every coefficient, and the tool reads them there and checks that the kit still applies each in the form that it models.
+
+| Device | Local variation in the kit | Sigma of one instance |
+|---|---|---|
+| sg13_lv_nmos, sg13_lv_pmos | threshold (delvto), mobility (factuo) | coefficient over the root of m W L |
+| sg13_lv_nmos, sg13_lv_pmos | W and L of each instance | a fixed offset, whatever the instance's size |
+| cap_cmim | capacitance (cap_carea_mm) | coefficient over the root of W L |
+| rppd | sheet resistance, W and L (r3_cmc) | coefficient over the root of the area, W over the root of L, L over the root of W |
+
+The kit draws every instance apart, so the count of instances matters. The extraction holds Mn as 182 single-finger devices, Mr as 2 and Mt as 16, with 29 Cf units and 2 Cn units. The generator's schematic holds each device as one instance of many fingers. A role of N like instances contributes its sensitivity times the sigma of one instance over the root of N.
+
+The sensitivities come from the branch model of the centring by central differences. The steps are 1 % of a capacitance, current factor, If or resistor dimension and 1 mV of threshold. Cf, Cn and the four variations of Mn move the null directly. A change of L lowers the current factor and raises the capacitances of Mn by the same share, and the threshold's roll-off with L is left out. Every other device moves the null through If. The mirror Mr and Mt, the generator's cell (Ma, Mb, Mc, Md and rs) and the legs that conduct at the nominal setting are solved from the tables with the offset of one device at a time. The setting switches, the start-up devices, the spiral and the dummies are not modelled.
+
+The model carries the wiring capacitance of the extracted notch between its nodes, and the correction fitted to the drawn null holds only what the wiring leaves (8 to 14 fF at the gate). Without the wiring the centring's correction puts about 150 fF at the gate, and the model's slopes against If and Cf were 13 % low and 12 % high against ngspice. With it they are within 10 % and 1 %.
+
+### Terms at tt
+
+The largest terms, from `make mismatch` on the sources of this change:
+
+| Term | Instances | Sigma of one | Path | Sigma of the null | Share |
+|---|---|---|---|---|---|
+| Mr threshold | 2 | 2.758 mV | If | 1.701 MHz | 65.5 % |
+| Mt threshold | 16 | 2.758 mV | If | 0.629 MHz | 9.0 % |
+| Md threshold | 1 | 0.449 mV | If | 0.511 MHz | 5.9 % |
+| Ma threshold | 1 | 0.436 mV | If | 0.488 MHz | 5.4 % |
+| Mn length | 182 | 0.400 % | direct | 0.482 MHz | 5.3 % |
+| Mr length | 2 | 0.400 % | If | 0.280 MHz | 1.8 % |
+| Mr mobility | 2 | 0.354 % | If | 0.247 MHz | 1.4 % |
+| Cf bank | 29 | 0.251 % | direct | 0.181 MHz | 0.7 % |
+| the other 33 terms | | | | 0.471 MHz | 5.0 % |
+| All together | | | | 2.100 MHz | |
+
+The reference device Mr of the core's mirror sets most of the spread. Its 8 um at L 0.5 um carry about 0.12 mA, so its threshold moves If by about 1.6 % (sigma), and the null moves about 109 MHz for each unit of ln If. The MIM of the Cf bank adds little, since Cf holds only about a fifth of the series capacitance at the null.
+
+### Corners and the window
+
+| Corner | Drawn null | Sigma | Parts inside 4185 to 4315 MHz | Margin to the nearer edge less three sigma |
+|---|---|---|---|---|
+| tt | 4255.4 MHz | 2.100 MHz | all but under 1e-9 | +53.3 MHz |
+| slow_hot | 4224.2 MHz | 1.983 MHz | all but under 1e-9 | +33.3 MHz |
+| fast_cold | 4259.5 MHz | 2.040 MHz | all but under 1e-9 | +49.4 MHz |
+
+The kit applies the same local coefficients at every corner, and only the sensitivities change. Three sigma is about 6 MHz, well under the 21 MHz that 0.5 % of the image asks of the search's margin (R25), so the model's own error sets that margin and mismatch does not.
+
+### Against Monte Carlo
+
+`signoff sim signoff/irlna.toml zin --corner tt` on the same build ran the 40 samples of the row notch_null_spread. They spread the null by 2.180 MHz (sigma) and If by 2.07 %. The Monte Carlo sigma is 1.038 times the tool's. For 40 samples, the true sigma lies between 0.845 and 1.232 times the sample's with 90 % probability, so the ratio of the true sigma to the tool's lies between 0.88 and 1.28.
+
+The same bench on the schematic of notch (`--schematic`), where Mn is one instance of 182 fingers, spreads the null by 6.52 MHz. The tool on the schematic's instances, with the drawn notch's null and the centring's correction, gives 6.535 MHz. The length offset of Mn is then drawn once for all fingers and takes 93 % of the variance. The layout's single-finger devices therefore cut the spread three times, which is the effect that finding R10 of the design review describes.
+
+### Checks
+
+tests/test_mismatch.py runs these. The figures come from the same build.
+
+| Check | Tool | Second figure | Limit |
+|---|---|---|---|
+| Sigma at tt against the zin bench's 40 samples | 2.100 MHz | 2.180 MHz | 90 % interval of a 40-sample sigma |
+| Sigma at tt on the schematic's instances | 6.535 MHz | 6.52 MHz, `--schematic` | the same |
+| The Cf term at tt | 0.181 MHz | 0.180 MHz, f/2 times the share of Cf from two ngspice runs 1 % apart, times 0.01 over the unit's side, over the root of 29 | 10 % |
+| Null against ln If at tt | -108.7 MHz | -99.4 MHz, ngspice with 1 % of the reference added and taken at inotch | 15 % |
+
+The tests also check the kit's coefficients against the files, a file without a coefficient, a garbled one and a term applied in another form, a unit of zero or negative area (each an error with nothing written), the roles of a small netlist, the largest term with unequal terms in both orders, the window's fraction and margin on either side of three sigma, and the 40-sample interval against the chi-square table.
+
 ## Spiral capacitance from the field solve
 
 The model, the branch model and the project's extraction took the spiral's capacitance to the substrate from an edge count at Magic's rates (203.4 fF for Lf) until it came from FastCap2 (128.1 fF, see [Spiral inductor model](inductor.md)). That moves the null by more than twice the passing window of about +-65 MHz, as R16 of the design review found. The sizes stay as they were, because the centring of the notch is a later step.
