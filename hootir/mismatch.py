@@ -6,7 +6,7 @@ from pathlib import Path
 
 from scipy.stats import chi2, norm
 
-from hootir import centring, generator, notch
+from hootir import centring, form, generator, notch
 from hootir.network import NetworkError
 from hootir.nodex import ChainError
 from hootir.notch import Offset
@@ -64,11 +64,13 @@ def kit_models():
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_MODELS
 
 
-def _read(path):
+def _statements(path):
+    """The statements of a netlist, in lower case, comments dropped and continuation lines
+    joined."""
     try:
-        return Path(path).read_text(encoding="utf-8")
-    except (OSError, UnicodeDecodeError) as error:
-        raise MismatchError(f"{path}: cannot be read ({error})") from None
+        return [text for _, text in generator._statements(path)]
+    except generator.GeneratorError as error:
+        raise MismatchError(str(error)) from None
 
 
 def _number(text, what, where):
@@ -81,32 +83,18 @@ def _number(text, what, where):
     return value
 
 
-def _statements(text):
-    """The statements of a netlist, comments dropped and continuation lines joined."""
-    found = []
-    for line in text.splitlines():
-        line = line.split(";", 1)[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+") and found:
-            found[-1] += " " + line.lstrip()[1:]
-        else:
-            found.append(line.strip())
-    return found
-
-
-def _subckt(text, name, where):
-    """The statements of one subckt of a kit file, lower case, with single spaces."""
+def _subckt(path, name):
+    """The statements of one subckt of a kit file, in lower case, with single spaces."""
     inside, found = False, []
-    for statement in _statements(text):
-        words = statement.lower().split()
+    for statement in _statements(path):
+        words = statement.split()
         if words[0] == ".subckt" and len(words) > 1 and words[1] == name:
             inside = True
         elif inside and words[0] == ".ends":
             return found
         elif inside:
             found.append(" ".join(words))
-    raise MismatchError(f"{where}: no subckt {name}")
+    raise MismatchError(f"{path}: no subckt {name}")
 
 
 def _bare(body):
@@ -132,12 +120,11 @@ def read_coefficients(models=None):
     models = Path(models or kit_models())
     where = models / MOS_FILE
     params = {}
-    for statement in _statements(_read(where)):
+    for statement in _statements(where):
         match = PARAM.fullmatch(statement)
         if match:
             params[match.group(1).lower()] = match.group(2)
     mos = {}
-    forms = _read(models / MOS_FORMS)
     for model, prefix in PREFIXES.items():
         values = {}
         for kind in MOS_KINDS:
@@ -148,11 +135,11 @@ def read_coefficients(models=None):
         values["dw"] *= 1e6  # m to um
         values["dl"] *= 1e6
         mos[model] = values
-        _need(_subckt(forms, model, models / MOS_FORMS), [f.format(p=prefix) for f in MOS_FORM],
+        _need(_subckt(models / MOS_FORMS, model), [f.format(p=prefix) for f in MOS_FORM],
               model, models / MOS_FORMS, [f"{prefix}_{kind}_mm" for kind in MOS_KINDS])
 
     where = models / CAP_FILE
-    body = _subckt(_read(where), "cap_cmim", where)
+    body = _subckt(where, "cap_cmim")
     _need(body, (CAP_FORM,), "cap_cmim", where)
     found = CAP_COEFFICIENT.findall(_bare(body))
     if len(found) != 1:
@@ -161,7 +148,7 @@ def read_coefficients(models=None):
     cmim = _number(found[0], "the coefficient of cap_carea_mm", where)
 
     where = models / RES_FILE
-    body = _subckt(_read(where), "rppd", where)
+    body = _subckt(where, "rppd")
     _need(body, RES_FORM, "rppd", where)
     rppd = {}
     for kind in RES_KINDS:
@@ -173,24 +160,6 @@ def read_coefficients(models=None):
 
 
 # NETLISTS
-
-SUFFIXES = (("meg", 1e6), ("mil", 25.4e-6), ("f", 1e-15), ("p", 1e-12), ("n", 1e-9),
-            ("u", 1e-6), ("m", 1e-3), ("k", 1e3), ("g", 1e9), ("t", 1e12))
-
-
-def spice_number(text, where):
-    text = text.lower()
-    for suffix, scale in SUFFIXES:
-        if text.endswith(suffix):
-            try:
-                return float(text[:-len(suffix)]) * scale
-            except ValueError:
-                break
-    try:
-        return float(text)
-    except ValueError:
-        raise MismatchError(f"{where}: cannot read the number {text!r}") from None
-
 
 @dataclass(frozen=True)
 class Instance:
@@ -204,46 +173,46 @@ class Instance:
 
 
 DEVICES = tuple(PREFIXES) + ("cap_cmim", "rppd")
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 
 
 def read_instances(paths):
     """The kit devices of the subckts of some netlists, by subckt, in lower case."""
     cells = {}
     for path in paths:
-        cell = None
-        for statement in _statements(_read(path)):
-            words = statement.lower().split()
-            where = f"{path}: {statement[:60]!r}"
-            if words[0] == ".subckt":
-                if len(words) < 2:
-                    raise MismatchError(f"{where}: a subckt with no name")
-                if words[1] in cells:
-                    raise MismatchError(f"{where}: subckt {words[1]} is defined twice")
-                cell = cells[words[1]] = []
-            elif words[0] == ".ends":
-                cell = None
-            elif words[0].startswith("x") and cell is not None:
-                nodes = [word for word in words[1:] if "=" not in word]
-                if not nodes or nodes[-1] not in DEVICES:
-                    continue
-                values = dict(word.split("=", 1) for word in words[1:] if "=" in word)
-                try:
-                    w_um, l_um = (spice_number(values[key], where) * 1e6 for key in ("w", "l"))
-                except KeyError as error:
-                    raise MismatchError(f"{where}: no {error.args[0]} given") from None
-                if not (math.isfinite(w_um) and math.isfinite(l_um)) or w_um <= 0 or l_um <= 0:
-                    raise MismatchError(f"{where}: w and l must be greater than 0, got "
-                                        f"{w_um:g} and {l_um:g} um")
-                counts = []
-                for key in ("ng", "m"):
-                    count = spice_number(values.get(key, "1"), where)
-                    if count < 1 or count != int(count):
-                        raise MismatchError(f"{where}: {key} must be a whole number of 1 or "
-                                            f"more, got {count:g}")
-                    counts.append(int(count))
-                cell.append(Instance(words[0], nodes[-1], tuple(nodes[:-1]), w_um, l_um,
-                                     *counts))
+        try:
+            text = Path(path).read_text(encoding="utf-8")
+        except (OSError, UnicodeDecodeError) as error:
+            raise MismatchError(f"{path}: cannot be read ({error})") from None
+        for name in SUBCKT.findall(text):
+            name = name.lower()
+            if name in cells:
+                raise MismatchError(f"{path}: subckt {name} is defined twice")
+            try:
+                netlist = form.parse_netlist(text, path, cell=name)
+            except form.FormError as error:
+                raise MismatchError(str(error)) from None
+            cells[name] = [_instance(device, f"{path}:{device.line}")
+                           for device in netlist.devices if device.model in DEVICES]
     return cells
+
+
+def _instance(device, where):
+    try:
+        w_um, l_um = (device.parameters[key] * 1e6 for key in ("w", "l"))
+    except KeyError as error:
+        raise MismatchError(f"{where}: {device.name} has no {error.args[0]}") from None
+    if not (math.isfinite(w_um) and math.isfinite(l_um)) or w_um <= 0 or l_um <= 0:
+        raise MismatchError(f"{where}: {device.name} needs w and l greater than 0, got "
+                            f"{w_um:g} and {l_um:g} um")
+    counts = []
+    for key in ("ng", "m"):
+        count = device.value(key, 1)
+        if count < 1 or count != int(count):
+            raise MismatchError(f"{where}: {device.name} needs {key} a whole number of 1 or "
+                                f"more, got {count:g}")
+        counts.append(int(count))
+    return Instance(device.name.lower(), device.model, device.nets, w_um, l_um, *counts)
 
 
 SPIRAL_ENDS = "clf"  # the extraction's names of the spiral's end capacitance, which the model holds
@@ -256,19 +225,19 @@ def read_wiring(paths, source_net):
     nets = dict(WIRING_NETS, **{source_net: "src"})
     found = []
     for path in paths:
-        for statement in _statements(_read(path)):
-            words = statement.lower().split()
+        for statement in _statements(path):
+            words = statement.split()
             if not words[0].startswith("c") or words[0].startswith(SPIRAL_ENDS):
                 continue
             where = f"{path}: {statement[:60]!r}"
-            if len(words) != 4:
+            value = form.parse_number(words[3]) if len(words) == 4 else None
+            if value is None:
                 raise MismatchError(f"{where}: a capacitor needs two nodes and a value")
             try:
                 nodes = tuple(nets[word] for word in words[1:3])
             except KeyError as error:
                 raise MismatchError(f"{where}: the net {error.args[0]} is not one of the branch "
                                     "model's") from None
-            value = spice_number(words[3], where)
             if not (math.isfinite(value) and value >= 0):
                 raise MismatchError(f"{where}: the capacitance {value!r} is not 0 or more")
             found.append((words[0], *nodes, value))

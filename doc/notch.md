@@ -174,7 +174,7 @@ The model carries the wiring capacitance of the extracted notch between its node
 
 ### Terms at tt
 
-The largest terms, from `make mismatch` on the sources of this change:
+The largest terms, from `make mismatch` on the sources of 19cd254:
 
 | Term | Instances | Sigma of one | Path | Sigma of the null | Share |
 |---|---|---|---|---|---|
@@ -203,13 +203,13 @@ The kit applies the same local coefficients at every corner, and only the sensit
 
 ### Against Monte Carlo
 
-`signoff sim signoff/irlna.toml zin --corner tt` on the same build ran the 40 samples of the row notch_null_spread. They spread the null by 2.180 MHz (sigma) and If by 2.07 %. The Monte Carlo sigma is 1.038 times the tool's. For 40 samples, the true sigma lies between 0.845 and 1.232 times the sample's with 90 % probability, so the ratio of the true sigma to the tool's lies between 0.88 and 1.28.
+`signoff sim signoff/irlna.toml zin --corner tt` on the build of 19cd254 ran the 40 samples of the row notch_null_spread. They spread the null by 2.180 MHz (sigma) and If by 2.07 %. The Monte Carlo sigma is 1.038 times the tool's. For 40 samples, the true sigma lies between 0.845 and 1.232 times the sample's with 90 % probability, so the ratio of the true sigma to the tool's lies between 0.88 and 1.28.
 
 The same bench on the schematic of notch (`--schematic`), where Mn is one instance of 182 fingers, spreads the null by 6.52 MHz. The tool on the schematic's instances, with the drawn notch's null and the centring's correction, gives 6.535 MHz. The length offset of Mn is then drawn once for all fingers and takes 93 % of the variance. The layout's single-finger devices therefore cut the spread three times, which is the effect that finding R10 of the design review describes.
 
 ### Checks
 
-tests/test_mismatch.py runs these. The figures come from the same build.
+tests/test_mismatch.py runs these. The figures come from the build and the tests of 19cd254.
 
 | Check | Tool | Second figure | Limit |
 |---|---|---|---|
