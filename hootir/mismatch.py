@@ -10,7 +10,7 @@ from hootir import centring, form, generator, notch
 from hootir.network import NetworkError
 from hootir.nodex import ChainError
 from hootir.notch import Offset
-from hootir.sizes import GENERATOR, output_units
+from hootir.sizes import GENERATOR
 from hootir.tables import TableError
 
 KIT_MODELS = Path("ihp-sg13g2") / "libs.tech" / "ngspice" / "models"
@@ -36,7 +36,6 @@ STEP_RELATIVE = 0.01  # of a capacitance, a current factor, If, and a resistor's
 STEP_VTH_V = 1e-3
 
 # THE BENCH
-SETTING_ROLES = ("mo",)  # the fixed legs; the binary legs add mo0 to mo2 by the setting
 NOT_MODELLED = {
     "switch": "the setting switches Mw sit in series with their legs in deep triode, so "
               "their mismatch moves only the legs' drain voltage",
@@ -256,17 +255,14 @@ def mn_source(cells):
 def notch_roles(cells):
     """The kit devices of the notch by role: mn, mr, mt, cf, cn; dummies apart."""
     roles = {}
+    source = mn_source(cells)
     for cell, instances in cells.items():
-        sources = {node for item in instances if item.model in PREFIXES and item.nodes[1] == "gate"
-                   for node in (item.nodes[0], item.nodes[2]) if node != "vdd"}
-        if len(sources) > 1:
-            raise MismatchError(f"{cell}: Mn has its source on {len(sources)} nets")
         for item in instances:
             nodes = item.nodes
             if set(nodes) == {"vss"}:
                 role = "dummy"
             elif item.model == "cap_cmim":
-                role = "cn" if "x" in nodes else "cf" if sources & set(nodes) else None
+                role = "cn" if "x" in nodes else "cf" if source in nodes else None
             elif item.model == "sg13_lv_nmos" and nodes[1] == "gate":
                 role = "mn"
             elif item.model == "sg13_lv_nmos" and nodes[1] == "inotch":
