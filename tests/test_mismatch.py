@@ -80,10 +80,13 @@ def test_a_mismatch_file_without_the_coefficient_fails_and_writes_nothing(kit_co
     assert not out.exists()
 
 
-def test_a_garbled_coefficient_fails(kit_copy):
+def test_a_garbled_coefficient_fails_and_writes_nothing(kit_copy, tmp_path):
     _edit(kit_copy / mismatch.MOS_FILE, "= 0.0039", "= 0.0O39")
     with pytest.raises(MismatchError, match="not a number"):
         mismatch.read_coefficients(kit_copy)
+    done, out = _cli(tmp_path, "--models", str(kit_copy))
+    assert done.returncode == 1 and "not a number" in done.stderr
+    assert not out.exists()
 
 
 def test_a_cap_cmim_without_its_coefficient_fails(kit_copy):
