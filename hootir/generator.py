@@ -306,11 +306,11 @@ class Point:
     steps: int = 0
 
 
-def _diode(table, model, l_um, w_um, current_a, what, offset=NO_OFFSET):
+def diode(table, model, l_um, w_um, current_a, what, offset=NO_OFFSET):
     """A diode-connected device at a current, with Vds equal to Vgs."""
     vgs = DIODE_START_V
     for _ in range(DIODE_STEPS):
-        point = _at_current(table, model, l_um, vgs, 0.0, current_a, w_um, offset)
+        point = at_current(table, model, l_um, vgs, 0.0, current_a, w_um, offset)
         if abs(point["vgs"] - vgs) <= DIODE_TOLERANCE_V:
             return point
         vgs = point["vgs"]
@@ -318,7 +318,7 @@ def _diode(table, model, l_um, w_um, current_a, what, offset=NO_OFFSET):
                          f"within {DIODE_STEPS} steps")
 
 
-def _at_current(table, model, l_um, vds, vsb, current_a, w_um, offset):
+def at_current(table, model, l_um, vds, vsb, current_a, w_um, offset):
     """A device at a current, with an offset of its local mismatch."""
     point = table.point(model, l_um, vds, vsb, id_w=current_a / (1 + offset.beta) / w_um,
                         w_um=w_um)
@@ -343,13 +343,13 @@ def balance(table, sizes, r_ohm, current_a, vdd, offsets=None):
     if unknown:
         raise GeneratorError(f"the cell has no device {', '.join(unknown)} (it has "
                              f"{', '.join(CELL_DEVICES)})")
-    md = _diode(table, PMOS, sizes.p_l_um, sizes.p_w_um, current_a, "Md",
+    md = diode(table, PMOS, sizes.p_l_um, sizes.p_w_um, current_a, "Md",
                 offsets.get("md", NO_OFFSET))
 
     def excess(current):
         # What Mc gives at the drain voltage that Ma sets for a current, less that current.
         # With Ma's gate near vdd, Mc has no drain voltage left and gives nothing.
-        ma = _diode(table, NMOS, sizes.l_um, sizes.wa_um, current, "Ma",
+        ma = diode(table, NMOS, sizes.l_um, sizes.wa_um, current, "Ma",
                     offsets.get("ma", NO_OFFSET))
         if vdd - ma["vgs"] < MIRROR_LEAST_V:
             return -current
@@ -366,14 +366,14 @@ def balance(table, sizes, r_ohm, current_a, vdd, offsets=None):
     if not result.converged:
         raise GeneratorError(f"{table.path}: the current that Mc copies of {current_a:.4g} A "
                              f"is not settled within {MIRROR_STEPS} steps")
-    ma = _diode(table, NMOS, sizes.l_um, sizes.wa_um, current_a_side, "Ma",
+    ma = diode(table, NMOS, sizes.l_um, sizes.wa_um, current_a_side, "Ma",
                 offsets.get("ma", NO_OFFSET))
     drop = current_a * r_ohm
     drain = vdd - md["vgs"] - drop
     if drain <= 0:
         raise TableError(f"Mb has no drain voltage left at {current_a:.4g} A")
     wb = sizes.k * sizes.wa_um
-    mb = _at_current(table, NMOS, sizes.l_um, drain, drop, current_a, wb,
+    mb = at_current(table, NMOS, sizes.l_um, drain, drop, current_a, wb,
                      offsets.get("mb", NO_OFFSET))
     return ma["vgs"] - mb["vgs"] - drop, ma, mb
 

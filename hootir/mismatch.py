@@ -496,7 +496,7 @@ class Spread:
         table = self._table(corner)
         source = self.chain.points(self.branch).bias(corner.name, if_a)["mn"]["vs"]
         mt, mr = sizes["mt"], sizes["mr"]
-        tail = generator._at_current(table, mt["model"], mt["l_um"], source, 0.0, if_a,
+        tail = generator.at_current(table, mt["model"], mt["l_um"], source, 0.0, if_a,
                                      mt["w_um"], offsets.get("mt", notch.NO_OFFSET))
         return generator.at_gate(table, mr["model"], mr["l_um"], tail["vgs"], 0.0, tail["vgs"],
                                  mr["w_um"], offsets.get("mr", notch.NO_OFFSET))["id"]
@@ -511,7 +511,7 @@ class Spread:
                                                 local)
         inner = {name: value for name, value in offsets.items() if name in generator.CELL_DEVICES}
         core = generator.solve_cell(table, cell, r_ohm, corner.vdd, inner).current_a
-        md = generator._diode(table, generator.PMOS, cell.p_l_um, cell.p_w_um, core, "Md",
+        md = generator.diode(table, generator.PMOS, cell.p_l_um, cell.p_w_um, core, "Md",
                               offsets.get("md", notch.NO_OFFSET))
         inotch = self._inotch_v(corner)
         total = 0.0
@@ -528,7 +528,7 @@ class Spread:
         sizes = self.chain.sizes
         source = self.chain.points(self.branch).bias(corner.name, if_a)["mn"]["vs"]
         mt = sizes["mt"]
-        return generator._at_current(table, mt["model"], mt["l_um"], source, 0.0, if_a,
+        return generator.at_current(table, mt["model"], mt["l_um"], source, 0.0, if_a,
                                      mt["w_um"], notch.NO_OFFSET)["vgs"]
 
     def _current_terms(self, corner, if_slope_hz):
