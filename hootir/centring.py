@@ -610,8 +610,9 @@ class Centring:
     def fit(self, drawn, corner, measured, start=NO_CORRECTION):
         """The gate capacitance and series resistance that put the model's null of the cell
         on the drawn one at the drawn current."""
-        return self._remembered("fit", (drawn, corner.name, measured, start),
-                                lambda: self._fit(drawn, corner, measured, start))
+        # The wiring that a chain carries changes the fit, so it is part of the key
+        key = (drawn, corner.name, measured, start, self.chain(drawn).wiring)
+        return self._remembered("fit", key, lambda: self._fit(drawn, corner, measured, start))
 
     def _fit(self, drawn, corner, measured, start):
         chain = self.chain(drawn)
@@ -901,7 +902,7 @@ def report(result, model):
 
 # CHECK
 
-def _drawn_of(entries, where):
+def drawn_of(entries, where):
     try:
         return Drawn(int(entries["mn_ng"]), float(entries["cf_unit_um"]), int(entries["cf_units"]),
                      float(entries["cn_side_um"]), int(entries["cn_units"]),
@@ -919,7 +920,7 @@ def read_rounds(path):
     found = []
     for entry in rounds:
         where = f"{path}: round {entry.get('number')!r}"
-        drawn = _drawn_of(entry, where)
+        drawn = drawn_of(entry, where)
         try:
             measured = {name: Measured(float(values["drawn_mhz"]) * 1e6, float(values["drawn_ohm"]),
                                        float(values["drawn_if_ma"]) * 1e-3)
@@ -955,7 +956,7 @@ def check(path, sizes_path, model, inputs):
     if len(result.rounds) != len(recorded):
         problems.append(f"the centring now settles after {len(result.rounds)} rounds, the file "
                         f"has {len(recorded)}")
-    if result.drawn != _drawn_of(data.get("drawn", {}), f"{path}: [drawn]"):
+    if result.drawn != drawn_of(data.get("drawn", {}), f"{path}: [drawn]"):
         problems.append(f"the drawn sizes are now {result.drawn}, the file has {data.get('drawn')}")
     corners = data.get("corner", {})
     for name, null in result.prediction.null_hz.items():

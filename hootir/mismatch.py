@@ -412,7 +412,7 @@ class Spread:
         self.coefficients = coefficients
         data, rounds = centring.read_rounds(record_path)
         self.drawn, self.measured = rounds[-1]
-        if self.drawn != centring._drawn_of(data.get("drawn", {}), f"{record_path}: [drawn]"):
+        if self.drawn != centring.drawn_of(data.get("drawn", {}), f"{record_path}: [drawn]"):
             raise MismatchError(f"{record_path}: the last round is not the drawn notch")
         self.notch, self.wiring, self.bias = bench.notch, bench.wiring, bench.bias
         # The extracted notch's wiring goes into the model, so that the correction fitted to
@@ -429,9 +429,7 @@ class Spread:
         self.cell = replace(model.cell, r_l_um=self.drawn.rs_l_um)
         self._check_drawn()
         try:
-            # Fitted afresh, since the centring's remembered fits hold no wiring
-            fitted = {corner.name: model._fit(self.drawn, corner, self.measured[corner.name],
-                                              centring.NO_CORRECTION)
+            fitted = {corner.name: model.fit(self.drawn, corner, self.measured[corner.name])
                       for corner in model.corners}
         except KeyError as error:
             raise MismatchError(f"{record_path}: the last round has no null at "

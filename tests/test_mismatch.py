@@ -71,22 +71,22 @@ def _cli(tmp_path, *extra):
     return done, out
 
 
-def test_a_mismatch_file_without_the_coefficient_fails_and_writes_nothing(kit_copy, tmp_path):
-    _edit(kit_copy / mismatch.MOS_FILE, ".param sg13g2_lv_nmos_delvto_mm", ".param unused_delvto")
-    with pytest.raises(MismatchError, match="no coefficient sg13g2_lv_nmos_delvto_mm"):
+def _fails_and_writes_nothing(kit_copy, tmp_path, message):
+    with pytest.raises(MismatchError, match=message):
         mismatch.read_coefficients(kit_copy)
     done, out = _cli(tmp_path, "--models", str(kit_copy))
-    assert done.returncode == 1 and "sg13g2_lv_nmos_delvto_mm" in done.stderr
+    assert done.returncode == 1 and re.search(message, done.stderr)
     assert not out.exists()
+
+
+def test_a_mismatch_file_without_the_coefficient_fails_and_writes_nothing(kit_copy, tmp_path):
+    _edit(kit_copy / mismatch.MOS_FILE, ".param sg13g2_lv_nmos_delvto_mm", ".param unused_delvto")
+    _fails_and_writes_nothing(kit_copy, tmp_path, "no coefficient sg13g2_lv_nmos_delvto_mm")
 
 
 def test_a_garbled_coefficient_fails_and_writes_nothing(kit_copy, tmp_path):
     _edit(kit_copy / mismatch.MOS_FILE, "= 0.0039", "= 0.0O39")
-    with pytest.raises(MismatchError, match="not a number"):
-        mismatch.read_coefficients(kit_copy)
-    done, out = _cli(tmp_path, "--models", str(kit_copy))
-    assert done.returncode == 1 and "not a number" in done.stderr
-    assert not out.exists()
+    _fails_and_writes_nothing(kit_copy, tmp_path, "not a number")
 
 
 def test_a_cap_cmim_without_its_coefficient_fails(kit_copy):
@@ -238,17 +238,26 @@ def tt(spread):
     return spread.corner(spread.model.tt)
 
 
-@pytest.fixture(scope="module")
-def monte_carlo():
+def _bench_sigma(*flags):
+    """The sigma that the row notch_null_spread prints from a fresh run of the zin bench."""
     VALUES.unlink(missing_ok=True)
-    done = subprocess.run(["signoff", "sim", "signoff/irlna.toml", "zin", "--corner", "tt"],
-                          cwd=ROOT, capture_output=True, text=True, timeout=SIM_TIMEOUT_S)
-    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    done = subprocess.run(["signoff", "sim", "signoff/irlna.toml", "zin", "--corner", "tt",
+                           *flags], cwd=ROOT, capture_output=True, text=True,
+                          timeout=SIM_TIMEOUT_S)
+    # On the schematic the binding null row misses and the command exits 1 (see below)
+    assert done.returncode == 0 or ("missed on the schematic" in done.stdout
+                                    and done.returncode == 1), done.stdout[-2000:] + done.stderr[-2000:]
+    assert VALUES.is_file(), f"signoff sim left no {VALUES}"
     with VALUES.open() as handle:
         rows = [row for row in csv.DictReader(handle) if row["row"] == "notch_null_spread"]
     assert len(rows) == 1, f"{VALUES} holds {len(rows)} rows notch_null_spread"
     assert f"sigma of {SAMPLES} samples" in rows[0]["where"]
     return float(rows[0]["value"]) * 1e6
+
+
+@pytest.fixture(scope="module")
+def monte_carlo():
+    return _bench_sigma()
 
 
 def test_the_predicted_sigma_meets_the_monte_carlo_sigma(tt, monte_carlo):
@@ -334,17 +343,9 @@ def test_the_spread_follows_the_instance_form(spread, tt):
     kit draws once for all of them. The sign-off's schematic run of the same bench, and the
     tool on the schematic's instances, must agree as well as on the extraction."""
     schematic = ROOT / "build" / "xschem" / "notch.spice"
-    VALUES.unlink(missing_ok=True)
-    done = subprocess.run(["signoff", "sim", "signoff/irlna.toml", "zin", "--corner", "tt",
-                           "--schematic"], cwd=ROOT, capture_output=True, text=True,
-                          timeout=SIM_TIMEOUT_S)
     # The schematic lacks the wiring that the centring corrected for, so its null lies above
-    # the window and the binding row makes the command exit 1. The values must be there.
-    assert done.returncode in (0, 1) and VALUES.is_file(), done.stdout[-2000:] + done.stderr[-2000:]
-    assert "missed on the schematic" in done.stdout or done.returncode == 0
-    with VALUES.open() as handle:
-        rows = [row for row in csv.DictReader(handle) if row["row"] == "notch_null_spread"]
-    monte_carlo = float(rows[0]["value"]) * 1e6
+    # the window and the binding row makes the command exit 1
+    monte_carlo = _bench_sigma("--schematic")
     bench = mismatch.read_bench([schematic], [GENERATOR])
     found, _ = mismatch.Spread(spread.model, RECORD, bench, spread.coefficients).corner(
         spread.model.tt)
