@@ -31,13 +31,14 @@ $(VENV): pyproject.toml
 	.venv/bin/pip install -q --no-deps -e .
 	touch $@
 
-.PHONY: all schematics layout extraction models drawn-notch spiral-cap bias-search centre mismatch benches tables \
+.PHONY: all schematics layout extraction models drawn-notch spiral-cap bias-search centre stage1 mismatch benches tables \
 	test-table plots signoff test clean
 
 all: schematics layout extraction models benches
 
 # SCHEMATICS
-CELLS := notch_core notch notch_bias
+# stage1 joins the cells once the sizes hold it, as it does in hootir schematic.
+CELLS := notch_core notch notch_bias $(shell grep -qs '^\[stage1[].]' $(SIZES) && echo stage1)
 VIEWS := $(foreach cell,$(CELLS),$(cell).sch $(cell).sym $(cell).spice)
 VIEW_SOURCES := $(SIZES) $(wildcard xschem/templates/*.j2) $(wildcard hootir/*.py)
 XSCHEM_HOME := $(or $(HOME),$(CURDIR)/build/home)
@@ -134,12 +135,14 @@ models: $(MODEL_BUILD)/inductor2.spice
 drawn-notch: $(EXTRACTION_BUILD)/notch.spice $(XSCHEM_BUILD)/notch_bias.spice $(MODEL_BUILD)/inductor2.spice
 
 # BENCHES
-BENCHES := build/benches/tb_core.spice build/benches/tb_zin.spice build/benches/tb_bias.spice
+BENCHES := build/benches/tb_core.spice build/benches/tb_zin.spice build/benches/tb_bias.spice \
+	build/benches/tb_stage1.spice
 
 benches: $(BENCHES)
 
 # The testbench finds the cell symbols in xschem/, so that folder joins xschem's library path.
-build/benches/%.spice: xschem/%.sch xschem/notch_core.sym xschem/notch.sym xschem/notch_bias.sym
+build/benches/%.spice: xschem/%.sch xschem/notch_core.sym xschem/notch.sym xschem/notch_bias.sym \
+		xschem/stage1.sym
 	mkdir -p "$(XSCHEM_HOME)/.xschem" $(@D)
 	rm -f $@
 	HOME="$(XSCHEM_HOME)" xschem --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
@@ -219,6 +222,20 @@ centre: $(CAPACITANCE_CHECKED) tables | $(VENV)
 		--tables $(TABLE_DIR) --capacitance $(CAPACITANCE) --jobs $(JOBS) --work build/centring \
 		--out $(CENTRING) --sizes-out $(SIZES)
 
+# STAGE 1
+# The sizing report of stage 1 at Q 10, 7 and 14, its figures at every corner with the
+# drawn notch as its schematic holds it and as extracted, and the check that the real part of its input impedance stays positive
+# from 0.5 to 15 GHz with the notch at its maximum setting.
+STAGE1_REPORT := build/stage1/report.txt
+
+$(STAGE1_REPORT): $(DESIGN) $(CHOICE) $(CENTRING) $(SIZES) $(CAPACITANCE_CHECKED) \
+		$(TABLE_CORNERS:%=$(TABLE_DIR)/%.npz) build/extraction/notch.spice \
+		build/xschem/notch_bias.spice $(wildcard hootir/*.py) | $(VENV)
+	$(PYTHON) -m hootir stage1 --design $(DESIGN) --choice $(CHOICE) --record $(CENTRING) \
+		--sizes $(SIZES) --tables $(TABLE_DIR) --capacitance $(CAPACITANCE) --out $@
+
+stage1: $(STAGE1_REPORT)
+
 # SPREAD
 # The tool's sigma of the null over the kit's local mismatch, term by term, on the notch as
 # the zin bench simulates it, and again on the schematic's instances, where Mn is one
@@ -244,7 +261,8 @@ $(SIGNOFF_REPORT): build/layout/notch.gds build/extraction/notch.spice build/xsc
 		signoff/irlna.toml
 	signoff run signoff/irlna.toml --only lvs,pex
 
-test: build/extracted/notch_core.spice $(SIGNOFF_REPORT) tables $(BIAS_CHECKED) $(CENTRING_CHECKED) | $(VENV)
+test: build/extracted/notch_core.spice $(SIGNOFF_REPORT) tables $(BIAS_CHECKED) $(CENTRING_CHECKED) \
+		$(STAGE1_REPORT) | $(VENV)
 	$(PYTHON) -m pytest -q
 
 clean:

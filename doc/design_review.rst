@@ -82,8 +82,8 @@ Findings
      - Without a cascode, Re(Zin) falls to -13.4 ohm near 1.9 GHz at tt (-24.6 ohm at fast_cold) for every If, including zero and with the notch removed, and mu_min is near -1 at every corner. Cgd of M1 (116 fF) and a node X that is inductive below the band give the Miller term its negative sign.
      - high
      - M1 is cascoded by M1c with its gate at vdd, and the tool checks that Re(Zin) stays positive from 0.5 to 15 GHz. Because the trial with the cascode reached mu_min of 1.0002 to 1.0004, the output network gets a small loss below the band that gives mu_min a margin over corners and mismatch.
-     - Not built. The stage sizing builds the Re(Zin) check, and the stability bench judges mu_min on the whole LNA (rows ``hootir:cell:stage1``, ``hootir:tool:zin_positive``, ``hootir:cell:stage2`` and ``irlna:spec:stability``).
-     - not built
+     - The stage-1 part is built. ``make stage1`` (``hootir stage1``) sweeps the real part of the input impedance of the chain from 0.5 to 15 GHz on 2001 points at every corner, with the drawn notch at its maximum setting, refines every local minimum of the grid, and fails without writing its report when the least value is not positive. ``tests/test_stage1.py`` holds the check against a real part whose narrow dip between two grid points falls to -0.001 ohm (fails) and to +0.001 ohm (passes). The least value is 38.5, 32.0 and 41.0 ohm at tt, slow_hot and fast_cold, near 2.9 GHz (build/stage1/report.txt). The stability bench judges mu_min on the whole LNA (rows ``hootir:cell:stage2`` and ``irlna:spec:stability``).
+     - part built
    * - R12
      - With the metal's temperature coefficient, If_c is 0.130 mA at fast_cold and 0.749 mA at slow_hot, while the loop oscillates at fast_cold near 0.35 to 0.40 mA at Q = 10 and 0.20 to 0.25 mA at Q = 14. The rule needs If_osc of at least 0.94 mA, so the tool stops and nothing builds.
      - high
@@ -100,8 +100,8 @@ Findings
      - Lg from Ct = Cgs + Cex puts the input resonance at 4.6 to 4.9 GHz and S11 at -9.3 to -10.0 dB over the corners. The real part is 27 to 34 ohm where the formula gives 56 ohm.
      - high
      - Ls and Lg are set on the input impedance computed with Cgd of M1 and the impedance at its drain (the source of M1c). An ngspice .ac run at 5.25 GHz cross-checks that impedance.
-     - Not built. The stage sizing builds the .ac cross-check, and the input_match row judges S11 at every corner (rows ``hootir:tool:sizing`` and ``irlna:spec:input_match``).
-     - not built
+     - Built for stage 1. ``hootir.stage1`` sets Ls and Lg on the input impedance of the whole stage, with Cgd of M1, the cascode at its drain, the spirals' loss and end capacitance and the gate resistor, and ``tests/test_stage1_sim.py::test_r14_input_impedance_against_ac`` holds it against an ngspice .ac run of the stage1 schematic at tt within 2 % of 50 ohm in the real and the imaginary part. The input_match row judges S11 of the whole LNA at every corner (row ``irlna:spec:input_match``).
+     - built
    * - R15
      - The 5 nH Lf of the first cut (3 turns of 10 um TopMetal2 at 2.1 um spacing, inner opening 247 um) is 5.00 nH by the current-sheet expression and about 6 % less by a filament sum with the metal's 3 um thickness. A Cf sized on the expression puts the drawn null about 120 MHz above the image, where the passing window is about +-65 MHz.
      - high
@@ -136,8 +136,8 @@ Findings
      - 15 ohm in series with Cn moved If_osc at fast_cold by half in R12, and the only stage-1 check, a positive input resistance, cannot see the loop behind the cascode.
      - high
      - Stage sizing solves If_osc and the range again on the sized node X and rebuilds the notch with the new Cn.
-     - Not built. The bias search solves Cn on the first-cut node X today. The stage sizing brings the sized node X and runs the search again (rows ``hootir:tool:sizing`` and ``hootir:tool:nodex_first_cut``).
-     - not built
+     - Built. The chain carries the sized stage 1, the bias search sets Cn on it and solves If_osc in every case, and ``hootir centre`` solves If_osc and the range again in every round on the drawn notch and ends in an error when the range closes. After the stage sizing the search picks Lf of 2 nH, and the drawn notch (Cn of two 26.56 um units) rings nowhere in the tables' range at Q 10, at 2.26 mA at Q 14 cold at fast_cold (setting 37.7) and at 1.67 mA at the metal's ceiling at slow_hot (setting 29.1), against a maximum near 0.74 mA (design/centring.toml, build/stage1/report.txt). The views and layout of notch are rebuilt from the new sizes, and the zin and bias benches run on them in the sign-off.
+     - built
    * - R21
      - ``signoff validate`` stops with "the [[spec]] row 'notch_spread' needs a name of its own" when the project adds a row of that name, so the whole sign-off run ends in an error.
      - medium

@@ -1,10 +1,11 @@
 import argparse
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 from hootir import (bias_search, capacitance, centring, drawn, extraction, form, generator,
                     inductor, mismatch, model_lib, network, nodex, notch, render,
-                    spiral_capacitance, stack, tables)
+                    spiral_capacitance, stack, stage1, tables)
 from hootir.sizes import SizesError, layout_params, read_sizes
 
 
@@ -28,7 +29,7 @@ def _one_line(error):
 def _schematic(arguments):
     sizes = read_sizes(arguments.sizes)
     views = {}
-    for cell in render.PORTS:
+    for cell in render.cells(sizes):
         views.update(render.render_views(sizes, Path(arguments.sizes).as_posix(),
                                          arguments.templates, cell))
     render.write_views(views, arguments.out)
@@ -144,7 +145,7 @@ def _check_spiral_cap(arguments):
 
 
 def _model_lib(arguments):
-    spirals = model_lib.drawn_spirals(read_sizes(arguments.sizes))
+    spirals = model_lib.modelled_spirals(read_sizes(arguments.sizes))
     text = model_lib.render_library(spirals, Path(arguments.sizes).as_posix(), _solves(arguments))
     _write_whole(Path(arguments.out), text)
 
@@ -251,6 +252,50 @@ def _mismatch(arguments):
         _write_whole(Path(arguments.out), text)
 
 
+def _stage1(arguments):
+    device_tables = tables.Tables(arguments.tables)
+    solves = _solves(arguments)
+    inputs = stage1.read_inputs(arguments.design, arguments.limits)
+    corners = generator.read_corners(arguments.limits)
+    tt = next(corner for corner in corners if corner.name == "tt")
+    resistors = generator.Resistors()
+    sizings = {}
+    for q in (inputs.q, *arguments.q):
+        sizer = stage1.Sizer(replace(inputs, q=q), device_tables.corner("tt"), tt, solves,
+                             resistors)
+        sizings[q] = sizer.size()
+    coefficients = mismatch.read_coefficients(arguments.models)
+    bench = mismatch.read_bench(arguments.notch, arguments.bias)
+    model = _centring(arguments)
+    search = model.search
+    sizes = read_sizes(arguments.sizes)
+    record = tables.load_toml(arguments.record, centring.CentringError)
+    chain = search.chain.with_sizes(sizes)
+    if sizes.get("stage1") != chain.stage1:
+        raise stage1.Stage1Error(f"{arguments.sizes} holds another stage 1 than the sizing gives; "
+                                 f"run make centre")
+    spread = mismatch.Spread(model, arguments.record, bench, coefficients)
+    measured = {name: item.if_a for name, item in spread.measured.items()}
+    figure_sets = {
+        "schematic": stage1.corner_figures(chain, stage1.drawn_branch(sizes, model.levers),
+                                           stage1.recorded_currents(record, chain.corners),
+                                           search.maximum),
+        "extracted": stage1.corner_figures(spread.chain, spread.branch, measured, search.maximum)}
+    rows = record.get("stability", [])
+    sources = (f"{arguments.design}, the tables, {arguments.capacitance}, {arguments.choice}, "
+               f"{arguments.sizes}, {arguments.record} and the netlists "
+               f"{', '.join(arguments.notch + arguments.bias)}")
+    text = stage1.render_report(sizings, figure_sets, rows, sources)
+    print(text, end="")
+    # A failed check leaves no report, so that make runs the check again
+    for view, figures in figure_sets.items():
+        for item in figures:
+            stage1.check_positive(item.least, f"{item.corner}, notch {view}, at the maximum "
+                                               f"setting")
+    if arguments.out:
+        _write_whole(Path(arguments.out), text)
+
+
 def _plot(arguments):
     from hootir import plot
 
@@ -273,8 +318,8 @@ def _parser():
     parser = argparse.ArgumentParser(prog="hootir", description="Sizing tool of the image-reject LNA.")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    command = commands.add_parser("schematic", help="write the .sch and .sym of notch_core, notch "
-                                  "and notch_bias")
+    command = commands.add_parser("schematic", help="write the .sch and .sym of notch_core, notch, "
+                                  "notch_bias and, when the sizes hold it, stage1")
     command.add_argument("--sizes", default="design/sizes.toml")
     command.add_argument("--out", required=True, help="folder of the views")
     command.add_argument("--templates", help="folder of the jinja2 templates "
@@ -341,7 +386,7 @@ def _parser():
     command.add_argument("--itf", default=str(stack.kit_itf()), help="the kit's ITF stack")
     command.set_defaults(run=_check_spiral_cap)
 
-    command = commands.add_parser("model-lib", help="write the inductor2 model of the drawn spirals")
+    command = commands.add_parser("model-lib", help="write the inductor2 model of the spirals of the sizes")
     command.add_argument("--sizes", default="design/sizes.toml")
     command.add_argument("--capacitance", default=CAPACITANCE, help="committed field solves")
     command.add_argument("--out", required=True)
@@ -419,6 +464,21 @@ def _parser():
     _centring_inputs(command)
     command.set_defaults(run=_check_centring)
 
+    command = commands.add_parser("stage1", help="size stage 1 at tt, report it at every "
+                                  "corner and check that its input resistance stays positive")
+    _centring_inputs(command)
+    command.add_argument("--record", default="design/centring.toml")
+    command.add_argument("--sizes", default="design/sizes.toml")
+    command.add_argument("--notch", nargs="+", default=["build/extraction/notch.spice"],
+                         help="netlists of the extracted notch")
+    command.add_argument("--bias", nargs="+", default=["build/xschem/notch_bias.spice"],
+                         help="netlists of the generator")
+    command.add_argument("--models", help="the kit's ngspice models (default: under PDK_ROOT)")
+    command.add_argument("--q", nargs="*", type=float, default=[7.0, 14.0],
+                         help="other Q of the spirals to size at, for the report")
+    command.add_argument("--out", help="file of the report")
+    command.set_defaults(run=_stage1)
+
     command = commands.add_parser("plot", help="draw gm/ID and fT against current density")
     command.add_argument("--tables", default="build/tables", help="folder of the tables")
     command.add_argument("--corners", nargs="+", default=["tt", "slow_hot", "fast_cold"])
@@ -441,7 +501,7 @@ def main(argv=None):
             notch.NotchError, capacitance.CapacitanceError, stack.StackError,
             spiral_capacitance.SpiralCapacitanceError, bias_search.SearchError, nodex.ChainError,
             network.NetworkError, generator.GeneratorError, centring.CentringError,
-            drawn.DrawnError, mismatch.MismatchError, OSError) as error:
+            drawn.DrawnError, mismatch.MismatchError, stage1.Stage1Error, OSError) as error:
         print(f"hootir: {_one_line(error)}", file=sys.stderr)
         return 1
 

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from hootir import generator, inductor, notch
+from hootir import generator, inductor, notch, stage1
 from hootir.network import NetworkError
 from hootir.nodex import (Branch, Case, Chain, ChainError, F_IMAGE_HZ, F_WANTED_HZ, PeakOutside,
                           read_design)
@@ -604,8 +604,15 @@ def build(design_path, device_tables, limits_path, capacitances):
         raise SearchError(str(error)) from None
     if "tt" not in rppd:
         raise SearchError(f"{limits_path}: no corner tt")
+    try:
+        inputs = stage1.read_inputs(design_path, limits_path)
+        tt = next(corner for corner in corners if corner.name == "tt")
+        sized = stage1.Sizer(inputs, device_tables.corner("tt"), tt, capacitances,
+                             resistors).size()
+    except (stage1.Stage1Error, TableError) as error:
+        raise SearchError(f"stage 1: {error}") from None
     chain = Chain(device_tables, design, sizes, corners, capacitances,
-                  lambda corner: rppd[corner.name] / rppd["tt"])
+                  lambda corner: rppd[corner.name] / rppd["tt"], sized.sizes)
     return Search(chain, laws, corners, cores, budget(limits_path, design, design_path)), grid
 
 

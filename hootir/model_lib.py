@@ -6,23 +6,36 @@ import numpy as np
 
 from hootir import inductor
 from hootir.render import TemplateError, template_environment
+from hootir.sizes import STAGE1
 from hootir.spiral_capacitance import SpiralCapacitanceError
 
 FIT_SPAN = (0.8, 1.25)  # of each drawn d, the range the model's fit holds
 FIT_POINTS = 9
 FIT_LIMIT = 2e-3  # relative, largest error of the fitted L over the span
+DRAWN = ("lf",)  # spirals drawn in a layout, each with a field solve of its own
+STAGE1_SPIRALS = ("lg", "ls", "ld1")  # modelled, but stage1 has no layout yet
 
 
 class ModelError(Exception):
-    """A model library that cannot be written for the drawn spirals."""
+    """A model library that cannot be written for the spirals of the sizes."""
+
+
+def _spiral(entry):
+    return inductor.Spiral(entry["w_um"], entry["s_um"], entry["d_um"], entry["turns"])
 
 
 def drawn_spirals(sizes):
-    """The spirals of the sizes, by name, as hootir.inductor.Spiral."""
-    found = {}
-    for name in ("lf",):
-        entry = sizes[name]
-        found[name] = inductor.Spiral(entry["w_um"], entry["s_um"], entry["d_um"], entry["turns"])
+    """The spirals that a layout draws, by name, as hootir.inductor.Spiral."""
+    return {name: _spiral(sizes[name]) for name in DRAWN}
+
+
+def modelled_spirals(sizes):
+    """The spirals that the model library covers, by name: the drawn ones and, when the
+    sizes hold stage1, its spirals as stage1.lg, stage1.ls and stage1.ld1."""
+    found = drawn_spirals(sizes)
+    if STAGE1 in sizes:
+        for name in STAGE1_SPIRALS:
+            found[f"{STAGE1}.{name}"] = _spiral(sizes[STAGE1][name])
     return found
 
 
@@ -55,21 +68,23 @@ def grid_range(low_um, high_um):
 
 
 def render_library(spirals, source, table, q=inductor.Q_DEFAULT, f_hz=inductor.F_DEFAULT_HZ):
-    """Text of models/inductor2.spice for the drawn spirals (name -> Spiral), with the
+    """Text of models/inductor2.spice for the spirals (name -> Spiral), with the
     substrate capacitance from the fits of the committed field solves (table)."""
     if not spirals:
         raise ModelError("no spirals to model")
     grouped = {}
-    for spiral in spirals.values():
-        grouped.setdefault((spiral.width_um, spiral.space_um, spiral.turns), []).append(spiral)
+    for name, spiral in spirals.items():
+        grouped.setdefault((spiral.width_um, spiral.space_um, spiral.turns), {})[name] = spiral
     families = []
-    for (width, space, turns), members in sorted(grouped.items()):
+    for (width, space, turns), named in sorted(grouped.items()):
         # One fit over the span of every member of a family
+        members = list(named.values())
+        names = ", ".join(named)
         widest = max(members, key=lambda spiral: spiral.inner_um)
         narrowest = min(members, key=lambda spiral: spiral.inner_um)
         if widest.inner_um * FIT_SPAN[0] > narrowest.inner_um * FIT_SPAN[1]:
-            raise ModelError(f"spirals of w {width:g} um, s {space:g} um and {turns} turns "
-                             f"are too far apart in d for one fit")
+            raise ModelError(f"spirals {names} of w {width:g} um, s {space:g} um and {turns} "
+                             f"turns are too far apart in d for one fit")
         fit = fit_family(inductor.Spiral(width, space, math.sqrt(widest.inner_um *
                                                                  narrowest.inner_um), turns))
         l2, l1, l0 = fit["l_fit"]
@@ -77,11 +92,11 @@ def render_library(spirals, source, table, q=inductor.Q_DEFAULT, f_hz=inductor.F
             entry = table.family_entry(widest)
             solved_low, solved_high = table.solved_range(widest)
         except SpiralCapacitanceError as error:
-            raise ModelError(str(error)) from None
+            raise ModelError(f"{names}: {error}") from None
         low, high = grid_range(max(fit["low_um"], solved_low), min(fit["high_um"], solved_high))
-        for spiral in members:
+        for name, spiral in named.items():
             if not low <= spiral.inner_um <= high:
-                raise ModelError(f"d {spiral.inner_um:g} um lies outside {low:.2f} to "
+                raise ModelError(f"{name}: d {spiral.inner_um:g} um lies outside {low:.2f} to "
                                  f"{high:.2f} um, where both fits of its family hold")
         c2, c1, c0 = entry["fit"]
         families.append({"w": f"{width:g}", "s": f"{space:g}", "turns": turns,

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.linalg import eig
 
-from hootir.tables import TERMINALS
+from hootir.tables import TERMINALS, gate_noise
 
 BOLTZMANN = 1.380649e-23
 GROUND = "0"
@@ -45,10 +45,24 @@ def device_matrices(point):
 
 @dataclass(frozen=True)
 class Noise:
-    """A white noise source: a current between two nodes, or a voltage in a branch row."""
+    """A white noise source: currents into nodes, or a voltage in a branch row.
+
+    Each row takes the source times its weight plus f times its rising weight, so that one
+    source can drive correlated currents of any phase.
+    """
     name: str
-    rows: tuple  # (row, sign) pairs of the unknowns it drives
+    rows: tuple  # (row, weight) pairs of the unknowns it drives
     density: float  # A^2/Hz or V^2/Hz
+    rising: tuple = ()  # (row, weight per Hz) pairs
+
+
+def _channel_noise(name, point):
+    """sid and cigid of a point that also holds sig, each checked."""
+    for key in ("sid", "sig", "cigid"):
+        _value(f"{name}: {key}", point.get(key), strict=False)
+    if point["cigid"] > 1:
+        raise NetworkError(f"{name}: cigid must be at most 1, got {point['cigid']!r}")
+    return float(point["sid"]), float(point["cigid"])
 
 
 @dataclass(frozen=True)
@@ -128,7 +142,18 @@ class Network:
             self.noise.append(Noise(name, ((k, 1),), 4 * BOLTZMANN * (temp_c + 273.15) * loss))
 
     def mos(self, name, point, drain, gate, source, bulk, temp_c=None):
-        """A transistor from the tables, with its gate resistance between gate and the device."""
+        """A transistor from the tables, with its gate resistance between gate and the device.
+
+        With temp_c it is noisy. The gate resistance carries its thermal noise, and the
+        channel carries the white noise of PSP103 from the point's sid, sig and cigid. That
+        is the drain noise sid and the model's induced gate noise S_ig = sig (f / 1 kHz)^2,
+        correlated by cigid. One unit source drives j 0.5 sqrt(S_ig) from the inner gate to
+        the source, the same from the inner gate to the drain, and cigid sqrt(sid) from the
+        drain to the source, and a second source drives sid (1 - cigid^2) from the drain to
+        the source. Both sources carry the transistor's name. The roll-off term
+        (w CGeff mig)^2 of the model's noise network is neglected, and the shot noise of the
+        gate leakage is left out.
+        """
         inner = gate
         if point["rg"] > 0:
             inner = f"{name}.g"
@@ -142,13 +167,29 @@ class Network:
                     self.stamps.append((row, column, conductance[i, j], capacitance[i, j]))
         self.devices[name] = Device(name, nodes, conductance, capacitance)
         if temp_c is not None:
-            self._current_noise(name, drain, source, point["sid"])
+            sid, cigid = _channel_noise(name, point)
+            induced = 0.5j * math.sqrt(gate_noise(point, 1.0))  # at 1 Hz, and f times it at f
+            self._flows(name, ((inner, source, 0.0, induced), (inner, drain, 0.0, induced),
+                               (drain, source, cigid * math.sqrt(sid), 0.0)))
+            self._current_noise(name, drain, source, sid * (1 - cigid ** 2))
 
     def _current_noise(self, name, a, b, density):
         rows = tuple((node, sign) for node, sign in ((self.node(a), 1), (self.node(b), -1))
                      if node is not None)
         if rows:
             self.noise.append(Noise(name, rows, density))
+
+    def _flows(self, name, flows):
+        """One source of unit density that drives currents (a, b, weight, rising weight),
+        each flowing from node a to node b inside its element."""
+        constant, rising = {}, {}
+        for a, b, weight, slope in flows:
+            for node, sign in ((self.node(a), -1), (self.node(b), 1)):
+                if node is not None:
+                    constant[node] = constant.get(node, 0) + sign * weight
+                    rising[node] = rising.get(node, 0) + sign * slope
+        if constant:
+            self.noise.append(Noise(name, tuple(constant.items()), 1.0, tuple(rising.items())))
 
     # MATRICES
 
@@ -214,13 +255,15 @@ class Network:
 
     def output_noise(self, f_hz, weights):
         """Noise power at an output from each source, A^2/Hz or V^2/Hz."""
-        _, system = self._system(f_hz)
+        w, system = self._system(f_hz)
         try:
             adjoint = np.linalg.solve(np.transpose(system, (0, 2, 1)), weights[..., None])[..., 0]
         except np.linalg.LinAlgError:
             raise NetworkError("the network's matrix is singular") from None
+        f = w / (2 * math.pi)
         powers = {}
         for source in self.noise:
-            gain = sum(sign * adjoint[:, row] for row, sign in source.rows)
+            gain = sum(weight * adjoint[:, row] for row, weight in source.rows)
+            gain = gain + f * sum(weight * adjoint[:, row] for row, weight in source.rising)
             powers[source.name] = powers.get(source.name, 0) + np.abs(gain) ** 2 * source.density
         return powers

@@ -43,8 +43,7 @@ class PeakOutside(ChainError):
 # DESIGN FILE
 
 DESIGN_KEYS = {
-    "stage1": ("m1_w_um", "m1_l_um", "m1c_w_um", "m1c_l_um", "id_ma", "lg_nh", "ls_nh", "cex_ff",
-               "cblock_pf", "r_bias_ohm"),
+    "stage1": ("id_ma", "source_ohm", "l_um", "cblock_pf", "r_bias_ohm"),
     "nodex": ("ld1_nh",),
     "stage2": ("m2_w_um", "m2_l_um", "m3_w_um", "m3_l_um", "id_ma", "cc_ratio", "r_bias_ohm"),
     "spirals": ("q",),
@@ -125,6 +124,60 @@ def spiral_loss(l_h, q, temp_c):
     return inductor.resistance_at(inductor.series_resistance(l_h, q), temp_c)
 
 
+# STAGE 1
+
+def stage1_elements(parts, points, r_bias_ohm):
+    """Stage 1 from rfin (in) to node X (x), without the source: the DC block, Lg, the gate
+    resistor, Cex, Ls, M1 and its cascode, and Ld1 where parts hold it. parts map cblock and
+    cex to a capacitance and its series resistance, and lg, ls and ld1 to a hootir.notch.Spiral."""
+    found = []
+
+    def plate(name, a, b):
+        c_f, r_ohm = parts[name]
+        found.append(("r", f"r{name}", (a, f"{name}_p"), (r_ohm,)))
+        found.append(("c", name, (f"{name}_p", b), (c_f,)))
+
+    nmos = "sg13_lv_nmos"
+    plate("cblock", "in", "lg")
+    found += spiral_elements("lg", parts["lg"], "lg", "g1")
+    found.append(("r", "rb1", ("g1", "vb1"), (r_bias_ohm,)))
+    plate("cex", "g1", "s1")
+    found += spiral_elements("ls", parts["ls"], "s1", "gnd")
+    for name, nodes in (("m1", ("c1", "g1", "s1", "gnd")), ("m1c", ("x", "vdd", "c1", "gnd"))):
+        found.append(_mos(name, points[name], nmos, points[name]["l_um"], nodes))
+    if "ld1" in parts:
+        found += spiral_elements("ld1", parts["ld1"], "x", "vdd")
+    return found
+
+
+def stage1_parts(stage1, corner, spiral):
+    """The passives of the sized stage 1 at a corner; spiral gives the model of one spiral's
+    sizes."""
+    parts = {}
+    for name in ("cblock", "cex"):
+        entry = stage1[name]
+        parts[name] = (entry["units"] * notch.mim_capacitance(entry["w_um"], entry["l_um"], corner),
+                       notch.MIM_SERIES_OHM / entry["units"])
+    for name in ("lg", "ls", "ld1"):
+        parts[name] = spiral(stage1[name])
+    return parts
+
+
+def spiral_elements(name, model, a, b):
+    """A spiral from a to b with its series loss and half its substrate capacitance at each
+    end that is not AC ground."""
+    return [("l", name, (a, b), (model.l_h, model.r_ohm)),
+            *(("c", f"{name}_{end}", (node, "gnd"), (model.c_end_f,))
+              for end, node in (("a", a), ("b", b)) if node not in AC_GROUND)]
+
+
+def stage1_points(table, stage1, corner):
+    """Operating points of M1 and M1c at the drain current of the sizes."""
+    m1, m1c = _stacked(table, "sg13_lv_nmos", stage1["m1"], stage1["m1c"],
+                       stage1["bias"]["id_ma"] * 1e-3, corner.vdd)
+    return {"m1": m1, "m1c": m1c}
+
+
 # STAGES
 
 def _stacked(table, model, lower, upper, current_a, vdd, lower_gate_v=None):
@@ -151,8 +204,10 @@ def _stacked(table, model, lower, upper, current_a, vdd, lower_gate_v=None):
 class Chain:
     """Stage 1, node X with the notch, and stage 2 up to the drain current of M3."""
 
-    def __init__(self, device_tables, design, sizes, corners, capacitances, resistor_ratio):
+    def __init__(self, device_tables, design, sizes, corners, capacitances, resistor_ratio,
+                 stage1=None):
         self.design = design
+        self.stage1 = stage1  # the sized stage 1, as the sizes file holds it
         self.sizes = sizes
         self.corners = {corner.name: corner for corner in corners}
         self.tables = device_tables
@@ -169,7 +224,7 @@ class Chain:
     def with_sizes(self, sizes):
         """The same chain around a notch of other sizes, with no corrections."""
         return Chain(self.tables, self.design, sizes, self.corners.values(), self.capacitances,
-                     self.resistor_ratio)
+                     self.resistor_ratio, self.stage1)
 
     def with_mn_offset(self, offset):
         """The same chain and corrections with Mn carrying a local mismatch."""
@@ -183,12 +238,13 @@ class Chain:
 
     def stages(self, corner):
         if corner.name not in self._stages:
+            if self.stage1 is None:
+                raise ChainError("the chain holds no sized stage 1")
             table = self.tables.corner(corner.name)
-            one, two = self.design["stage1"], self.design["stage2"]
+            two = self.design["stage2"]
             model = "sg13_lv_nmos"
-            m1, m1c = _stacked(table, model, {"w_um": one["m1_w_um"], "l_um": one["m1_l_um"]},
-                               {"w_um": one["m1c_w_um"], "l_um": one["m1c_l_um"]},
-                               one["id_ma"] * 1e-3, corner.vdd)
+            first = stage1_points(table, self.stage1, corner)
+            m1, m1c = first["m1"], first["m1c"]
             m2, m3 = _stacked(table, model, {"w_um": two["m2_w_um"], "l_um": two["m2_l_um"]},
                               {"w_um": two["m3_w_um"], "l_um": two["m3_l_um"]},
                               two["id_ma"] * 1e-3, corner.vdd)
@@ -225,6 +281,17 @@ class Chain:
             spiral = replace(spiral, r_ohm=ceiling_resistance(shape, temp, f_ring_hz or F_IMAGE_HZ))
         return spiral
 
+    def stage_spiral(self, entry, q, temp_c):
+        """A spiral of the stages from its drawn sizes, with the loss of Q at 27 C taken to
+        temp_c and half the substrate capacitance of the committed solves at each end."""
+        key = (tuple(entry[name] for name in ("w_um", "s_um", "d_um", "turns")), q, temp_c)
+        if key not in self._spirals:
+            try:
+                self._spirals[key] = notch.spiral_at(entry, q, temp_c, self.capacitances)
+            except notch.NotchError as error:
+                raise ChainError(str(error)) from None
+        return self._spirals[key]
+
     def cin2(self, corner):
         """Total gate capacitance of the cascoded M2."""
         return self.stages(corner)["m2"]["cgg"]
@@ -252,17 +319,13 @@ class Chain:
         nmos = "sg13_lv_nmos"
 
         # stage 1
-        found.append(("r", "rs", ("in", "gnd"), (SOURCE_OHM,)))
-        found.append(("c", "cblock", ("in", "lg"), (one["cblock_pf"] * 1e-12 * cap_scale,)))
-        spiral("lg", "lg", "g1", one["lg_nh"] * 1e-9)
-        found.append(("r", "rb1", ("g1", "vb1"), (one["r_bias_ohm"],)))
-        found.append(("c", "cex", ("g1", "s1"), (one["cex_ff"] * 1e-15 * cap_scale,)))
-        spiral("ls", "s1", "gnd", one["ls_nh"] * 1e-9)
-        found.append(_mos("m1", stages["m1"], nmos, one["m1_l_um"], ("c1", "g1", "s1", "gnd")))
-        found.append(_mos("m1c", stages["m1c"], nmos, one["m1c_l_um"], ("x", "vdd", "c1", "gnd")))
+        found.append(("r", "rs", ("in", "gnd"), (one["source_ohm"],)))
+        found += stage1_elements(
+            stage1_parts(self.stage1, corner,
+                         lambda entry: self.stage_spiral(entry, stage_q, spiral_temp)),
+            stages, one["r_bias_ohm"] * rppd)
 
         # node X
-        spiral("ld1", "x", "vdd", self.design["nodex"]["ld1_nh"] * 1e-9)
         if cn_f is None:
             found += self.cn_elements(branch, corner)
         else:
@@ -436,6 +499,8 @@ def _network(elements, temp_c):
         if kind == "r":
             noisy = None if temp_c is None else (SOURCE_TEMP_C if name == "rs" else temp_c)
             net.resistor(name, *nodes, values[0], noisy)
+        elif kind == "quiet":
+            net.resistor(name, *nodes, values[0])
         elif kind == "c":
             net.capacitor(name, *nodes, values[0])
         elif kind == "l":

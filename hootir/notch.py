@@ -18,6 +18,7 @@ from hootir.tables import CAPACITANCES, TERMINALS, TableError, load_toml
 MIM_AREA_F_UM2 = {"typ": 1.5e-15, "wcs": 1.1 * 1.5e-15, "bcs": 0.9 * 1.5e-15}
 MIM_PERIMETER_F_UM = 40e-18
 MIM_SERIES_OHM = 0.055
+MIM_SIDE_MAX_UM = 30.0  # the kit's largest cap_cmim side
 MIM_TC = (3.6e-6, 2e-9)
 MIM_TNOM = 27.0
 
@@ -239,7 +240,7 @@ def _scale(point, factor):
     for name, value in point.items():
         if name == "rg":
             scaled[name] = value / factor
-        elif name in ("id", "gm", "gmb", "gds", "sid", "w_um") or name in CAPACITANCES:
+        elif name in ("id", "gm", "gmb", "gds", "sid", "sig", "w_um") or name in CAPACITANCES:
             scaled[name] = value * factor
         else:
             scaled[name] = value

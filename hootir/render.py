@@ -4,13 +4,16 @@ from pathlib import Path
 
 import jinja2
 
-from hootir.sizes import GENERATOR, SET_PINS, cap_array, cap_dummies, cap_holes_text, finger_um
+from hootir.sizes import (GENERATOR, SET_PINS, STAGE1, cap_array, cap_dummies, cap_holes_text,
+                          finger_um)
 
 CELL = "notch_core"
 PORTS = {"notch_core": (("gate", "ipin"), ("inotch", "ipin"), ("vdd", "iopin"), ("vss", "iopin")),
          "notch": (("x", "iopin"), ("inotch", "ipin"), ("vdd", "iopin"), ("vss", "iopin")),
          GENERATOR: (*((f"nset{k}", "ipin") for k in reversed(range(SET_PINS))),
-                     ("inotch", "opin"), ("vdd", "iopin"), ("vss", "iopin"))}
+                     ("inotch", "opin"), ("vdd", "iopin"), ("vss", "iopin")),
+         STAGE1: (("rfin", "ipin"), ("vb1", "ipin"), ("x", "opin"), ("vdd", "iopin"),
+                  ("vss", "iopin"))}
 SUPPLIES = ("vdd", "vss")
 DIRECTIONS = {"ipin": "in", "opin": "out", "iopin": "inout"}
 XSCHEM_VERSION = "3.4.7"
@@ -155,6 +158,57 @@ def _pins(drain, gate, source, body):
     return {"D": drain, "G": gate, "S": source, "B": body}
 
 
+def _plates(prefix, plate, nets, x, y):
+    """One cap_cmim instance for each unit of a plate, side by side from x."""
+    return [_cap(f"{prefix}{index + 1}", plate["w_um"], plate["l_um"], nets,
+                 x + index * CAP_PITCH, y) for index in range(plate["units"])]
+
+
+def _units(plate):
+    return "one unit" if plate["units"] == 1 else f"{plate['units']} units in parallel"
+
+
+def _stage1_placement(sizes):
+    if STAGE1 not in sizes:
+        raise TemplateError(f"{STAGE1}: the sizes hold no {STAGE1}")
+    stage = sizes[STAGE1]
+    cblock, cex = stage["cblock"], stage["cex"]
+    groups = []
+
+    # Input match and gate bias
+    y = 0
+    after = (cblock["units"] - 1) * CAP_PITCH + DEVICE_PITCH
+    groups.append({"caption": f"Cblock in series with rfin, {_units(cblock)}, Lg to the gate of "
+                              "M1, and Rb from vb1 to the gate", "y": y,
+                   "instances": [
+                       *_plates("Cblock", cblock, {"c0": "rfin", "c1": "blocked"}, 0, y),
+                       _spiral("Lg", stage["lg"], {"p": "blocked", "m": "g1", "sub": "vss"},
+                               after, y),
+                       _resistor("Rb", stage["rb"], {"p": "vb1", "m": "g1", "body": "vss"},
+                                 after + DEVICE_PITCH, y)]})
+
+    # Input device and its degeneration
+    y += ROW_PITCH
+    after = DEVICE_PITCH + (cex["units"] - 1) * CAP_PITCH + DEVICE_PITCH
+    groups.append({"caption": f"M1 with Cex from its gate to its source, {_units(cex)}, and Ls "
+                              "from its source to vss", "y": y,
+                   "instances": [
+                       _mos("M1", stage["m1"], _pins("c1", "g1", "s1", "vss"), 0, y),
+                       *_plates("Cex", cex, {"c0": "g1", "c1": "s1"}, DEVICE_PITCH, y),
+                       _spiral("Ls", stage["ls"], {"p": "s1", "m": "vss", "sub": "vss"},
+                               after, y)]})
+
+    # Cascode and its load
+    y += ROW_PITCH
+    groups.append({"caption": "M1c, the cascode with its gate at vdd, and Ld1 from node X to vdd",
+                   "y": y,
+                   "instances": [
+                       _mos("M1c", stage["m1c"], _pins("x", "vdd", "c1", "vss"), 0, y),
+                       _spiral("Ld1", stage["ld1"], {"p": "x", "m": "vdd", "sub": "vss"},
+                               DEVICE_PITCH, y)]})
+    return groups
+
+
 def _generator_placement(sizes):
     generator = sizes[GENERATOR]
     unit, switch, binary = generator["unit"], generator["switch"], generator["legs"]["binary"]
@@ -212,6 +266,8 @@ def placement(sizes, cell=CELL):
         return _notch_placement(sizes)
     if cell == GENERATOR:
         return _generator_placement(sizes)
+    if cell == STAGE1:
+        return _stage1_placement(sizes)
     if cell != CELL:
         raise TemplateError(f"{cell}: no such cell")
     mn, mr, mt, cf = sizes["mn"], sizes["mr"], sizes["mt"], sizes["cf"]
@@ -260,6 +316,11 @@ def placement(sizes, cell=CELL):
         y += (count - 1) // CAPS_PER_ROW * ROW_PITCH
 
     return groups
+
+
+def cells(sizes):
+    """The cells of PORTS that the sizes describe; stage1 only when the sizes hold it."""
+    return [cell for cell in PORTS if cell != STAGE1 or STAGE1 in sizes]
 
 
 def netlist_lines(sizes, cell=CELL):

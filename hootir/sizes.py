@@ -122,6 +122,18 @@ GENERATOR_SECTIONS = {"ma": (TRANSISTOR_KEYS, NMOS), "mb": (TRANSISTOR_KEYS, NMO
                       "ms1": (TRANSISTOR_KEYS, PMOS), "ms2": (TRANSISTOR_KEYS, NMOS),
                       "ms3": (TRANSISTOR_KEYS, NMOS)}
 
+STAGE1_BIAS_KEYS = {
+    "id_ma": (_positive_number, "a number greater than 0"),   # drain current of M1
+}
+
+# Each table of stage1, with the model its device must have
+STAGE1_SECTIONS = {"m1": (TRANSISTOR_KEYS, NMOS), "m1c": (TRANSISTOR_KEYS, NMOS),
+                   "cex": (PLATE_KEYS, None), "cblock": (PLATE_KEYS, None),
+                   "lg": (SPIRAL_KEYS, None), "ls": (SPIRAL_KEYS, None),
+                   "ld1": (SPIRAL_KEYS, None),
+                   "rb": (RESISTOR_KEYS, "rppd"),
+                   "bias": (STAGE1_BIAS_KEYS, None)}
+
 TOP_KEYS = {
     "kit": (_text, "a string"),
     "origin": (_text, "a string"),
@@ -134,6 +146,7 @@ NOTCH_SECTIONS = {"lf": SPIRAL_KEYS, "cn": PLATE_KEYS}
 
 CELLS = {"notch_core": SECTIONS, "notch": NOTCH_SECTIONS}
 GENERATOR = "notch_bias"
+STAGE1 = "stage1"  # optional, kept nested because its section names repeat those of notch_core
 
 
 # CHECKS
@@ -217,6 +230,20 @@ def _read_generator(path, document, iref_ma, outer=""):
                          f"notch_core.bias.iref_ma ({iref_ma:g}) at setting {nominal} "
                          f"from {wanted:.4g} uA, got {core_ua!r}")
     return generator
+
+
+def _read_stage1(path, cell, outer=""):
+    """The checked entries of stage1, one table a device and its bias."""
+    prefix = f"{outer}{STAGE1}."
+    stage = _check_table(path, prefix, cell, {}, tables=tuple(STAGE1_SECTIONS))
+    for name, (keys, model) in STAGE1_SECTIONS.items():
+        if name not in cell:
+            raise SizesError(f"{path}: {prefix}{name}: missing")
+        stage[name] = _check_table(path, f"{prefix}{name}.", cell[name], keys)
+        if model is not None and stage[name]["model"] != model:
+            raise SizesError(f"{path}: {prefix}{name}.model: must be {model!r}, "
+                             f"got {stage[name]['model']!r}")
+    return stage
 
 
 def _check_matched(path, prefix, generator, first, second):
@@ -317,7 +344,7 @@ def _document(path):
 
 def _read_cells(path, document, prefix=""):
     """The checked cells of a sizes document; prefix names the table that holds them."""
-    sizes = _check_table(path, prefix, document, TOP_KEYS, tables=(*CELLS, GENERATOR))
+    sizes = _check_table(path, prefix, document, TOP_KEYS, tables=(*CELLS, GENERATOR, STAGE1))
     if sizes["kit"] != KIT:
         raise SizesError(f"{path}: {prefix}kit: must be {KIT!r}, got {sizes['kit']!r}")
 
@@ -337,6 +364,8 @@ def _read_cells(path, document, prefix=""):
 
     _check_mirror(path, sizes)
     sizes[GENERATOR] = _read_generator(path, document, sizes["bias"]["iref_ma"], prefix)
+    if STAGE1 in document:
+        sizes[STAGE1] = _read_stage1(path, document[STAGE1], prefix)
     return sizes
 
 
@@ -344,9 +373,10 @@ def read_sizes(path):
     """Read and check a sizes file; return a dict of plain values or raise SizesError.
 
     The result holds kit, origin and the tables mn, mr, mt, cf and bias
-    (the entries below notch_core), lf and cn (below notch) and notch_bias
-    (its settings and a table for each device), numbers in um, uA, mA and
-    nH as floats.
+    (the entries below notch_core), lf and cn (below notch), notch_bias
+    (its settings and a table for each device) and, when the file has it,
+    stage1 (a table for each device and its bias), numbers in um, uA, mA
+    and nH as floats.
     """
     path = Path(path)
     return _read_cells(path, _document(path))

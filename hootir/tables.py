@@ -16,17 +16,20 @@ PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 VOLTAGE_SPAN = (0.0, 1.32)
 LENGTH_SPAN = (0.13, 2.0)
 GRID_POINTS_MAX = 400  # on any one axis
-TABLE_FORMAT = 1
+TABLE_FORMAT = 2
 
 # Values that the model gives at each point, read from the gate-driven copy of a set
-PARAMETERS = ("ids", "sid")
+PARAMETERS = ("ids", "sid", "sig", "cigid")
 BIAS_PARAMETERS = ("vgs", "vds", "vsb")
-STORED = ("id", "gm", "gmb", "gds", "sid", "rg")
+STORED = ("id", "gm", "gmb", "gds", "sid", "sig", "cigid", "rg")
 TERMINALS = "gdsb"
 SOURCE = TERMINALS.index("s")
 CAPACITANCES = tuple(f"c{row}{column}" for row in TERMINALS for column in TERMINALS)
 # Quantities that span decades along Vgs are interpolated on their logarithm
-LOGARITHMIC = ("id", "gm", "gmb", "sid")
+LOGARITHMIC = ("id", "gm", "gmb", "sid", "sig")
+# PSP103 gives its induced gate noise sig at 1 kHz, although its label says 1 Hz, and the
+# tables keep it so. Below the roll-off of the model's noise network it rises as f squared.
+SIG_FREQUENCY_HZ = 1e3
 
 TEMPLATE = Path(__file__).resolve().parent / "templates" / "tables.sp.j2"
 
@@ -341,6 +344,8 @@ def pack(sweep, corner_name, raw_path):
         arrays[model]["gmb"][where] = admittance[drain, bulk].real
         arrays[model]["id"][where] = np.abs(vector(f"{device}[ids]").real)
         arrays[model]["sid"][where] = vector(f"{device}[sid]").real
+        arrays[model]["sig"][where] = vector(f"{device}[sig]").real
+        arrays[model]["cigid"][where] = vector(f"{device}[cigid]").real
         if f"rg_{index}" not in gate:
             raise TableError(f"{raw_path}: the first plot has no rg_{index}")
         arrays[model]["rg"][where] = gate[f"rg_{index}"]
@@ -349,6 +354,7 @@ def pack(sweep, corner_name, raw_path):
         for name, array in arrays[model].items():
             if not np.all(np.isfinite(array)):
                 raise TableError(f"{raw_path}: {model} {name} holds values that are not finite")
+        _check_gate_noise(raw_path, model, arrays[model])
 
     meta = {"format": TABLE_FORMAT, "kit": KIT, "corner": corner.name, "process": corner.process,
             "temp": corner.temp, "models": list(sweep.models), "w_um": sweep.w_um,
@@ -370,6 +376,18 @@ def _check_bias(raw_path, vector, device, sweep, index_vsb):
             raise TableError(f"{raw_path}: {device} at vds={sweep.vds[index_vds]:g} "
                              f"vgs={sweep.vgs[index_vgs]:g}: {name} is "
                              f"{found[index_vds, index_vgs]:.6g} V, not as swept")
+
+
+def _check_gate_noise(path, model, values):
+    if np.any(values["sig"] < 0):
+        raise TableError(f"{path}: {model} sig is negative")
+    if np.any((values["cigid"] < 0) | (values["cigid"] > 1)):
+        raise TableError(f"{path}: {model} cigid lies outside 0 to 1")
+
+
+def gate_noise(point, f_hz):
+    """Induced gate noise of a point at f_hz, A^2/Hz, from its sig at SIG_FREQUENCY_HZ."""
+    return point["sig"] * (f_hz / SIG_FREQUENCY_HZ) ** 2
 
 
 def write_table(path, meta, axes, arrays):
@@ -440,6 +458,7 @@ class CornerTable:
                 if not np.all(np.isfinite(data[key])):
                     raise TableError(f"{self.path}: {key} holds values that are not finite")
                 self.data[model][name] = data[key]
+            _check_gate_noise(self.path, model, self.data[model])
         if not self.models:
             raise TableError(f"{self.path}: the table names no model")
         self.corner = self.meta.get("corner")
@@ -508,7 +527,12 @@ class CornerTable:
         for name in STORED + CAPACITANCES:
             value = _mix([reading[name] for reading in readings], weights, name)
             # Wider means more fingers in parallel at the table's finger width
-            point[name] = value / scale if name == "rg" else value * scale
+            if name == "rg":
+                point[name] = value / scale
+            elif name == "cigid":
+                point[name] = value
+            else:
+                point[name] = value * scale
         point["gm_id"] = point["gm"] / point["id"] if point["id"] > 0 else math.nan
         point["id_w"] = point["id"] / point["w_um"]
         point["ft"] = point["gm"] / (2 * math.pi * point["cgg"])

@@ -182,3 +182,63 @@ def test_r4_lf_through_sizes_schematic_and_layout(tmp_path):
     print(f"R4: d {lf['d_um']:g} um in the sizes and {drawn_d:g} um drawn, "
           f"model {z.imag / W0 * 1e9:.4f} nH")
     assert z.imag / W0 == pytest.approx(lf["l_nh"] * 1e-9, rel=0.02)
+
+
+# STAGE1: MODELLED BUT NOT DRAWN
+
+STAGE1 = ROOT / "tests" / "cases" / "sizes_stage1.toml"
+STAGE1_NAMES = ["lf", "stage1.lg", "stage1.ls", "stage1.ld1"]
+
+
+def stage1_spirals(tmp_path, old=None, new=None):
+    text = STAGE1.read_text()
+    if old is not None:
+        assert text.count(old) == 1
+        text = text.replace(old, new)
+    path = tmp_path / "sizes.toml"
+    path.write_text(text)
+    return model_lib.modelled_spirals(read_sizes(path))
+
+
+def test_stage1_spirals_are_modelled_but_not_drawn(tmp_path):
+    sizes = read_sizes(STAGE1)
+    assert list(model_lib.drawn_spirals(sizes)) == ["lf"]
+    spirals = model_lib.modelled_spirals(sizes)
+    assert list(spirals) == STAGE1_NAMES
+    assert spirals["stage1.lg"] == inductor.Spiral(10.0, 2.1, 200.0, 3)
+    assert spirals["stage1.ls"] == inductor.Spiral(10.0, 2.1, 197.34, 1)
+    assert spirals["stage1.ld1"] == inductor.Spiral(10.0, 2.1, 174.19, 2)
+    without = read_sizes(ROOT / "tests" / "cases" / "sizes_good.toml")
+    assert model_lib.modelled_spirals(without) == model_lib.drawn_spirals(without)
+
+
+@pytest.mark.parametrize("name", STAGE1_NAMES)
+def test_stage1_library_models_every_spiral(tmp_path, name):
+    spirals = stage1_spirals(tmp_path)
+    path = tmp_path / "inductor2.spice"
+    path.write_text(model_lib.render_library(spirals, "test", SOLVES))
+    spiral = spirals[name]
+    z = impedance(tmp_path, path, f"X1 1 0 0 inductor2 w={spiral.width_um:g}u "
+                                  f"s={spiral.space_um:g}u d={spiral.inner_um:g}u "
+                                  f"nr_r={spiral.turns} m=1 oxide=0")
+    l_h = inductor.inductance(spiral)
+    hand = complex(inductor.series_resistance(l_h), W0 * l_h)
+    assert abs(z / hand - 1) < 0.01
+
+
+@pytest.mark.parametrize("old, new, wanted", [
+    ("d_um = 197.34", "d_um = 320.0", "stage1.ls: d 320 um lies outside 256.00 to 300.00 um"),
+    ("d_um = 174.19", "d_um = 310.0", "stage1.ld1: d 310 um lies outside 248.00 to 300.00 um"),
+    ("d_um = 200.0", "d_um = 320.0", "stage1.lg: d 320 um lies outside"),
+])
+def test_stage1_spiral_outside_the_solved_range(tmp_path, old, new, wanted):
+    spirals = stage1_spirals(tmp_path, old, new)
+    with pytest.raises(model_lib.ModelError) as caught:
+        model_lib.render_library(spirals, "test", SOLVES)
+    assert wanted in str(caught.value)
+
+
+def test_stage1_spiral_of_a_family_not_solved(tmp_path):
+    spirals = stage1_spirals(tmp_path, "d_um = 197.34\nturns = 1", "d_um = 197.34\nturns = 5")
+    with pytest.raises(model_lib.ModelError, match="stage1.ls: .*no family of w 10 um"):
+        model_lib.render_library(spirals, "test", SOLVES)

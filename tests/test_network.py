@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 import pytest
@@ -10,7 +11,8 @@ from hootir.tables import CAPACITANCES
 def _device(gm=0.0, gds=0.0, **capacitances):
     point = {name: 0.0 for name in CAPACITANCES}
     point.update(capacitances)
-    point.update({"gm": gm, "gds": gds, "gmb": 0.0, "rg": 0.0, "sid": 0.0})
+    point.update({"gm": gm, "gds": gds, "gmb": 0.0, "rg": 0.0, "sid": 0.0, "sig": 0.0,
+                  "cigid": 0.0})
     return point
 
 
@@ -73,6 +75,67 @@ def test_series_loss_of_an_inductor_is_a_noise_voltage_in_its_branch():
     powers = net.output_noise(f, net.voltage_weights(f, "a"))
     divider = abs((1 / (1j * w * 1e-12)) / (5.0 + 1j * w * 1e-9 + 1 / (1j * w * 1e-12)))
     assert powers["l"][0] == pytest.approx(4 * BOLTZMANN * 300.15 * 5.0 * divider ** 2, rel=1e-9)
+
+
+def test_gate_noise_is_correlated_with_the_drain_noise():
+    # A bare channel with a capacitor on its gate and a resistor on its drain. One unit source
+    # puts -j sqrt(S_ig) into the gate and j 0.5 sqrt(S_ig) - cigid sqrt(sid) into the drain,
+    # so the sum of both voltages holds the cross term in its real part.
+    sid, sig, cigid, c_f, r_ohm = 1e-22, 1e-39, 0.4, 50e-15, 100.0
+    point = _device()
+    point.update(sid=sid, sig=sig, cigid=cigid)
+    net = Network()
+    net.capacitor("cg", "g", "0", c_f)
+    net.resistor("rd", "d", "0", r_ohm)
+    net.mos("m", point, "d", "g", "0", "0", temp_c=27.0)
+    f = np.array([2e9, 5e9])
+    w = 2 * math.pi * f
+    powers = net.output_noise(f, net.voltage_weights(f, "g") + net.voltage_weights(f, "d"))
+    induced = np.sqrt(sig) * f / 1e3
+    expected = ((induced / (w * c_f) + cigid * np.sqrt(sid) * r_ohm) ** 2
+                + (0.5 * induced * r_ohm) ** 2 + sid * (1 - cigid ** 2) * r_ohm ** 2)
+    assert powers["m"] == pytest.approx(expected, rel=1e-9)
+
+
+def test_without_gate_noise_the_drain_keeps_all_of_sid():
+    point = _device()
+    point.update(sid=1e-22, sig=0.0, cigid=0.5)
+    net = Network()
+    net.resistor("rd", "d", "0", 100.0)
+    net.resistor("rg", "g", "0", 50.0)
+    net.mos("m", point, "d", "g", "0", "0", temp_c=27.0)
+    f = [5e9]
+    assert net.output_noise(f, net.voltage_weights(f, "d"))["m"][0] == pytest.approx(
+        1e-22 * 100.0 ** 2, rel=1e-12)
+    assert net.output_noise(f, net.voltage_weights(f, "g"))["m"][0] == 0.0
+
+
+@pytest.mark.parametrize("name, value", [("sig", 0.0), ("cigid", 0.0), ("cigid", 1.0)])
+def test_channel_noise_at_its_limits(name, value):
+    point = _device()
+    point[name] = value
+    Network().mos("m", point, "d", "g", "0", "0", temp_c=27.0)
+
+
+@pytest.mark.parametrize("name, value, message", [
+    ("sig", None, "m: sig must be a finite number at least 0, got None"),
+    ("sig", -1e-45, "m: sig must be a finite number at least 0"),
+    ("sig", math.nan, "m: sig must be a finite number at least 0"),
+    ("cigid", None, "m: cigid must be a finite number at least 0, got None"),
+    ("cigid", -1e-9, "m: cigid must be a finite number at least 0"),
+    ("cigid", 1.0 + 1e-9, "m: cigid must be at most 1"),
+    ("sid", -1e-30, "m: sid must be a finite number at least 0"),
+])
+def test_a_noisy_transistor_needs_its_channel_noise(name, value, message):
+    point = _device()
+    if value is None:
+        del point[name]
+    else:
+        point[name] = value
+    with pytest.raises(NetworkError, match=re.escape(message)):
+        Network().mos("m", point, "d", "g", "0", "0", temp_c=27.0)
+    # A noiseless transistor does not read them
+    Network().mos("m", point, "d", "g", "0", "0")
 
 
 def test_drain_weights_give_gm_times_the_gate_voltage():

@@ -58,7 +58,7 @@ def _write(tmp_path, text):
     (("ld1_nh = 2.2", "ld1_nh = 2.2\nwidth = 3"), "unknown keys width"),
     (("[nodex]", "[node_x]"), "unknown tables or keys node_x"),
     (('kit = "ihp-sg13g2"', 'kit = "nokit"'), "kit must be"),
-    (("lg_nh = 2.7", "lg_nh = 2.7 2.8"), "not valid TOML|cannot be read|TOML"),
+    (("source_ohm = 50.0", "source_ohm = 50.0 51.0"), "not valid TOML|cannot be read|TOML"),
 ])
 def test_a_bad_design_file_fails(tmp_path, change, message):
     text = DESIGN.read_text(encoding="utf-8")

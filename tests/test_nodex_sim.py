@@ -6,7 +6,7 @@ import pytest
 
 import nodex_sim
 from branch_sim import ROOT, SimulationError, printed
-from hootir import nodex, notch, spiral_capacitance
+from hootir import generator, nodex, notch, spiral_capacitance, stage1
 from hootir.sizes import read_first_cut
 from hootir.tables import Tables
 
@@ -15,7 +15,7 @@ F_WANTED_HZ = 5.25e9
 
 # ONSET AT FAST_COLD
 ONSET_Q = 14.0
-IREF_SPAN_A = (0.18e-3, 0.30e-3)  # If of about 0.8 to 1.3 mA through the mirror
+IREF_SPAN_A = (0.21e-3, 0.29e-3)  # If of about 0.9 to 1.25 mA through the mirror
 BISECTION_STEPS = 8
 IF_OSC_LIMIT = 0.10  # relative
 RING_LIMIT = 0.02  # relative
@@ -39,10 +39,13 @@ def chain(corners):
     assert (BUILT / "tt.npz").exists(), f"{BUILT} has no tables: run make tables first"
     # The branch whose figures these checks have held since the search was built
     sizes = read_first_cut(ROOT / "design" / "irlna.toml")
-    return nodex.Chain(Tables(BUILT), nodex.read_design(ROOT / "design" / "irlna.toml"), sizes,
-                       list(corners.values()),
-                       spiral_capacitance.load(ROOT / "models" / "spiral_capacitance.toml"),
-                       lambda corner: 1.0)
+    design = ROOT / "design" / "irlna.toml"
+    solves = spiral_capacitance.load(ROOT / "models" / "spiral_capacitance.toml")
+    sized = stage1.Sizer(stage1.read_inputs(design, ROOT / "signoff" / "irlna.limits.toml"),
+                         Tables(BUILT).corner("tt"), corners["tt"], solves,
+                         generator.Resistors()).size()
+    return nodex.Chain(Tables(BUILT), nodex.read_design(design), sizes, list(corners.values()),
+                       solves, lambda corner: 1.0, sized.sizes)
 
 
 @pytest.fixture(scope="module")
@@ -174,7 +177,7 @@ def test_span_without_the_onset_raises(tmp_path, chain, branch, corners):
     corner = corners["fast_cold"]
     elements = chain.elements(branch, corner, 0.8e-3, nodex.Case(ONSET_Q))
     with pytest.raises(SimulationError, match="does not bracket"):
-        nodex_sim.oscillation_onset(tmp_path, elements, corner, (0.18e-3, 0.20e-3), 0)
+        nodex_sim.oscillation_onset(tmp_path, elements, corner, (0.21e-3, 0.22e-3), 0)
 
 
 # TOOL AGAINST NGSPICE

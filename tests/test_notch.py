@@ -71,12 +71,12 @@ def test_equations_agree_with_each_other():
 
 def test_spiral_resistance_follows_the_metal(corners):
     lf = read_sizes(SIZES)["lf"]
-    # 2 pi 5.25 GHz x 1.4998 nH / 10 = 4.9475 ohm at 27 C; 3800 ppm/K
-    hand = {27.0: 4.9475, -40.0: 4.9475 * (1 - 0.0038 * 67), 85.0: 4.9475 * (1 + 0.0038 * 58)}
+    # 2 pi 5.25 GHz x 1.9997 nH / 10 = 6.5963 ohm at 27 C; 3800 ppm/K
+    hand = {27.0: 6.5963, -40.0: 6.5963 * (1 - 0.0038 * 67), 85.0: 6.5963 * (1 + 0.0038 * 58)}
     for temp, value in hand.items():
         assert notch.spiral_at(lf, 10.0, temp, SOLVES).r_ohm == pytest.approx(value, rel=2e-4), temp
-    assert hand[-40.0] == pytest.approx(3.6879, rel=1e-4)
-    assert hand[85.0] == pytest.approx(6.0379, rel=1e-4)
+    assert hand[-40.0] == pytest.approx(4.9169, rel=1e-4)
+    assert hand[85.0] == pytest.approx(8.0501, rel=1e-4)
     # Q 14 at the cold corner
     assert notch.spiral_at(lf, 14.0, -40.0, SOLVES).r_ohm == pytest.approx(hand[-40.0] * 10 / 14, rel=2e-4)
 

@@ -1,3 +1,4 @@
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -6,8 +7,8 @@ import pytest
 
 from hootir import generator
 from hootir.__main__ import main
-from hootir.sizes import (LAWS, SizesError, cap_array, cap_dummies, layout_params, output_ratio,
-                          output_units, read_sizes)
+from hootir.sizes import (LAWS, STAGE1_SECTIONS, SizesError, cap_array, cap_dummies, layout_params,
+                          output_ratio, output_units, read_sizes)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -334,3 +335,113 @@ def test_mirror_tolerance_edges(tmp_path, if_ma, accepted):
     else:
         with pytest.raises(SizesError, match="notch_core.bias.if_ma"):
             read_sizes(path)
+
+
+# STAGE1
+
+STAGE1 = CASES / "sizes_stage1.toml"
+
+STAGE1_FILES = [
+    ("sizes_stage1_missing.toml", "stage1.m1c.ng: missing"),
+    ("sizes_stage1_model.toml", "stage1.rb.model: must be 'rppd', got 'rhigh'"),
+    ("sizes_stage1_garbled.toml", "stage1.lg.d_um: must be a number greater than 0, got '200u'"),
+]
+
+# Edits of the stage1 file, each refused with the key named
+STAGE1_EDITS = [
+    ("id_ma = 2.0", "id_ma = 0.0", "stage1.bias.id_ma: must be a number greater than 0"),
+    ("id_ma = 2.0", 'id_ma = "2mA"', "stage1.bias.id_ma: must be a number greater than 0"),
+    ("id_ma = 2.0", "id_ma = 2.0\nvgs_v = 0.5", "stage1.bias.vgs_v: unknown key"),
+    ('[stage1.m1]\nmodel = "sg13_lv_nmos"', '[stage1.m1]\nmodel = "sg13_lv_pmos"',
+     "stage1.m1.model: must be 'sg13_lv_nmos', got 'sg13_lv_pmos'"),
+    ('[stage1.m1c]\nmodel = "sg13_lv_nmos"', '[stage1.m1c]\nmodel = "sg13_hv_nmos"',
+     "stage1.m1c.model: must be one of sg13_lv_nmos, sg13_lv_pmos"),
+    ("ng = 50\nrfmode = 0\n\n[stage1.cex]", "ng = 50\nrfmode = 2\n\n[stage1.cex]",
+     "stage1.m1c.rfmode: must be 0 or 1"),
+    ("w_um = 12.5\nl_um = 12.5\nunits = 1", "w_um = 12.5\nl_um = 12.5\nunits = 0",
+     "stage1.cex.units: must be a positive integer"),
+    ("[stage1.cblock]\nw_um = 80.0", "[stage1.cblock]\nw_um = -80.0",
+     "stage1.cblock.w_um: must be a number greater than 0"),
+    ("turns = 1\n", "turns = 1.5\n", "stage1.ls.turns: must be a positive integer, got 1.5"),
+    ("[stage1.ld1]\n", "[stage1.ld1]\nq = 10\n", "stage1.ld1.q: unknown key"),
+    ("[stage1.ld1]", "[stage1.l2]\nw_um = 1.0\n\n[stage1.ld1]", "stage1.l2: unknown key"),
+    ('[stage1.rb]\nmodel = "rppd"', '[stage1.rb]\nmodel = "nokit"',
+     "stage1.rb.model: must be one of rppd, rhigh"),
+    ("l_um = 20.0", 'l_um = "20u"', "stage1.rb.l_um: must be a number greater than 0, got '20u'"),
+]
+
+
+def _stage1_without(section, key=None):
+    """Text of the stage1 file without one of its sections, or without one key of it."""
+    text = STAGE1.read_text()
+    start = text.index(f"[stage1.{section}]\n")
+    end = text.find("\n[", start) + 1 or len(text)
+    block = text[start:end]
+    shorter = "" if key is None else re.sub(rf"^{key} = .*\n", "", block, count=1, flags=re.M)
+    assert shorter != block
+    return text[:start] + shorter + text[end:]
+
+
+def test_stage1_reads_nested():
+    sizes = read_sizes(STAGE1)
+    stage = sizes["stage1"]
+    assert list(stage) == list(STAGE1_SECTIONS)
+    assert stage["m1"] == {"model": "sg13_lv_nmos", "w_um": 100.0, "l_um": 0.13, "ng": 50,
+                           "rfmode": 0}
+    assert stage["m1c"] == stage["m1"]
+    assert stage["cex"] == {"w_um": 12.5, "l_um": 12.5, "units": 1}
+    assert stage["cblock"] == {"w_um": 80.0, "l_um": 80.0, "units": 1}
+    assert stage["lg"] == {"w_um": 10.0, "s_um": 2.1, "d_um": 200.0, "turns": 3, "l_nh": 3.0}
+    assert (stage["ls"]["turns"], stage["ld1"]["turns"]) == (1, 2)
+    assert stage["rb"] == {"model": "rppd", "w_um": 1.0, "l_um": 20.0}
+    assert stage["bias"] == {"id_ma": 2.0}
+    # The flattened tables of notch_core stay as they are
+    assert sizes["bias"] == {"if_ma": 0.34, "iref_ma": 0.085}
+
+
+def test_file_without_stage1_reads_as_before():
+    assert "stage1" not in read_sizes(GOOD)
+    assert {key: value for key, value in read_sizes(STAGE1).items()
+            if key not in ("stage1", "origin")} == {
+        key: value for key, value in read_sizes(GOOD).items() if key != "origin"}
+
+
+def test_stage1_is_not_exported_to_the_layout():
+    assert layout_params(read_sizes(STAGE1)) == TCL
+
+
+@pytest.mark.parametrize("name, wanted", STAGE1_FILES)
+def test_bad_stage1_file_names_the_key(name, wanted):
+    with pytest.raises(SizesError) as caught:
+        read_sizes(CASES / name)
+    assert str(caught.value) == f"{CASES / name}: {wanted}"
+
+
+@pytest.mark.parametrize("old, new, wanted", STAGE1_EDITS)
+def test_stage1_edit_refused(tmp_path, old, new, wanted):
+    text = STAGE1.read_text()
+    assert text.count(old) == 1
+    path = tmp_path / "sizes.toml"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(SizesError) as caught:
+        read_sizes(path)
+    assert wanted in str(caught.value)
+
+
+@pytest.mark.parametrize("section, key", [
+    *((section, None) for section in STAGE1_SECTIONS),
+    *((section, key) for section, (keys, _) in STAGE1_SECTIONS.items() for key in keys)])
+def test_stage1_missing_entry(tmp_path, section, key):
+    path = tmp_path / "sizes.toml"
+    path.write_text(_stage1_without(section, key))
+    wanted = f"stage1.{section}: missing" if key is None else f"stage1.{section}.{key}: missing"
+    with pytest.raises(SizesError) as caught:
+        read_sizes(path)
+    assert str(caught.value) == f"{path}: {wanted}"
+
+
+def test_stage1_that_is_no_table(tmp_path):
+    path = tmp_path / "sizes.toml"
+    path.write_text(GOOD.read_text().replace("[notch_core.mn]", "stage1 = 1\n\n[notch_core.mn]", 1))
+    with pytest.raises(SizesError, match="stage1: must be a table"):
+        read_sizes(path)

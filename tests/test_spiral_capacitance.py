@@ -184,8 +184,8 @@ def test_refinement_just_inside_and_past_its_limit(committed, share, flagged):
 def test_check_command_on_changed_sizes(tmp_path, capsys):
     sizes = tmp_path / "sizes.toml"
     text = SIZES.read_text()
-    assert "d_um = 174.19" in text
-    sizes.write_text(text.replace("d_um = 174.19", "d_um = 175.0"))
+    assert "d_um = 221.96" in text
+    sizes.write_text(text.replace("d_um = 221.96", "d_um = 223.0"))
     assert main(["check-spiral-cap", "--capacitance", str(COMMITTED), "--sizes", str(sizes),
                  "--families", str(FAMILIES)]) == 1
     assert "is stale: make spiral-cap" in capsys.readouterr().err

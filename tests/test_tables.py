@@ -2,6 +2,7 @@ import json
 import os
 import re
 import shutil
+import struct
 import subprocess
 import tomllib
 from pathlib import Path
@@ -10,8 +11,9 @@ import numpy as np
 import pytest
 
 from hootir.__main__ import main
-from hootir.tables import (CAPACITANCES, STORED, CornerTable, Tables, TableError, check_log,
-                           pack, read_raw, read_sweep, render_deck, sweep_sets, write_table)
+from hootir.tables import (CAPACITANCES, STORED, TABLE_FORMAT, CornerTable, Tables, TableError,
+                           check_log, gate_noise, pack, read_raw, read_sweep, render_deck,
+                           sweep_sets, write_table)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -143,6 +145,17 @@ def test_drain_noise_against_noise_analysis(built, tmp_path):
     printed = run_deck("one_device_noise.sp", tmp_path,
                        **device_deck("sg13_lv_nmos", 0.13, 0.55, 0.6, 0.0))
     assert point["sid"] == pytest.approx(printed["sid_noise"], rel=0.05)
+
+
+@pytest.mark.parametrize("model", ["sg13_lv_nmos", "sg13_lv_pmos"])
+def test_gate_noise_against_op(built, tmp_path, model):
+    point = built.point(model, 0.13, 0.6, 0.0, vgs=0.55)
+    printed = run_deck("one_device_gate_noise.sp", tmp_path,
+                       **device_deck(model, 0.13, 0.55, 0.6, 0.0))
+    for name in ("sid", "sig", "cigid"):
+        assert point[name] == pytest.approx(printed[f"{name}_op"], rel=1e-6), name
+    # The model evaluates sig at 1 kHz, so it rises as f squared from there
+    assert gate_noise(point, 5.25e9) == pytest.approx(point["sig"] * 5.25e6 ** 2, rel=1e-12)
 
 
 def test_corner_follows_its_process(tmp_path):
@@ -312,6 +325,57 @@ def test_pack_refuses_a_cut_raw_file(tiny, tmp_path):
         pack(sweep, "tt", tmp_path / "sweep.raw")
 
 
+def raw_with_value(path, plot, name, value):
+    """The raw file at path with the real part of one vector in one plot set to value."""
+    data, plots = raw_plots(path)
+    chunk = plots[plot]
+    header, _, _ = chunk.partition(b"Binary:\n")
+    names = [found.decode() for found in re.findall(rb"^\t\d+\t(\S+)\t", header, re.MULTILINE)]
+    # ngspice labels some saved parameters as i(...) or v(...)
+    index, = (k for k, found in enumerate(names) if found in (name, f"i({name})", f"v({name})"))
+    width = 16 if b"complex" in header else 8
+    start = sum(len(item) for item in plots[:plot]) + len(header) + len(b"Binary:\n")
+    offset = start + index * width
+    return data[:offset] + struct.pack("<d", value) + data[offset + 8:]
+
+
+@pytest.mark.parametrize("name, value, message", [
+    ("@n.x0g.nsg13_lv_nmos[cigid]", 1.0 + 1e-9, "sg13_lv_nmos cigid lies outside 0 to 1"),
+    ("@n.x0g.nsg13_lv_nmos[cigid]", -1e-9, "sg13_lv_nmos cigid lies outside 0 to 1"),
+    ("@n.x1g.nsg13_lv_pmos[sig]", -1e-45, "sg13_lv_pmos sig is negative"),
+    ("@n.x1g.nsg13_lv_pmos[sig]", np.nan, "sg13_lv_pmos sig holds values that are not finite"),
+])
+def test_pack_refuses_garbled_gate_noise(tiny, tmp_path, name, value, message):
+    sweep, folder = tiny
+    (tmp_path / "sweep.raw").write_bytes(raw_with_value(folder / "sweep.raw", 4, name, value))
+    with pytest.raises(TableError, match=re.escape(message)):
+        pack(sweep, "tt", tmp_path / "sweep.raw")
+
+
+@pytest.mark.parametrize("name, value", [("@n.x0g.nsg13_lv_nmos[cigid]", 1.0),
+                                         ("@n.x0g.nsg13_lv_nmos[cigid]", 0.0),
+                                         ("@n.x1g.nsg13_lv_pmos[sig]", 0.0)])
+def test_pack_takes_gate_noise_at_its_limits(tiny, tmp_path, name, value):
+    sweep, folder = tiny
+    (tmp_path / "sweep.raw").write_bytes(raw_with_value(folder / "sweep.raw", 4, name, value))
+    _, _, arrays = pack(sweep, "tt", tmp_path / "sweep.raw")
+    model = name.partition(".n")[2].partition("[")[0]
+    quantity = name.partition("[")[2].rstrip("]")
+    # Plot 4 is the second Vds and the first Vgs
+    assert arrays[model][quantity][0, 0, 1, 0] == value
+
+
+@pytest.mark.parametrize("name", [b"[sig]", b"[cigid]"])
+def test_pack_refuses_a_raw_file_without_gate_noise(tiny, tmp_path, name):
+    sweep, folder = tiny
+    data = (folder / "sweep.raw").read_bytes()
+    assert name in data
+    (tmp_path / "sweep.raw").write_bytes(data.replace(name, name[:-2] + b"x]"))
+    message = f"no vector @n.x0g.nsg13_lv_nmos{name.decode()}"
+    with pytest.raises(TableError, match=re.escape(message)):
+        pack(sweep, "tt", tmp_path / "sweep.raw")
+
+
 def test_pack_refuses_another_sweep(tiny, tmp_path):
     sweep, folder = tiny
     with pytest.raises(TableError, match="plots where the sweep writes"):
@@ -401,10 +465,10 @@ def test_index_by_gm_id_and_density(small, model, l_um, vds, vsb, spread):
 def test_width_scales_the_point(small):
     single = small.point("sg13_lv_nmos", 0.13, 0.6, 0.0, gm_id=10.0)
     double = small.point("sg13_lv_nmos", 0.13, 0.6, 0.0, gm_id=10.0, w_um=20.0)
-    for name in ("id", "gm", "gds", "sid", "cgg", "cdb"):
+    for name in ("id", "gm", "gds", "sid", "sig", "cgg", "cdb"):
         assert double[name] == pytest.approx(2 * single[name], rel=1e-12), name
     assert double["rg"] == pytest.approx(single["rg"] / 2, rel=1e-12)
-    for name in ("gm_id", "id_w", "ft", "vgs"):
+    for name in ("gm_id", "id_w", "ft", "vgs", "cigid"):
         assert double[name] == pytest.approx(single[name], rel=1e-12), name
 
 
@@ -458,7 +522,9 @@ def test_garbled_table(tmp_path):
         CornerTable(path)
 
 
-def small_copy(tmp_path, edit_meta=None, drop=None):
+def small_copy(tmp_path, edit_meta=None, drop=None, edit=None):
+    """The small table with its metadata edited, one array dropped or one value of an array
+    set, edit being (array, value)."""
     with np.load(SMALL / "tt.npz") as contents:
         data = {name: contents[name] for name in contents.files}
     meta = json.loads(str(data["meta"]))
@@ -467,6 +533,10 @@ def small_copy(tmp_path, edit_meta=None, drop=None):
     data["meta"] = np.array(json.dumps(meta))
     if drop:
         del data[drop]
+    if edit:
+        name, value = edit
+        data[name] = data[name].copy()
+        data[name][1, 1, 1, 13] = value
     path = tmp_path / "tt.npz"
     np.savez(path, **data)
     return path
@@ -475,13 +545,35 @@ def small_copy(tmp_path, edit_meta=None, drop=None):
 @pytest.mark.parametrize("edit_meta, drop, message", [
     ({"kit": "nokit"}, None, "kit must be 'ihp-sg13g2', got 'nokit'"),
     ({"format": 0}, None, "table format 0"),
+    ({"format": 1}, None, "table format 1, this hootir reads 2"),
     ({"w_um": "10u"}, None, "w_um must be a number greater than 0, got '10u'"),
     (None, "sg13_lv_pmos.cgd", "sg13_lv_pmos.cgd is missing"),
     (None, "axis.vds", "no 'axis.vds'"),
+    (None, "sg13_lv_nmos.sig", "sg13_lv_nmos.sig is missing"),
+    (None, "sg13_lv_pmos.cigid", "sg13_lv_pmos.cigid is missing"),
 ])
 def test_table_that_is_not_ours(tmp_path, edit_meta, drop, message):
     with pytest.raises(TableError, match=re.escape(message)):
         CornerTable(small_copy(tmp_path, edit_meta, drop))
+
+
+@pytest.mark.parametrize("edit, message", [
+    (("sg13_lv_nmos.cigid", 1.0 + 1e-9), "sg13_lv_nmos cigid lies outside 0 to 1"),
+    (("sg13_lv_pmos.cigid", -1e-9), "sg13_lv_pmos cigid lies outside 0 to 1"),
+    (("sg13_lv_nmos.sig", -1e-45), "sg13_lv_nmos sig is negative"),
+    (("sg13_lv_pmos.sig", np.inf), "sg13_lv_pmos.sig holds values that are not finite"),
+])
+def test_table_with_garbled_gate_noise(tmp_path, edit, message):
+    with pytest.raises(TableError, match=re.escape(message)):
+        CornerTable(small_copy(tmp_path, edit=edit))
+
+
+@pytest.mark.parametrize("edit", [("sg13_lv_nmos.cigid", 1.0), ("sg13_lv_nmos.cigid", 0.0),
+                                  ("sg13_lv_nmos.sig", 0.0)])
+def test_table_with_gate_noise_at_its_limits(tmp_path, edit):
+    table = CornerTable(small_copy(tmp_path, edit=edit))
+    name = edit[0].partition(".")[2]
+    assert table.point("sg13_lv_nmos", 0.5, 0.6, 0.4, vgs=0.65)[name] == edit[1]
 
 
 def test_table_of_another_corner(tmp_path):
@@ -502,8 +594,8 @@ def synthetic_table(tmp_path, gm, current=None, cgg=None):
     arrays["gm"] = np.asarray(gm, dtype=float).reshape(shape)
     if cgg is not None:
         arrays["cgg"] = np.asarray(cgg, dtype=float).reshape(shape)
-    meta = {"format": 1, "kit": "ihp-sg13g2", "corner": "tt", "models": ["sg13_lv_nmos"],
-            "w_um": 10.0, "ng": 5, "rfmode": 0}
+    meta = {"format": TABLE_FORMAT, "kit": "ihp-sg13g2", "corner": "tt",
+            "models": ["sg13_lv_nmos"], "w_um": 10.0, "ng": 5, "rfmode": 0}
     axes = {"l_um": np.array([0.5]), "vsb": np.array([0.0]), "vds": np.array([0.6]), "vgs": vgs}
     write_table(tmp_path / "tt.npz", meta, axes, {"sg13_lv_nmos": arrays})
     return CornerTable(tmp_path / "tt.npz").curve("sg13_lv_nmos", 0.5, 0.6, 0.0)

@@ -1,4 +1,4 @@
-* Lumped model of the kit's inductor2 for the spirals that hootir draws
+* Lumped model of the kit's inductor2 for the spirals of the sizes
 * {{ notice }}
 *
 * L is the low-frequency inductance of the drawn spiral by a partial-inductance

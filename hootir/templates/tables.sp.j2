@@ -29,7 +29,7 @@ x{{ set.index }}{{ excited }} d{{ set.index }}{{ excited }} g{{ set.index }}{{ e
 
 * SAVED
 * Reading a model parameter costs about as much as a model evaluation, so each point saves
-* only the drain current and its noise, and a few sets prove the bias.
+* only the drain current and its noise parameters, and a few sets prove the bias.
 {% for set in sets %}
 .save{% for excited in 'gdb' %}{% for terminal in 'gdb' %} i(v{{ terminal }}{{ set.index }}{{ excited }}){% endfor %}{% endfor %}
 

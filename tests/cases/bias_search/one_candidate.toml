@@ -3,14 +3,9 @@
 kit = "ihp-sg13g2"
 
 [stage1]
-m1_w_um = 200.0
-m1_l_um = 0.13
-m1c_w_um = 200.0
-m1c_l_um = 0.13
 id_ma = 3.0
-lg_nh = 2.7
-ls_nh = 0.4
-cex_ff = 160.0
+source_ohm = 50.0
+l_um = 0.13
 cblock_pf = 10.0  # the DC block at rfin
 r_bias_ohm = 5000.0  # rppd gate resistor from the bias mirror
 

@@ -348,7 +348,7 @@ The judgement of a candidate covers the rejection at three corners, the oscillat
 
 ## Node X model
 
-hootir.nodex builds the whole chain around node X as one linear network (hootir.network, in modified nodal form). Every transistor is a 4 by 4 conductance and capacitance matrix from the tables at its own bias point, with its gate resistance and its drain noise. Every spiral is an L with the loss of its Q at 5.25 GHz and 27 C, taken to the case's temperature.
+hootir.nodex builds the whole chain around node X as one linear network (hootir.network, in modified nodal form). Every transistor is a 4 by 4 conductance and capacitance matrix from the tables at its own bias point, with its gate resistance, its drain noise and the model's induced gate noise with its correlation (see the noise parameters in doc/stage1.md). Every spiral is an L with the loss of its Q at 5.25 GHz and 27 C, taken to the case's temperature.
 
 | Part | From |
 |---|---|

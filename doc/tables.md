@@ -31,15 +31,15 @@ hootir renders one ngspice control script a corner (hootir/templates/tables.sp.j
 
 Each set is drawn three times, with the AC source on the gate, the drain or the bulk, and each terminal has its own zero-volt source to read its current. This gives three columns of the terminal admittance matrix Y. The source column follows because equal steps on all four terminals draw no current, and the source row because the four currents sum to zero. The table holds every entry of the capacitance matrix, with Cij = -Im(Yij)/w between terminals and Cii = Im(Yii)/w. Cgs, Cgd, Cgb, Csg, Csb and Cdb are therefore kept apart, and they include the overlap, fringe and junction terms that the operating-point cgg leaves out. The total gate capacitance cgg gives fT.
 
-gm, gds and gmb are the real parts of Ydg, Ydd and Ydb, because the AC run linearises the device at the same operating point. The drain current and the white drain noise (sid, in A^2/Hz) are the model's own operating-point values. The gate resistance rg of the rfmode 0 model depends only on geometry and temperature, so it is read once a set from an operating point before the sweep.
+gm, gds and gmb are the real parts of Ydg, Ydd and Ydb, because the AC run linearises the device at the same operating point. The drain current, the white drain noise (sid, in A^2/Hz), the induced gate noise (sig) and its correlation with the drain noise (cigid) are the model's own operating-point values. PSP103 gives sig as the gate noise density at 1 kHz, although its label says 1 Hz, and the density grows with the square of the frequency up to well above the band, so the tables store sig as the model prints it and `hootir.tables.gate_noise` scales it to a frequency. The gate resistance rg of the rfmode 0 model depends only on geometry and temperature, so it is read once a set from an operating point before the sweep.
 
-Reading a model parameter in ngspice costs about as much as one evaluation of the model. In a trial on 54 points of the tt sweep, saving eleven parameters of every set took 12.0 s where saving the currents alone took 5.1 s. The script therefore reads only the drain current and its noise at each point, and one set of each model and Vsb also reads Vgs, Vds and Vsb. The packing step checks those against the sweep at every point, so a point whose analysis failed and left no plot of its own cannot pass. It also refuses a log that reports an error or a failed step, and a raw file with a missing or cut-off plot.
+Reading a model parameter in ngspice costs about as much as one evaluation of the model. In a trial on 54 points of the tt sweep, saving eleven parameters of every set took 12.0 s where saving the currents alone took 5.1 s. The script therefore reads only the drain current and its noise terms (sid, sig and cigid) at each point, and one set of each model and Vsb also reads Vgs, Vds and Vsb. The packing step checks those against the sweep at every point, so a point whose analysis failed and left no plot of its own cannot pass. It also refuses a log that reports an error or a failed step, and a raw file with a missing or cut-off plot.
 
 ## Lookup
 
 `hootir.tables.Tables(folder).point(corner, model, l_um, vds, vsb, ...)` returns one operating point, indexed by exactly one of Vgs, gm/ID or current density (id_w in A/um), optionally scaled to a width w_um. A point outside the swept range of any axis is an error, not an extrapolation.
 
-- Between grid curves, the length is interpolated on its logarithm, and Vsb and Vds linearly. Quantities that span decades (id, gm, gmb and sid) are interpolated on their logarithm, the rest on their value.
+- Between grid curves, the length is interpolated on its logarithm, and Vsb and Vds linearly. Quantities that span decades (id, gm, gmb, sid and sig) are interpolated on their logarithm, the rest on their value.
 - Along Vgs a monotone cubic (PCHIP) is used, on the logarithm for the same quantities.
 - An index by gm/ID uses only the falling branch above the weak-inversion peak. A target above the peak, or past the point where gm/ID stops falling, is an error.
 - An index by gm/ID or current density is solved on each neighbouring grid curve, and the results are interpolated. The point then keeps the asked gm/ID or current density exactly.
@@ -82,6 +82,6 @@ Each table is 16.2 MB. One corner took 135 s in one ngspice process (fs, 2026-12
 
 - Finger width. The tables hold fingers of 2 um. Other finger widths differ in more than junction terms. At the bias of Mn at tt (Vgs 0.44 V, Vsb 0.76 V, L 0.5 um), 144 um in 4 um fingers carries 21 % more current than in 2 um fingers, so Mn is drawn in 2 um fingers. Mr and Mt have 4 um fingers, and the reference current that hootir.notch gives for them reads 0.4 to 0.9 % above ngspice.
 - Fixed part of an instance. The model adds to each instance's capacitances a part that does not grow with width (Cgg of sg13_lv_nmos at L 0.5 um is 3.174 fF/um times W plus 0.79 fF at the bias above), and a lookup scales it with width like the rest. The table device is 40 um wide, between the mirror's 8 um and Mn's 144 um, so that Mn reads about 0.5 % high in Cgg where a 10 um table device read it 2.3 % high. Magic's extraction splits each device into single-finger instances, each with its own fixed part (see the R3 check in [notch](notch.md)).
-- Noise. sid is the white drain noise that the model gives. Flicker noise is not tabulated (its corner is near 9 MHz at the R1 point), nor is the induced gate noise.
+- Noise. sid is the white drain noise that the model gives. Flicker noise is not tabulated (its corner is near 9 MHz at the R1 point). The induced gate noise is tabulated as the model gives it, and the shot noise of the gate leakage is not.
 - Quasi-static. The capacitances are taken at 10 MHz from the quasi-static rfmode 0 model.
 - The small table in tests/cases/tables_small serves the unit tests. It is generated by `make test-table` from tests/cases/tables_small.toml and is committed, and its own metadata names its generator.
