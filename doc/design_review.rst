@@ -28,7 +28,7 @@ Findings
      - Cgd and Cgb of Mn shunt the gate instead of sitting in series with Cf, because its drain is at AC ground, and the null falls at 3.79 GHz where Eqs. (2) and (4) put 4.25 GHz (400 um Mn, Cf 0.93 pF, If 0.35 mA). The follower's capacitances are not reciprocal (Cgs 316 fF against Csg 187 fF for 50 um, L 1 um), and Eq. (5) gives 5.03 GHz for a null at 4.235 GHz while Eq. (2) predicts 28 ohm of negative resistance where 16.5 ohm is cancelled.
      - high
      - Eqs. (2) to (6) are reported beside the branch model with their error and size nothing. Sizing uses the admittance of the real branch, built from the tables' small-signal data of Mn with Cf, the tail and the end capacitances of Lf, and corrected once against an ngspice .ac run of the drawn branch.
-     - ``tests/test_notch.py::test_r2_branch_against_ngspice`` runs the bare branch from design/sizes.toml with its tail at the tool's If_c in ngspice at tt, slow_hot and fast_cold, and holds the tool's null within 0.5 % (it reads 0.35 to 0.44 % low for the centred sizes) and the simulated real part within 1 ohm (-0.034 to -0.043 ohm). ``test_drain_choice_against_ngspice`` does the same for both drain choices at tt, null and null impedance. ``test_equations_against_hand_values`` holds Eqs. (2) to (6) against a hand calculation. `hootir notch` reports the paper's model beside the branch (doc/notch.md). The correction from the drawn notch is ``hootir centre``. Each round fits a gate capacitance and a series resistance at every corner to one ngspice .ac run of the extracted notch and re-centres Cf and If. ``tests/test_centring_drawn.py::test_the_corrected_prediction_meets_ngspice_on_the_extraction`` holds the last round's prediction against ngspice on the build's extraction at slow_hot and fast_cold within 15 MHz (0.86 and 0.95 MHz found), and ``tests/test_centring.py`` holds the loop on a fake drawn notch (doc/notch.md, section Centring on the drawn notch).
+     - ``tests/test_notch.py::test_r2_branch_against_ngspice`` runs the bare branch from design/sizes.toml with its tail at the tool's If_c in ngspice at tt, slow_hot and fast_cold, and holds the tool's null within 0.5 % (it reads 0.28 to 0.32 % low for the centred sizes of a68cc24) and the simulated real part within 1 ohm (-0.033 to -0.043 ohm). ``test_drain_choice_against_ngspice`` does the same for both drain choices at tt, null and null impedance. ``test_equations_against_hand_values`` holds Eqs. (2) to (6) against a hand calculation. `hootir notch` reports the paper's model beside the branch (doc/notch.md). The correction from the drawn notch is ``hootir centre``. Each round fits a gate capacitance and a series resistance at every corner to one ngspice .ac run of the extracted notch and re-centres Cf and If. ``tests/test_centring_drawn.py::test_the_corrected_prediction_meets_ngspice_on_the_extraction`` holds the last round's prediction against ngspice on the build's extraction at slow_hot and fast_cold within 15 MHz (1.77 and 2.62 MHz found), and ``tests/test_centring.py`` holds the loop on a fake drawn notch (doc/notch.md, section Centring on the drawn notch).
      - built
    * - R3
      - The same branch at 0.34 mA has its null at 4.235 GHz and -0.02 ohm as one ng 8 device, at 4.295 GHz and +82 ohm with rfmode 1, and at 4.225 GHz and +40 ohm as eight single-finger RF instances.
@@ -40,13 +40,13 @@ Findings
      - The kit's PCell, Magic's generator and the LVS deck read inductor2's d as the inner opening. A 5 nH spiral of 3 turns, 10 um wide at 2.1 um spacing, is 315 um outside and 247 um inside, and 315 um written as d draws about 6.7 nH and moves the notch to about 3.7 GHz.
      - high
      - design/sizes.toml stores the kit's d. One function converts between inner and outer diameter for the tool, the layout generator and the model.
-     - ``tests/test_model_lib.py::test_r4_lf_through_sizes_schematic_and_layout`` takes the 1.5 nH Lf from design/sizes.toml (2 turns, d 174.19 um, from ``hootir spiral``), finds the same d on the XLf line of xschem/notch.spice, reads the d that the kit's LVS deck measured in the sign-off run (174.216 um), and runs the committed model at that d in ngspice: 1.5001 nH, within 2 % of 1.5 nH. ``tests/test_inductor.py::test_first_cut_diameters`` holds the conversion (247 um inside is 315.4 um outside), and ``tests/test_layout.py::test_bad_spiral_sizes_stop_without_gds`` stops a d that the PCell would silently raise.
+     - ``tests/test_model_lib.py::test_r4_lf_through_sizes_schematic_and_layout`` takes the 2 nH Lf from design/sizes.toml (2 turns, d 221.96 um, from ``hootir spiral``), finds the same d on the XLf line of xschem/notch.spice, reads the d that the kit's LVS deck measured in the sign-off run (221.98 um), and runs the committed model at that d in ngspice: 2.0001 nH, within 2 % of 2 nH. ``tests/test_inductor.py::test_first_cut_diameters`` holds the conversion (247 um inside is 315.4 um outside), and ``tests/test_layout.py::test_bad_spiral_sizes_stop_without_gds`` stops a d that the PCell would silently raise.
      - built
    * - R5
      - A 5 nH TopMetal2 spiral has about 265 fF of metal capacitance to substrate. If the spirals are cut out and their capacitance lives only in the model, the extracted netlist holds roughly a quarter of what Magic finds and pex fails. Magic in fact finds far less on the kit's cell: it takes the PCell's no-fill layers as blockages of the edge fields and counts the area alone (96 fF for the first-cut spiral, 236 fF on the metal alone).
      - medium
      - The project's extraction keeps each spiral's metal capacitance as wiring capacitors at its terminals, and the extracted inductor2 instances turn the model's own oxide capacitance off to avoid counting it twice. The extraction must hold at least half of the capacitance that Magic finds.
-     - The sign-off's pex item passes on notch with the project's netlist (396.4 fF against Magic's 346.1 fF in the sign-off run that doc/notch.md names). ``tests/test_extraction.py::test_r5_extraction_against_magic_from_the_signoff_run`` reads Magic's netlist from the sign-off run and holds the difference to what the field solve adds to the spiral's area term within 3 fF. ``tests/test_model_lib.py::test_end_capacitance_against_hand_value`` checks the model's end capacitors. The capacitance itself is R16's.
+     - The sign-off's pex item passes on notch with the project's netlist (342.8 fF against Magic's 281.6 fF in the sign-off run that doc/notch.md names). ``tests/test_extraction.py::test_r5_extraction_against_magic_from_the_signoff_run`` reads Magic's netlist from the sign-off run and holds the difference to what the field solve adds to the spiral's area term within 3 fF. ``tests/test_model_lib.py::test_end_capacitance_against_hand_value`` checks the model's end capacitors. The capacitance itself is R16's.
      - built
    * - R6
      - With k = 0.02 between Lg and Lo, S11 at 5.25 GHz moves from -13.5 dB to -8.8 dB. Two 180 um spirals 250 um apart have k near 0.9 %.
@@ -76,25 +76,25 @@ Findings
      - The kit applies per-instance offsets of W and L that do not shrink with area. Over 12 seeds the notch sigma is 4.2 MHz with Mn as one ng 8 instance, 0.9 MHz as eight instances and 0.26 MHz from the MIM alone, and a Pelgrom model of MIM area and Vth misses by 5 to 15 times.
      - medium
      - The tool follows the kit's statistical model term by term, applied over the instance count of the netlists that the bench simulates (``hootir mismatch``). The notch bench takes f_notch from an interpolated minimum of a fine sweep.
-     - ``tests/test_mismatch.py::test_the_predicted_sigma_meets_the_monte_carlo_sigma`` holds the tool's sigma of the extracted notch (182 single-finger instances of Mn) against the zin bench's 40 samples at tt (2.100 against 2.180 MHz), and ``test_the_spread_follows_the_instance_form`` does the same on the schematic's instances, where Mn is one device of 182 fingers (6.535 against 6.52 MHz). Both hold the 90 % interval of a 40-sample sigma, tighter than the factor of 1.5. ``test_the_cf_term_by_hand`` checks the MIM term, and ``test_the_null_moves_with_if_as_ngspice_shows`` the path through If. The check that a 0.5 % change of Cf moves the printed f_notch of the LNA's notch bench as a direct .ac run shows waits for that bench (row ``hootir:bench:notch``).
+     - ``tests/test_mismatch.py::test_the_predicted_sigma_meets_the_monte_carlo_sigma`` holds the tool's sigma of the extracted notch (120 single-finger instances of Mn) against the zin bench's 40 samples at tt (3.475 against 3.538 MHz), and ``test_the_spread_follows_the_instance_form`` does the same on the schematic's instances, where Mn is one device of 120 fingers (7.200 against 7.84 MHz). Both hold the 90 % interval of a 40-sample sigma, tighter than the factor of 1.5. ``test_the_cf_term_by_hand`` checks the MIM term, and ``test_the_null_moves_with_if_as_ngspice_shows`` the path through If. The check that a 0.5 % change of Cf moves the printed f_notch of the LNA's notch bench as a direct .ac run shows waits for that bench (row ``hootir:bench:notch``).
      - part built
    * - R11
      - Without a cascode, Re(Zin) falls to -13.4 ohm near 1.9 GHz at tt (-24.6 ohm at fast_cold) for every If, including zero and with the notch removed, and mu_min is near -1 at every corner. Cgd of M1 (116 fF) and a node X that is inductive below the band give the Miller term its negative sign.
      - high
      - M1 is cascoded by M1c with its gate at vdd, and the tool checks that Re(Zin) stays positive from 0.5 to 15 GHz. Because the trial with the cascode reached mu_min of 1.0002 to 1.0004, the output network gets a small loss below the band that gives mu_min a margin over corners and mismatch.
-     - The stage-1 part is built. ``make stage1`` (``hootir stage1``) sweeps the real part of the input impedance of the chain from 0.5 to 15 GHz on 2001 points at every corner, with the drawn notch at its maximum setting, refines every local minimum of the grid, and fails without writing its report when the least value is not positive. ``tests/test_stage1.py`` holds the check against a real part whose narrow dip between two grid points falls to -0.001 ohm (fails) and to +0.001 ohm (passes). The least value is 38.5, 32.0 and 41.0 ohm at tt, slow_hot and fast_cold, near 2.9 GHz (build/stage1/report.txt). The stability bench judges mu_min on the whole LNA (rows ``hootir:cell:stage2`` and ``irlna:spec:stability``).
+     - The stage-1 part is built. ``make stage1`` (``hootir stage1``) sweeps the real part of the input impedance of the chain from 0.5 to 15 GHz on 2001 points at every corner, with the drawn notch at its maximum setting, refines every local minimum of the grid, and fails without writing its report when the least value is not positive. ``tests/test_stage1.py`` holds the check against a real part whose narrow dip between two grid points falls to -0.001 ohm (fails) and to +0.001 ohm (passes). ``tests/test_stage1_sim.py::test_least_input_resistance_against_an_ac_sweep`` holds the tool's least value at tt, with the schematic notch at its maximum setting, against an ngspice .ac sweep of the same chain (38.46 ohm at 2.895 GHz against 38.01 ohm at 2.898 GHz, within 5 %). The least value is 38.5, 32.0 and 41.0 ohm at tt, slow_hot and fast_cold, near 2.9 GHz (build/stage1/report.txt). The stability bench judges mu_min on the whole LNA (rows ``hootir:cell:stage2`` and ``irlna:spec:stability``).
      - part built
    * - R12
      - With the metal's temperature coefficient, If_c is 0.130 mA at fast_cold and 0.749 mA at slow_hot, while the loop oscillates at fast_cold near 0.35 to 0.40 mA at Q = 10 and 0.20 to 0.25 mA at Q = 14. The rule needs If_osc of at least 0.94 mA, so the tool stops and nothing builds.
      - high
      - If comes from the on-chip generator notch_bias, scaled by the binary setting nset[2:0]. The tool picks the generator's law, and the range is checked in setting units. No law alone opens the range on the first cut (at best 1.45 is needed at slow_hot against 0.63 allowed, in tt units). The tool therefore searches the law together with damping inside the loop, partial cancellation and the branch itself. Where no combination opens the range, the stability and image-rejection rows stay pending with the best range found.
-     - The tool's part is built. hootir.nodex solves If_osc on the first-cut node X from the eigenvalues of the whole chain, and ``tests/test_nodex_sim.py::test_if_osc_against_a_kicked_transient`` holds it and the ring frequency at fast_cold against ngspice (1.0058 against 0.9283 mA, within 10 %, and 4663.8 against 4668.7 MHz). ``hootir bias-search`` judges 4320 candidates of law and levers on centred branches, and 40 pass on the first cut, all with Lf of 1.5 nH. The choice (a PTAT cell, the whole loss and a fifth more cancelled at tt) predicts 30.0, 25.0 and 20.2 dB of rejection at tt, slow_hot and fast_cold, and its maximum setting is 0.54 of If_osc at Q 14 cold at fast_cold (doc/notch.md, section Bias search). The cell notch_bias and its bias bench are built, and ``tests/test_bias_bench.py`` holds the bench against the law within 5 % at tt and slow_hot. The range is judged on the drawn LNA by the image_rejection row at the nominal setting and the notch_settling row at the maximum setting, which wait for the full LNA, and node X waits for stage sizing (rows ``irlna:spec:image_rejection``, ``irlna:spec:notch_settling`` and ``hootir:tool:nodex_first_cut``).
+     - The tool's part is built. hootir.nodex solves If_osc from the eigenvalues of the whole chain, and ``tests/test_nodex_sim.py::test_if_osc_against_a_kicked_transient`` holds it and the ring frequency at fast_cold against ngspice for the first cut's branch with the sized stage 1 (1.0576 against 0.9720 mA, within 10 %, and 4664.0 against 4668.8 MHz). ``hootir bias-search`` judges 4320 candidates of law and levers on centred branches, and 64 pass on the node X with the sized stage 1, 24 with Lf of 2 nH and 40 with Lf of 1.5 nH. The choice (a PTAT cell, the whole loss cancelled at tt, Lf of 2 nH) predicts 70.2, 20.1 and 21.4 dB of rejection at tt, slow_hot and fast_cold, and its maximum setting is 0.43 of If_osc at Q 14 cold at fast_cold (doc/notch.md, section Bias search). The cell notch_bias and its bias bench are built, and ``tests/test_bias_bench.py`` holds the bench against the law within 5 % at tt and slow_hot. The range is judged on the drawn LNA by the image_rejection row at the nominal setting and the notch_settling row at the maximum setting, which wait for the full LNA, and the interstage path and stage 2 of node X wait for their sizing (rows ``irlna:spec:image_rejection``, ``irlna:spec:notch_settling`` and ``hootir:tool:nodex_first_cut``).
      - part built
    * - R13
      - With If at each corner's If_c the null falls at 4.142 GHz at slow_hot and 4.397 GHz at fast_cold, and image rejection is 14.8 and 17.5 dB (16.8 and 21.0 dB at the best If). Counting Lf's end capacitance at the gate instead pushes If_c to 2.17 mA at slow_hot and the fast_cold supply to 8.57 mA.
      - high
      - The tool sizes the branch for the least worst-corner null error. It picks the ratio of Cf to the gate capacitance of Mn, and the inversion level of Mn, so that the MIM and MOS drifts cancel, and it reports the null error and the predicted image rejection at every corner. A trimmed Cf bank is later work.
-     - The model's part is built. The bias search scales Mn and Cf at each ratio so that the nulls at the nominal setting lie evenly about the image, and ``tests/test_bias_search.py::test_the_centring_puts_the_nulls_evenly_about_the_image`` holds the middle within 0.1 MHz. The choice puts the nulls at 4248.7, 4253.8 and 4246.2 MHz. ``hootir centre`` draws the choice and centres it on its extracted null, which lies at 4255.4, 4224.2 and 4259.5 MHz, with a predicted rejection of 30.3, 25.3 and 20.9 dB, and reports the drift of each term. ``tests/test_centring.py`` checks the worst corner with unequal errors in both orders and of opposite sign, and the null just inside and just past both edges of the window. The binding row notch_null_frequency holds the extracted null to 4185 to 4315 MHz at every corner. The ratio of Cf to the gate capacitance is searched, the inversion level of Mn is not (rows ``hootir:tool:centring``, ``irlna:spec:notch_null_frequency`` and ``irlna:spec:image_rejection``).
+     - The model's part is built. The bias search scales Mn and Cf at each ratio so that the nulls at the nominal setting lie evenly about the image, and ``tests/test_bias_search.py::test_the_centring_puts_the_nulls_evenly_about_the_image`` holds the middle within 0.1 MHz. The choice puts the nulls at 4250.5, 4276.6 and 4223.4 MHz. ``hootir centre`` draws the choice and centres it on its extracted null, which lies at 4259.1, 4237.5 and 4244.6 MHz, with a predicted rejection of 43.8, 20.4 and 22.5 dB, and reports the drift of each term. ``tests/test_centring.py`` checks the worst corner with unequal errors in both orders and of opposite sign, and the null just inside and just past both edges of the window. The binding row notch_null_frequency holds the extracted null to 4185 to 4315 MHz at every corner. The ratio of Cf to the gate capacitance is searched, the inversion level of Mn is not (rows ``hootir:tool:centring``, ``irlna:spec:notch_null_frequency`` and ``irlna:spec:image_rejection``).
      - part built
    * - R14
      - Lg from Ct = Cgs + Cex puts the input resonance at 4.6 to 4.9 GHz and S11 at -9.3 to -10.0 dB over the corners. The real part is 27 to 34 ohm where the formula gives 56 ohm.
@@ -118,7 +118,7 @@ Findings
      - Lf of 2005 um of 10 um TopMetal2 has about 2.2 ohm at DC from the kit's 11 mohm per square, against 99 ohm of reactance at 5.25 GHz, so the metal alone allows a Q near 45, and near 38 with the skin depth. A maximum setting that is safe at Q = 14 may oscillate on a better spiral.
      - high
      - If_osc is also solved at the metal's ceiling Q at -40 C and the margin there is reported, with oscillation a listed miss. A kit resistor in series with Lf joins the levers of the notch bias.
-     - ``tests/test_nodex.py::test_ceiling_q_of_lf_against_a_hand_calculation`` holds the ceiling Q of the drawn 3 nH Lf at -40 C and 4.7 GHz (40.9) against a hand calculation from the drawn length, the sheet resistance and the skin depth within 10 %. The choice of the bias search reports If_osc at the ceiling at every corner, with the maximum setting 0.66 of it at fast_cold, and the loop does not oscillate there. The centred notch, with its drawn terms, rings at the ceiling at fast_cold 15.2 % above its maximum setting, so it does not oscillate at that setting, but with less margin than the binding cases keep (row ``hootir:study:stability_q``). The rppd in series with Lf is one of the search's levers, and no candidate with it passes.
+     - ``tests/test_nodex.py::test_ceiling_q_of_lf_against_a_hand_calculation`` holds the ceiling Q of the drawn 3 nH Lf at -40 C and 4.7 GHz (40.9) against a hand calculation from the drawn length, the sheet resistance and the skin depth within 10 %. The choice of the bias search reports If_osc at the ceiling at every corner, with the maximum setting at most 0.48 of it (at tt), and the loop does not oscillate there. The centred notch, with its drawn terms, rings at the ceiling 147.1 % above its maximum setting at slow_hot and 163.2 % at fast_cold, and nowhere in the tables' range at tt, so the ceiling keeps more than the 25 % of the binding cases (row ``hootir:study:stability_q``). The rppd in series with Lf is one of the search's levers, and no candidate with it passes.
      - built
    * - R18
      - At each corner's If_c the branch's null lies at 4212.9, 4309.0 and 4447.8 MHz, so a rejection of 20 dB cannot pass at fast_cold before centring, and centring then moves the maximum setting against a range only about 20 % wide.
@@ -142,7 +142,7 @@ Findings
      - ``signoff validate`` stops with "the [[spec]] row 'notch_spread' needs a name of its own" when the project adds a row of that name, so the whole sign-off run ends in an error.
      - medium
      - The notch cell's spread is the project's row notch_null_spread on zin.f_zero_mhz, and the specification's row notch_spread stays pending until the LNA's notch bench exists.
-     - ``signoff/irlna.toml`` holds the project's row notch_null_spread on zin.f_zero_mhz (40 samples, sigma, stretch, cell notch), and ``signoff run`` validates the configuration and prints 2.180 MHz for it. The specification's row notch_spread waits for the LNA's notch bench (row ``hootir:bench:notch``).
+     - ``signoff/irlna.toml`` holds the project's row notch_null_spread on zin.f_zero_mhz (40 samples, sigma, stretch, cell notch), and ``signoff run`` validates the configuration and prints 3.538 MHz for it on a68cc24. The specification's row notch_spread waits for the LNA's notch bench (row ``hootir:bench:notch``).
      - built
    * - R22
      - Three solves of Lf in pytest, one of them with every mesh count doubled, would take a quarter of an hour or more, and a hand check of the turns against a solve that holds the leads compares unlike things.
@@ -160,13 +160,13 @@ Findings
      - A 200 um M1 under its cascode, mirrored from a 7.6 um diode at 100 uA, draws 3.24 mA at fast_cold, so the two stages, the notch at its maximum and ibias take 8.07 mA. Over 40 samples at tt one diode for both stages spreads their sum by 0.27 mA (sigma), and 4 of 40 samples pass 8 mA.
      - high
      - The budget is held at fast_cold and at the worst of 40 samples at tt, each at nset = 7 with the drawn stage currents, and the bias search takes those currents in place of the design file's.
-     - Not built. The bias mirror brings the two cases (rows ``hootir:cell:bias`` and ``irlna:spec:supply_current``). Until then the centring reports the notch's draw at the maximum setting against the search's budget of 1.7 mA (1.33 mA at most, doc/notch.md).
+     - Not built. The bias mirror brings the two cases (rows ``hootir:cell:bias`` and ``irlna:spec:supply_current``). Until then the centring reports the notch's draw at the maximum setting against the search's budget of 1.7 mA (0.84 mA at most, doc/notch.md).
      - not built
    * - R25
      - The search's pick passes the rejection at fast_cold by 0.2 dB, inside the tool's own accepted error, because the residual at the null sets the rejection there and the R2 test accepts 1 ohm.
      - high
      - A candidate passes only with 20 dB at every corner with its null moved by 0.5 % or three sigma of the predicted spread, whichever is larger, and its net resistance moved by 1 ohm either way.
-     - Not built. The search and the centring judge the rejection at the predicted null only, and the centred notch predicts 20.9 dB at fast_cold (row ``hootir:tool:search_margin``).
+     - Not built. The search and the centring judge the rejection at the predicted null only, and the centred notch predicts 20.4 dB at slow_hot (row ``hootir:tool:search_margin``).
      - not built
    * - R26
      - The search hashed design/sizes.toml, which a later step writes from the choice, so the next build would find the choice stale. A planted fault that patches design/sizes.toml would also stop on the digest, which the sign-off counts as a crash.
@@ -202,7 +202,7 @@ Findings
      - A lead of 0.2 nH in the Lf branch moves the null about 80 MHz down and leaves the interstage rejection near 17 dB, while every simulated view shows a null at 4.25 GHz. The study `Bare notch branch against spiral Q and lead inductance <studies/notch_branch_q.md>`__ shows the move in its section Lead inductance.
      - high
      - Each spiral's leads and ground returns count in its L and R, from the drawn geometry, in sizing and extraction alike.
-     - The sum takes every lead that the PCell draws, and ``tests/test_inductor.py::test_outside_leads_join_the_pins`` adds leads drawn outside it. The project's extraction of notch writes its outside leads (6.5 pH) on the inductor2 line, which the model adds to L (``tests/test_extraction.py::test_command_adds_the_outside_leads`` and ``tests/test_model_lib.py::test_outside_lead_joins_the_series_branch``). The sizing's count of leads and the ground returns wait for the stage cells (row ``hootir:tool:inductor``).
+     - The sum takes every lead that the PCell draws, and ``tests/test_inductor.py::test_outside_leads_join_the_pins`` adds leads drawn outside it. The project's extraction of notch writes its outside leads (1.43 pH for the drawn 2 nH Lf) on the inductor2 line, which the model adds to L (``tests/test_extraction.py::test_command_adds_the_outside_leads`` and ``tests/test_model_lib.py::test_outside_lead_joins_the_series_branch``). The sizing's count of leads and the ground returns wait for the stage cells (row ``hootir:tool:inductor``).
      - part built
    * - S4
      - The sp bench runs at If_c (0.215 mA at fast_cold), while If_max must reach 0.51 mA, so a sample at 7.8 mA in the bench draws over 8.09 mA at an allowed setting. This rests on reasoning, because no sp bench exists yet.
@@ -222,11 +222,11 @@ Known misses
      - What it shows
      - Why it stays in
    * - ``tests/test_form.py::test_extraction_keeps_schematic_form``
-     - Magic's extraction of notch_core holds Mn as 182 single-finger instances with drawn diffusion areas, Mr as 2 and Mt as 16. The schematic and the plan's device form hold one instance with ng fingers.
+     - Magic's extraction of notch_core holds Mn as 120 single-finger instances with drawn diffusion areas, Mr as 2 and Mt as 16. The schematic and the plan's device form hold one instance with ng fingers.
      - The simulated netlist does not carry the chosen form, so R3 is open for notch_core. The test is marked as an expected failure (xfail, strict) and stands in signoff/pending as ``hootir:form:notch_core``.
    * - ``tests/test_notch.py::test_r3_extracted_core_against_the_branch_model``
-     - At tt and the tool's If_c of 0.4857 mA, the extracted notch_core with the spiral model puts the null at 4356.5 MHz and +0.98 ohm, where the branch model puts it at 4757.3 MHz and 0 ohm. The limit is 20 MHz and 1 ohm.
-     - The extraction's 182 single-finger instances of Mn each carry the model's fixed capacitance, and the wiring adds about 105 fF at the gate. The centring sizes the drawn notch against this (R2). The test is marked as an expected failure (xfail, strict) and stands in signoff/pending as ``hootir:form:notch_core``.
+     - At tt and the tool's If_c of 0.4330 mA, the extracted notch_core with the spiral model puts the null at 4322.0 MHz and +1.19 ohm, where the branch model puts it at 4658.2 MHz and 0 ohm. The limit is 20 MHz and 1 ohm.
+     - The extraction's 120 single-finger instances of Mn each carry the model's fixed capacitance, and the wiring adds about 69 fF at the gate. The centring sizes the drawn notch against this (R2). The test is marked as an expected failure (xfail, strict) and stands in signoff/pending as ``hootir:form:notch_core``.
    * - ``tests/test_generator.py::test_ptat_ratio_by_hand``
      - The PTAT cell of the generator, with the plain PMOS mirror that notch_bias draws, gives 0.994 at slow_hot and 0.938 at fast_cold of its current at tt, where kT/q ln K over R gives 1.074 and 0.870.
      - At 1.08 V the drain of Mb sits lower than that of Ma, so the cell follows the supply as much as the temperature. The law models the drawn mirror and the bias bench agrees with it within 0.7 %, so the search judged the cell as drawn. A mirror that holds both drains together is not drawn. The test is marked as an expected failure (xfail, strict) and stands in signoff/pending as ``hootir:miss:ptat_law``.

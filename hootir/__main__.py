@@ -314,6 +314,16 @@ def _centring_inputs(command):
     command.add_argument("--capacitance", default=CAPACITANCE, help="committed field solves")
 
 
+def _bench_netlists(command):
+    """The centring's record and the notch as the zin bench simulates it."""
+    command.add_argument("--record", default="design/centring.toml")
+    command.add_argument("--notch", nargs="+", default=["build/extraction/notch.spice"],
+                         help="netlists of the notch as the zin bench simulates it")
+    command.add_argument("--bias", nargs="+", default=["build/xschem/notch_bias.spice"],
+                         help="netlists of the generator as the zin bench simulates it")
+    command.add_argument("--models", help="the kit's ngspice models (default: under PDK_ROOT)")
+
+
 def _parser():
     parser = argparse.ArgumentParser(prog="hootir", description="Sizing tool of the image-reject LNA.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -447,12 +457,7 @@ def _parser():
 
     command = commands.add_parser("mismatch", help="predict the spread of the centred null "
                                   "from the kit's local mismatch, term by term")
-    command.add_argument("--record", default="design/centring.toml")
-    command.add_argument("--notch", nargs="+", default=["build/extraction/notch.spice"],
-                         help="netlists of the notch as the zin bench simulates it")
-    command.add_argument("--bias", nargs="+", default=["build/xschem/notch_bias.spice"],
-                         help="netlists of the generator as the zin bench simulates it")
-    command.add_argument("--models", help="the kit's ngspice models (default: under PDK_ROOT)")
+    _bench_netlists(command)
     command.add_argument("--out", help="file of the report")
     _centring_inputs(command)
     command.set_defaults(run=_mismatch)
@@ -467,13 +472,8 @@ def _parser():
     command = commands.add_parser("stage1", help="size stage 1 at tt, report it at every "
                                   "corner and check that its input resistance stays positive")
     _centring_inputs(command)
-    command.add_argument("--record", default="design/centring.toml")
+    _bench_netlists(command)
     command.add_argument("--sizes", default="design/sizes.toml")
-    command.add_argument("--notch", nargs="+", default=["build/extraction/notch.spice"],
-                         help="netlists of the extracted notch")
-    command.add_argument("--bias", nargs="+", default=["build/xschem/notch_bias.spice"],
-                         help="netlists of the generator")
-    command.add_argument("--models", help="the kit's ngspice models (default: under PDK_ROOT)")
     command.add_argument("--q", nargs="*", type=float, default=[7.0, 14.0],
                          help="other Q of the spirals to size at, for the report")
     command.add_argument("--out", help="file of the report")

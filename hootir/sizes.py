@@ -199,13 +199,7 @@ def _read_generator(path, document, iref_ma, outer=""):
     cell = document[GENERATOR]
     prefix = f"{outer}{GENERATOR}."
     generator = _check_table(path, prefix, cell, GENERATOR_KEYS, tables=tuple(GENERATOR_SECTIONS))
-    for name, (keys, model) in GENERATOR_SECTIONS.items():
-        if name not in cell:
-            raise SizesError(f"{path}: {prefix}{name}: missing")
-        generator[name] = _check_table(path, f"{prefix}{name}.", cell[name], keys)
-        if model is not None and generator[name]["model"] != model:
-            raise SizesError(f"{path}: {prefix}{name}.model: must be {model!r}, "
-                             f"got {generator[name]['model']!r}")
+    generator.update(_read_sections(path, prefix, cell, GENERATOR_SECTIONS))
 
     if generator["rs"]["model"] != LAWS[generator["law"]]:
         raise SizesError(f"{path}: {prefix}rs.model: law {generator['law']} takes "
@@ -236,14 +230,21 @@ def _read_stage1(path, cell, outer=""):
     """The checked entries of stage1, one table a device and its bias."""
     prefix = f"{outer}{STAGE1}."
     stage = _check_table(path, prefix, cell, {}, tables=tuple(STAGE1_SECTIONS))
-    for name, (keys, model) in STAGE1_SECTIONS.items():
+    stage.update(_read_sections(path, prefix, cell, STAGE1_SECTIONS))
+    return stage
+
+
+def _read_sections(path, prefix, cell, sections):
+    """The checked device tables of a cell, each of the model its section asks for."""
+    found = {}
+    for name, (keys, model) in sections.items():
         if name not in cell:
             raise SizesError(f"{path}: {prefix}{name}: missing")
-        stage[name] = _check_table(path, f"{prefix}{name}.", cell[name], keys)
-        if model is not None and stage[name]["model"] != model:
+        found[name] = _check_table(path, f"{prefix}{name}.", cell[name], keys)
+        if model is not None and found[name]["model"] != model:
             raise SizesError(f"{path}: {prefix}{name}.model: must be {model!r}, "
-                             f"got {stage[name]['model']!r}")
-    return stage
+                             f"got {found[name]['model']!r}")
+    return found
 
 
 def _check_matched(path, prefix, generator, first, second):

@@ -36,6 +36,8 @@ SWEEP_HZ = (0.5e9, 15e9)
 SWEEP_POINTS = 2001
 SWEEP_STEPS = 60
 
+GAIN_GRID_HZ = (0.5e9, 8e9, 751)  # 10 MHz steps
+
 # NOISE PARAMETERS
 NOISE_ADMITTANCES = ((1.0, 0.0), (0.5, 0.0), (2.0, 0.0), (1.0, 1.0), (1.0, -1.0), (0.5, 1.5),
                      (2.0, -2.0))  # source conductance and susceptance, in units of 1/Rs
@@ -613,6 +615,7 @@ class CornerFigures:
     nf_db: float  # into node X with the notch at the nominal setting
     noise: NoiseParameters  # at rfin, node X at AC ground
     least: Least  # of the real part at the maximum setting
+    peaks: tuple  # (Hz, dB) of every local maximum of the chain's gain on GAIN_GRID_HZ
 
 
 def corner_figures(chain, branch, currents, maximum):
@@ -629,8 +632,18 @@ def corner_figures(chain, branch, currents, maximum):
         least = least_real(lambda f: input_impedance(chain, branch, corner, most, case, f).real)
         found.append(CornerFigures(corner.name, nominal, most, z, s11,
                                    node_x_noise_figure_db(chain, branch, corner, nominal, case),
-                                   stage_noise_parameters(chain, corner), least))
+                                   stage_noise_parameters(chain, corner), least,
+                                   gain_peaks(chain, branch, corner, nominal, case)))
     return found
+
+
+def gain_peaks(chain, branch, corner, if_a, case):
+    """Every local maximum of the chain's gain (drain current of M3 per volt of source EMF)
+    on a grid, as (Hz, dB)."""
+    grid = np.linspace(*GAIN_GRID_HZ)
+    gain = 20 * np.log10(np.abs(chain.gain(chain.network(branch, corner, if_a, case), grid)))
+    return tuple((float(grid[k]), float(gain[k])) for k in range(1, len(grid) - 1)
+                 if gain[k] > gain[k - 1] and gain[k] >= gain[k + 1])
 
 
 def drawn_branch(sizes, levers):
@@ -710,6 +723,11 @@ def render_report(sizings, figure_sets, stability_rows, sources):
                          f"{_complex(item.noise.y_opt_s * 1e3, '')} | "
                          f"{item.if_maximum_a * 1e3:.4f} | {item.least.value:.3f} | "
                          f"{item.least.f_hz / 1e9:.3f} |")
+        lines += ["", "Peaks of the chain's gain (drain current of M3 per volt of source EMF) "
+                      "from 0.5 to 8 GHz in 10 MHz steps, at the nominal setting:", ""]
+        for item in figures:
+            peaks = ", ".join(f"{f / 1e9:.2f} GHz ({db:.1f} dB)" for f, db in item.peaks)
+            lines.append(f"- {item.corner}: {peaks or 'none inside the sweep'}")
 
     lines += ["", "## Oscillation of the drawn notch at the maximum setting", "",
               "| case | If maximum (mA) | If_osc (mA) | setting | margin |",

@@ -3,9 +3,8 @@ import re
 import shutil
 from pathlib import Path
 
-import numpy as np
-
 from branch_sim import SPICEINIT, SimulationError, batch, printed
+from hootir import stage1
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "tests" / "cases" / "gate_noise.sp"
@@ -61,29 +60,15 @@ def noise_factor(folder, device, impedance, f_hz):
 # FIT
 
 def noise_parameters(impedances, factors):
-    """NFmin (dB), Rn (ohm) and Yopt (S) from noise factors at source impedances.
-
-    F = Fmin + (Rn / Gs) |Ys - Yopt|^2 is linear in Fmin - 2 Rn Gopt, Rn, -2 Rn Bopt and
-    Rn |Yopt|^2 once both sides are multiplied by Gs, so least squares gives all four.
-    """
-    admittance = 1 / np.asarray(impedances, dtype=complex)
-    factors = np.asarray(factors, dtype=float)
-    if len(admittance) < 5 or factors.shape != admittance.shape:
+    """NFmin (dB), Rn (ohm) and Yopt (S) from noise factors at five or more source
+    impedances, by the tool's own fit."""
+    impedances = list(impedances)
+    factors = list(factors)
+    if len(impedances) < 5 or len(factors) != len(impedances):
         raise SimulationError("the fit needs one noise factor at each of five or more sources")
-    if not np.all(np.isfinite(factors)) or np.any(factors < 1):
-        raise SimulationError(f"noise factors must be finite and at least 1, got {factors}")
-    g, b = admittance.real, admittance.imag
-    matrix = np.column_stack([g, g ** 2 + b ** 2, b, np.ones_like(g)])
-    (offset, rn, slope, magnitude), *_ = np.linalg.lstsq(matrix, factors * g, rcond=None)
-    if not rn > 0:
-        raise SimulationError(f"the fit gives Rn = {rn:.4g} ohm")
-    b_opt = -slope / (2 * rn)
-    g_squared = magnitude / rn - b_opt ** 2
-    if not g_squared > 0:
-        raise SimulationError("the fit gives no real Gopt")
-    g_opt = math.sqrt(g_squared)
-    f_min = offset + 2 * rn * g_opt
-    if not f_min >= 1:
-        raise SimulationError(f"the fit gives Fmin = {f_min:.4g}")
-    return {"nf_min_db": 10 * math.log10(f_min), "rn_ohm": float(rn),
-            "y_opt_s": complex(g_opt, b_opt)}
+    try:
+        found = stage1.fit_noise_parameters([(1 / complex(z), float(f))
+                                             for z, f in zip(impedances, factors)])
+    except stage1.Stage1Error as error:
+        raise SimulationError(f"the noise factors admit no fit: {error}") from None
+    return {"nf_min_db": found.nf_min_db, "rn_ohm": found.rn_ohm, "y_opt_s": found.y_opt_s}

@@ -119,7 +119,7 @@ def test_fit_recovers_known_parameters():
     assert fitted["y_opt_s"] == pytest.approx(y_opt, rel=1e-9)
     with pytest.raises(SimulationError, match="five or more"):
         noise_parameters(SOURCES_OHM[:4], factors[:4])
-    with pytest.raises(SimulationError, match="at least 1"):
+    with pytest.raises(SimulationError, match="noise factor 0.999"):
         noise_parameters(SOURCES_OHM, factors[:-1] + [0.999])
-    with pytest.raises(SimulationError, match="finite"):
+    with pytest.raises(SimulationError, match="noise factor nan"):
         noise_parameters(SOURCES_OHM, factors[:-1] + [math.nan])

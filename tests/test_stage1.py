@@ -189,3 +189,12 @@ def test_a_garbled_design_file_ends_in_an_error_with_nothing_written(tmp_path, c
     assert code == 1
     assert "not valid TOML" in capsys.readouterr().err
     assert not out.exists()
+
+
+def test_a_current_over_the_budget_ends_in_an_error_with_nothing_written(tmp_path, capsys):
+    over = _design(tmp_path, "id_ma = 3.0  # drain current of M1",
+                   "id_ma = 5.0  # drain current of M1")
+    code, out = _command(tmp_path, **{"--design": str(over)})
+    assert code == 1
+    assert "over the supply limit" in capsys.readouterr().err
+    assert not out.exists()

@@ -6,7 +6,6 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from hootir import bias_search, spiral_capacitance, tables  # noqa: E402
-from hootir.sizes import read_sizes  # noqa: E402
 
 JOBS = int(sys.argv[1]) if len(sys.argv) > 1 else 1
 
@@ -16,7 +15,6 @@ def least_rejection(judgement):
 
 
 search, grid = bias_search.build(ROOT / "design" / "irlna.toml",
-                                 read_sizes(ROOT / "design" / "sizes.toml"),
                                  tables.Tables(ROOT / "build" / "tables"),
                                  ROOT / "signoff" / "irlna.limits.toml",
                                  spiral_capacitance.load(ROOT / "models" / "spiral_capacitance.toml"))

@@ -7,41 +7,41 @@ notch is the complete third-order notch that hangs at node X: the spiral Lf from
 | Port | Use |
 |---|---|
 | x | node X, the end of Lf and the top plates of Cn |
-| inotch | reference current for If from notch_bias (0.105 mA at the nominal setting by the widths) |
+| inotch | reference current for If from notch_bias (0.063 mA at the nominal setting by the widths) |
 | vdd | drain of Mn |
 | vss | ground, substrate and the spiral's substrate terminal |
 
 | Device | Size |
 |---|---|
-| Lf | inductor2, w 10 um, s 2.1 um, d 174.19 um, 2 turns (1.4998 nH by the sum, 4.948 ohm at Q = 10) |
-| Cn | 2 cap_cmim units of 28.63 um by 28.63 um in parallel |
-| xcore | notch_core: Mn 364 um, L 0.5 um, ng 182; Cf 29 units of 3.99 um; Mr 8 um and Mt 64 um, L 0.5 um |
+| Lf | inductor2, w 10 um, s 2.1 um, d 221.96 um, 2 turns (1.9997 nH by the sum, 6.596 ohm at Q = 10) |
+| Cn | 2 cap_cmim units of 26.56 um by 26.56 um in parallel |
+| xcore | notch_core: Mn 240 um, L 0.5 um, ng 120; Cf 26 units of 4.28 um; Mr 8 um and Mt 64 um, L 0.5 um |
 
-The sizes are the bias search's choice as drawn and centred by `hootir centre` (design/sizes.toml, section Centring on the drawn notch below). The search chose Lf of 1.5 nH, Mn of 365.5 um and Cf of 1.33 times the gate capacitance of Mn, and Cn near 2.47 pF for the chain's peak at 5.25 GHz. The drawn Mn keeps whole fingers of 2 um, Cn is split into two units because the kit's cap_cmim is at most 30 um a side, and the count and unit of Cf and the generator's resistor come from the correction against the extracted notch. The hand estimate that came before (Lf of 3 nH, Mn of 144 um, Cf of 4 units of 10 um) is the first cut of design/irlna.toml, from which the search measures its costs.
+The sizes are the bias search's choice as drawn and centred by `hootir centre` (design/sizes.toml as committed in a68cc24, section Centring on the drawn notch below). The search chose Lf of 2 nH, Mn of 240.6 um and Cf of twice the gate capacitance of Mn, and Cn of 37.59 um a side (2.13 pF at tt) for the chain's peak at 5.25 GHz (design/notch_bias.toml). The L and R of Lf come from `.venv/bin/hootir spiral --l-nh 2 --turns 2`, and the capacitance of Cn from the kit's MIM terms in hootir.notch. The drawn Mn keeps whole fingers of 2 um, Cn is split into two units because the kit's cap_cmim is at most 30 um a side, and the count and unit of Cf and the generator's resistor come from the correction against the extracted notch. The hand estimate that came before (Lf of 3 nH, Mn of 144 um, Cf of 4 units of 10 um) is the first cut of design/irlna.toml, from which the search measures its costs.
 
 ## Layout
 
 layout/inductor2.py draws Lf with the kit's KLayout PCell from build/layout/sizes.tcl and writes build/layout/lf.gds with a pin file. It stops when the PCell's keep-out differs from the outer diameter that hootir gives for d, because the PCell raises a d below its least opening without a word. layout/notch.tcl reads lf.gds and notch_core.gds as they are (`gds readonly true`) and places them:
 
-- The spiral sits with its pins on the lower edge of its keep-out. Both pins are TopMetal1, 10 um wide, 52.2 um apart.
+- The spiral sits with its pins on the lower edge of its keep-out. Both pins are TopMetal1, 10 um wide, with their centres 12.1 um apart for the drawn 2-turn Lf (build/layout/lf.pins.tcl).
 - notch_core is turned over below LB, so that the gate pad of Mn faces the pin. The M2 pad grows into a via stack up to TopMetal1, and a 10 um TopMetal1 lead joins it to LB.
 - Cn is a row of separate cap_cmim units, as many as the sizes' `notch.cn.units`, each its own device, as in the schematic (Cn1 to CnN). The row's right edge sits under LA, or 3 um clear of the core where the core reaches past LA, as Mn of many fingers does. A TopMetal1 lead 5 um wide runs from LA above the core and over the upper edges of the units' top plates, which are TopMetal1 in the kit's cell, and so joins them. The bottom plates sit on one M5 plate.
 - An M5 link 3 um wide joins that plate to the M5 strip along the lower edge of the core's plane, which is on vss. Where the plate and the strip share a height the link runs straight across, and otherwise a leg under the plate's right edge takes it to the strip.
 - The script holds Cn, its lead and its link to the outline of the core as drawn, and stops without a GDS when Cn or the lead would lie on the core, or the link would enter it off the plane strip, since either would short x to vss.
 - Each port is labelled on a square of its own metal in the top cell, and the net between LB and the gate carries the label gate.
 
-With the centred sizes the cell is 299.2 um by 341.8 um and notch_core is 186.2 um by 56.4 um (the layout build of 372dc9c). With the hand estimate and its 3-turn Lf the cell was 296.0 um by 366.0 um. Cn of 3 units would widen it to 306.9 um, past the spiral's keep-out of 278.4 um.
+With the centred sizes the cell is 326.2 um by 391.6 um, as wide as the spiral's keep-out, and notch_core is 131.7 um by 58.4 um (the layout build of a68cc24, build/layout/notch.gds and notch_core.gds). With the hand estimate and its 3-turn Lf the cell was 296.0 um by 366.0 um.
 
 ## Extraction
 
 Magic cannot extract inductor2. It reads the spiral as metal from x to the gate, so the sign-off names the project's own netlist as the cell's `extracted`, and the sign-off's LVS of notch goes through the kit's KLayout deck.
 
 1. layout/extract_notch.tcl reads notch.gds, deletes the one inductor2 use, flattens the rest and extracts it with the settings of the sign-off's own Magic run (devices, coupling and substrate capacitance, no resistance).
-2. `hootir extract-notch` marks every transistor pre_layout=0 as the sign-off does, and adds one inductor2 instance with oxide=0 and the spiral's capacitance to the substrate (96.1 fF for the drawn 2-turn Lf, the fit of the committed field solves at the drawn d) as two wiring capacitors of 48.1 fF at x and at the gate. The instance also carries the TopMetal1 leads that layout/notch.tcl draws from the pins (build/layout/notch.leads.tcl). Only metal that carries the current of Lf in series between the label of x and the gate counts, which is the pin of LA down to the label of x and the lead from LB down to the via stack of the gate. The lead from LA on to Cn is a branch of node x and stays out. For the drawn 2-turn Lf the two pieces add 1.43 pH by the sum with the spiral. For the earlier 3-turn Lf they added 2.91 pH, and 6.55 pH while the LA piece still ran on to Cn. It stops when a port or a spiral end is not a net of Magic's netlist, and when the committed field solves do not cover the drawn spiral or no longer belong to the design.
+2. `hootir extract-notch` marks every transistor pre_layout=0 as the sign-off does, and adds one inductor2 instance with oxide=0 and the spiral's capacitance to the substrate (117.4 fF for the drawn 2 nH Lf, the fit of the committed field solves at the drawn d) as two wiring capacitors of 58.7 fF at x and at the gate (build/extraction/notch.spice of a68cc24). The instance also carries the TopMetal1 leads that layout/notch.tcl draws from the pins (build/layout/notch.leads.tcl). Only metal that carries the current of Lf in series between the label of x and the gate counts, which is the pin of LA down to the label of x and the lead from LB down to the via stack of the gate. The lead from LA on to Cn is a branch of node x and stays out. For the drawn 2-turn Lf the two pieces add 1.43 pH by the sum with the spiral (the same extraction). For the earlier 3-turn Lf they added 2.91 pH, and 6.55 pH while the LA piece still ran on to Cn. It stops when a port or a spiral end is not a net of Magic's netlist, and when the committed field solves do not cover the drawn spiral or no longer belong to the design.
 
-No netlist holds the inductance of the lead from LA to Cn, because Magic extracts none and the lead file leaves it out. For the chosen branch the core reaches about 84 um past LA, so that lead is about 100 um of TopMetal1 5 um wide, with 79 pH of partial inductance to the middle of the first unit and 95 pH to the middle of the row by hootir.inductor. In series with 2.46 pF that makes Cn look 16 to 20 % larger at 4.25 GHz and 27 to 34 % larger at 5.25 GHz, which the sizing must count until the extraction holds it.
+No netlist holds the inductance of the lead from LA to Cn, because Magic extracts none and the lead file leaves it out. In the layout build of a68cc24 the core reaches 63.4 um past LA, so that lead runs in TopMetal1 5 um wide for 80.3 um to the middle of the first unit and 94.5 um to the middle of the row. By the partial-inductance sum of hootir.inductor that is 59 pH and 72 pH. In series with the 2.12 pF of Cn at tt it makes Cn look 10 to 12 % larger at 4.25 GHz and 16 to 20 % larger at 5.25 GHz, which the sizing must count until the extraction holds it.
 
-The sign-off's pex item compares this netlist with the schematic (devices, nets and the spiral's w, s, d and nr_r) and requires at least half of the capacitance that Magic finds. The project's netlist holds 396.4 fF against Magic's 346.1 fF (`make signoff` and `pytest -s tests/test_extraction.py` on 372dc9c), because Magic counts the spiral's area alone (see [Spiral inductor model](inductor.md), section Capacitance to the substrate). tests/test_extraction.py holds the difference to what the field solve adds to that area within 3 fF (R5).
+The sign-off's pex item compares this netlist with the schematic (devices, nets and the spiral's w, s, d and nr_r) and requires at least half of the capacitance that Magic finds. The project's netlist holds 342.8 fF against Magic's 281.6 fF (`signoff run signoff/irlna.toml` and `pytest -s tests/test_extraction.py` on a68cc24), because Magic counts the spiral's area alone (see [Spiral inductor model](inductor.md), section Capacitance to the substrate). tests/test_extraction.py holds the difference to what the field solve adds to that area within 3 fF (R5).
 
 ## Bench zin
 
@@ -57,99 +57,99 @@ An extreme that lies at an end of the sweep has no parabola, and its figures are
 
 notch_null_frequency is a binding row of signoff/irlna.toml with the bounds 4185 and 4315 MHz at every corner, the window within which the chain keeps 20 dB of rejection (R13). The other two rows are stretch rows without bounds. Because the bench holds notch_bias, which has no layout yet, the sign-off runs the extracted notch with the schematic of notch_bias and marks the row as met on the schematic. The row therefore stands in signoff/pending until notch_bias is laid out.
 
-The figures below come from `make signoff` on 372dc9c (signoff 1.6c, verdict OPEN).
+The figures below come from `signoff run signoff/irlna.toml` on the sources of a68cc24 (signoff 1.6c, verdict OPEN).
 
 | Corner | if_ma | f_zero_mhz | r_zero_ohm | f_pole_mhz |
 |---|---|---|---|---|
-| tt | 0.928 | 4255.4 | -0.97 | 4952.2 |
-| slow_hot | 0.864 | 4224.2 | +1.12 | 4896.4 |
-| fast_cold | 0.939 | 4259.5 | -3.18 | 5043.0 |
+| tt | 0.583 | 4259.1 | +0.00 | 4876.1 |
+| slow_hot | 0.540 | 4237.5 | +2.45 | 4858.3 |
+| fast_cold | 0.594 | 4244.6 | -3.17 | 4930.0 |
 
-The pole now sits near 5 GHz, because Cn grew from 0.4 pF to 2.46 pF. Until 372dc9c the bench fed inotch from an ideal 0.1 mA source, and the hand estimate's extracted null sat between 4187.0 and 4195.9 MHz (`make signoff` on f6bcf15).
+The pole sits near 4.9 GHz, because Cn is 2.12 pF at tt where the hand estimate had 0.4 pF. Until 372dc9c the bench fed inotch from an ideal 0.1 mA source, and the hand estimate's extracted null sat between 4187.0 and 4195.9 MHz (`make signoff` on f6bcf15).
 
 ## Centring on the drawn notch
 
-The bias search centres each candidate in the model, but the drawn notch puts its null elsewhere. Magic splits Mn into single-finger instances, each with the model's own capacitances, and the wiring adds 105 fF from the gate to ground, 26 fF from the gate to the source of Mn and 107 fF from that source to ground (the extraction of 372dc9c). `hootir centre` (`make centre JOBS=3`) therefore carries the choice to drawn sizes and closes the loop through the extraction (R2). design/centring.toml records every round, and design/sizes.toml is written from its last.
+The bias search centres each candidate in the model, but the drawn notch puts its null elsewhere. Magic splits Mn into single-finger instances, each with the model's own capacitances, and the wiring adds 71 fF from the gate to ground (vss and vdd), 17 fF from the gate to the source of Mn and 86 fF from that source to ground (build/extraction/notch.spice of a68cc24). `hootir centre` (`make centre JOBS=3`) therefore carries the choice to drawn sizes and closes the loop through the extraction (R2). design/centring.toml records every round, and design/sizes.toml is written from its last.
 
 ### Drawn sizes
 
-- Mn takes the nearest even count of 2 um fingers, 182 for the choice's 365.5 um.
-- Cn keeps the choice's capacitance in as few units as the kit's 30 um cap_cmim allows, two of 28.63 um.
-- Mt is 8 times Mr (the design file's `[centring] mirror_ratio`), so that notch_bias gives about 0.105 mA rather than the 0.23 mA that Mt of 1:4 needs. At 1:4 the diode Mr held inotch so high that the legs of the setting mirror left saturation at slow_hot, and the drawn If there fell to 0.78 of what the generator's law gives (a first run of `make centre`).
-- The unit leg of the setting mirror takes the count of 2 um fingers that keeps the generator's core near the law's own 12.5 uA (4 fingers). The length of the generator's rppd then sets the core current on the 10 nm grid.
+- Mn takes the nearest even count of 2 um fingers, 120 for the choice's 240.6 um.
+- Cn keeps the choice's capacitance in as few units as the kit's 30 um cap_cmim allows, two of 26.56 um.
+- Mt is 8 times Mr (the design file's `[centring] mirror_ratio`), so that notch_bias gives about 0.063 mA rather than the 0.17 mA that the choice's Mt of 1:4 takes at tt (design/notch_bias.toml). At 1:4 the diode Mr held inotch so high that the legs of the setting mirror left saturation at slow_hot, and the drawn If there fell to 0.78 of what the generator's law gives (a first run of `make centre`).
+- The unit leg of the setting mirror takes the count of 2 um fingers that keeps the generator's core near the law's own 12.5 uA (3 fingers, with a core of 10.5 uA in design/sizes.toml). The length of the generator's rppd then sets the core current on the 10 nm grid.
 - The Cf unit is the largest square on the 10 nm grid whose one step moves the null by at most 16.25 MHz at every corner, an eighth of the window. The tool takes the null's slope against Cf at each corner and the current it draws there. Where a corrected round breaks the rule, the unit is chosen again.
 
 ### Rounds
 
-Each round draws and extracts the notch in build/centring/round_N through the Makefile's `drawn-notch` target, then runs one ngspice .ac of the extracted notch fed by notch_bias at setting 4 at each corner (hootir/templates/drawn_zin.sp.j2). The deck finds the null as the zin bench does. The tool then fits two terms at each corner, a capacitance from the gate of Mn to ground and a resistance in series with Lf, which put the model's null of the cell and its real part on the drawn ones at the drawn current. The drawn If over the model's is kept as a third term. With these terms the tool re-centres the notch: it picks the Cf count of least worst-corner null error, with If at tt set to cancel 1.2 times the loss (the choice's fraction), and the generator's resistor that gives that If.
+Each round draws and extracts the notch in build/centring/round_N through the Makefile's `drawn-notch` target, then runs one ngspice .ac of the extracted notch fed by notch_bias at setting 4 at each corner (hootir/templates/drawn_zin.sp.j2). The deck finds the null as the zin bench does. The tool then fits two terms at each corner, a capacitance from the gate of Mn to ground and a resistance in series with Lf, which put the model's null of the cell and its real part on the drawn ones at the drawn current. The drawn If over the model's is kept as a third term. With these terms the tool re-centres the notch: it picks the Cf count of least worst-corner null error, with If at tt set to cancel the whole loss (the choice's fraction of 1), and the generator's resistor that gives that If.
 
 Each round also solves If_osc again with the corrected chain, at Q 10 at every corner, at Q 14 at -40 C at fast_cold and at the metal's ceiling at -40 C at every corner, and ends in an error when the maximum setting is not 25 % clear in one of the first two kinds of case. The loop stops when the Cf count, its unit and the core current (within 0.5 %) settle. It ends in an error that prints each round's drawn nulls, and writes nothing, after four rounds or when the settled null at tt lies outside the window. It also ends in an error when the drawn If lies more than 5 % off the generator's law at a corner.
 
-`make centre JOBS=3` on the sources of 372dc9c ran three rounds. In each row the prediction was made before the round was drawn, with the terms of the round before, and the rejection of the drawn notch is the chain's with the terms fitted to it.
+design/centring.toml as committed in a68cc24 records the three rounds of `make centre JOBS=3` on the sized node X, and `hootir check-centring` replays them on the sources of a68cc24. In each row the prediction was made before the round was drawn, with the terms of the round before, and the rejection of the drawn notch is the chain's with the terms fitted to it.
 
 | Round | Cf | rs | Corner | Predicted null | Drawn null | Drawn If | Gate term | Series term | Predicted rejection | Rejection as drawn |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1 | 28 of 5.87 um | 41.50 um | tt | 4269.5 MHz | 3982.0 MHz | 0.958 mA | 142.5 fF | +0.14 ohm | 29.5 dB | 11.0 dB |
-| | | | slow_hot | 4273.0 MHz | 3967.8 MHz | 0.892 mA | 143.9 fF | +0.13 ohm | 24.5 dB | 8.7 dB |
-| | | | fast_cold | 4230.1 MHz | 3966.6 MHz | 0.969 mA | 142.3 fF | +0.13 ohm | 20.2 dB | 12.5 dB |
-| 2 | 30 of 3.99 um | 41.52 um | tt | 4261.4 MHz | 4238.8 MHz | 0.957 mA | 153.1 fF | +0.00 ohm | 29.9 dB | 29.5 dB |
-| | | | slow_hot | 4225.8 MHz | 4208.4 MHz | 0.892 mA | 151.9 fF | +0.10 ohm | 25.9 dB | 24.5 dB |
-| | | | fast_cold | 4271.4 MHz | 4242.6 MHz | 0.969 mA | 155.0 fF | -0.16 ohm | 20.6 dB | 21.1 dB |
-| 3 | 29 of 3.99 um | 42.99 um | tt | 4256.2 MHz | 4255.4 MHz | 0.928 mA | 153.5 fF | -0.00 ohm | 30.3 dB | 30.3 dB |
-| | | | slow_hot | 4225.1 MHz | 4224.2 MHz | 0.864 mA | 152.3 fF | +0.09 ohm | 25.3 dB | 25.3 dB |
-| | | | fast_cold | 4260.4 MHz | 4259.5 MHz | 0.939 mA | 155.4 fF | -0.17 ohm | 20.9 dB | 20.9 dB |
+| 1 | 22 of 6.59 um | 42.85 um | tt | 4271.7 MHz | 4008.9 MHz | 0.713 mA | 93.7 fF | +0.18 ohm | 36.5 dB | 11.7 dB |
+| | | | slow_hot | 4280.7 MHz | 4000.2 MHz | 0.661 mA | 95.5 fF | +0.13 ohm | 19.8 dB | 9.9 dB |
+| | | | fast_cold | 4219.4 MHz | 3982.6 MHz | 0.726 mA | 92.7 fF | +0.22 ohm | 21.7 dB | 11.7 dB |
+| 2 | 25 of 4.46 um | 53.20 um | tt | 4260.2 MHz | 4244.0 MHz | 0.589 mA | 99.1 fF | +0.18 ohm | 42.8 dB | 46.9 dB |
+| | | | slow_hot | 4235.7 MHz | 4223.1 MHz | 0.546 mA | 99.3 fF | +0.18 ohm | 20.5 dB | 20.1 dB |
+| | | | fast_cold | 4249.6 MHz | 4228.7 MHz | 0.600 mA | 99.9 fF | +0.12 ohm | 22.5 dB | 22.5 dB |
+| 3 | 26 of 4.28 um | 53.80 um | tt | 4261.2 MHz | 4259.1 MHz | 0.583 mA | 99.8 fF | +0.17 ohm | 42.0 dB | 43.8 dB |
+| | | | slow_hot | 4239.3 MHz | 4237.5 MHz | 0.540 mA | 99.8 fF | +0.18 ohm | 20.5 dB | 20.4 dB |
+| | | | fast_cold | 4247.2 MHz | 4244.6 MHz | 0.594 mA | 100.8 fF | +0.11 ohm | 22.4 dB | 22.5 dB |
 
-- Before the correction the drawn null lay 264 to 305 MHz below the model's at every corner, and the drawn notch kept 8.7 to 12.5 dB of rejection.
-- The gate term is about 150 fF at every corner and the series term under 0.2 ohm, so the extraction mostly adds capacitance at the gate. The correction halved Cf and took the unit from 5.87 um to 3.99 um to keep the step rule.
-- Round 2 missed its prediction by 17 to 29 MHz, because the gate term does not carry over exactly to a bank of half the capacitance. Round 3 changed Cf by one unit and the resistor by 3.5 %, and met its prediction within 1 MHz.
-- The drawn If is within 1.5 % of the model's at every corner.
+- Before the correction the drawn null lay 237 to 281 MHz below the model's at every corner, and the drawn notch kept 9.9 to 11.7 dB of rejection.
+- The gate term is 93 to 101 fF at every corner and the series term under 0.22 ohm, so the extraction mostly adds capacitance at the gate. The correction halved Cf and took the unit from 6.59 um to 4.28 um to keep the step rule.
+- Round 2 missed its prediction by 13 to 21 MHz, because the gate term does not carry over exactly to a bank of half the capacitance (it grew by 4 to 7 fF). Round 3 took Cf to 26 units of 4.28 um, 4.1 % less capacitance than round 2 (732 against 764 fF at tt by the kit's MIM terms), lengthened the resistor by 1.1 %, and met its prediction within 2.7 MHz.
+- The drawn If is within 2.1 % of the model's at every corner.
 
 ### The centred notch
 
-The figures of the settled notch, with the terms of round 3, from the same run:
+The figures of the settled notch, with the terms of round 3, from design/centring.toml as committed in a68cc24:
 
 | Corner | If at nset 4 | Null | Error | R at null | Predicted rejection | One Cf unit | Notch supply at nset 7 |
 |---|---|---|---|---|---|---|---|
-| tt | 0.928 mA | 4255.4 MHz | +5.4 MHz | -0.97 ohm | 30.3 dB | -14.6 MHz | 1.321 mA |
-| slow_hot | 0.864 mA | 4224.2 MHz | -25.8 MHz | +1.12 ohm | 25.3 dB | -13.6 MHz | 1.239 mA |
-| fast_cold | 0.939 mA | 4259.5 MHz | +9.5 MHz | -3.18 ohm | 20.9 dB | -15.8 MHz | 1.327 mA |
+| tt | 0.583 mA | 4259.1 MHz | +9.1 MHz | +0.00 ohm | 43.8 dB | -14.2 MHz | 0.831 mA |
+| slow_hot | 0.540 mA | 4237.5 MHz | -12.5 MHz | +2.45 ohm | 20.4 dB | -13.1 MHz | 0.777 mA |
+| fast_cold | 0.594 mA | 4244.6 MHz | -5.4 MHz | -3.17 ohm | 22.5 dB | -15.4 MHz | 0.840 mA |
 
-The worst corner is slow_hot, 25.8 MHz below the image, which leaves 39.2 MHz to the window's edge. The nulls spread over 35.3 MHz. Centring the middle of the three exactly would need about half a unit, so the count of least worst-corner error leaves the middle 8 MHz low. The notch draws at most 1.33 mA at the maximum setting, inside the 1.7 mA that the search allows it.
+The worst corner is slow_hot, 12.5 MHz below the image, which leaves 52.5 MHz to the window's edge. The nulls spread over 21.6 MHz. Centring the middle of the three exactly would need about an eighth of a unit, so the count of least worst-corner error leaves the middle 1.7 MHz low. The least predicted rejection is 20.4 dB at slow_hot, 0.4 dB over the row, where the drawn If leaves +2.45 ohm at the null. The notch draws at most 0.84 mA at the maximum setting, inside the 1.7 mA that the search allows it.
 
 The drift of the null from tt, term by term, puts each term of the corner alone into the tt notch:
 
 | Corner | MIM of Cf and Cn | Mn and the mirror | Loss of Lf | Drawn terms | All together |
 |---|---|---|---|---|---|
-| slow_hot | -40.2 MHz | +15.4 MHz | -4.0 MHz | +2.4 MHz | -31.2 MHz |
-| fast_cold | +44.9 MHz | -29.4 MHz | -5.2 MHz | -4.2 MHz | +4.1 MHz |
+| slow_hot | -34.7 MHz | +30.2 MHz | -11.1 MHz | -0.1 MHz | -21.6 MHz |
+| fast_cold | +39.5 MHz | -47.7 MHz | +1.3 MHz | -2.7 MHz | -14.5 MHz |
 
-The MIM corner moves the null by about 42 MHz either way, and the devices, at each corner's own current, take back 15 MHz at slow_hot and 29 MHz at fast_cold. At slow_hot the devices take back only 15 MHz of the MIM's 40 MHz, which is why that corner is the worst.
+The MIM corner moves the null by 35 to 40 MHz either way, and the devices, at each corner's own current, take back 30 MHz at slow_hot and 48 MHz at fast_cold. At fast_cold the devices overshoot the MIM by 8 MHz, and at slow_hot the hot loss of Lf takes the null another 11 MHz down, so both corners sit below tt and slow_hot is the worst.
 
 | Case | If at nset 7 | If_osc | Oscillation setting | If_osc over the maximum |
 |---|---|---|---|---|
-| tt, slow_hot and fast_cold, Q 10 | 1.160, 1.080, 1.174 mA | none up to the tables' range | | |
-| fast_cold, Q 14 at -40 C | 1.174 mA | 1.778 mA | 14.7 | +51.5 % |
-| tt, metal ceiling at -40 C | 1.160 mA | 2.797 mA | 28.2 | +141.2 % |
-| slow_hot, metal ceiling at -40 C | 1.080 mA | none | | |
-| fast_cold, metal ceiling at -40 C | 1.174 mA | 1.352 mA | 9.3 | +15.2 % |
+| tt, slow_hot and fast_cold, Q 10 | 0.729, 0.676, 0.743 mA | none up to the tables' range | | |
+| fast_cold, Q 14 at -40 C | 0.743 mA | 2.263 mA | 37.7 | +204.7 % |
+| tt, metal ceiling at -40 C | 0.729 mA | none | | |
+| slow_hot, metal ceiling at -40 C | 0.676 mA | 1.669 mA | 29.1 | +147.1 % |
+| fast_cold, metal ceiling at -40 C | 0.743 mA | 1.955 mA | 31.5 | +163.2 % |
 
-The range holds in every binding case. At the metal's ceiling at fast_cold the loop would ring 15.2 % above the maximum setting, inside the 25 % that the binding cases keep. It does not ring at the maximum, so no listed miss arises, but the margin is thin, and the ceiling case with the drawn terms falls from the +52.5 % of the search's choice.
+The range holds in every binding case. At the metal's ceiling the loop would ring 147.1 % above the maximum setting at slow_hot and 163.2 % at fast_cold, far beyond the 25 % that the binding cases keep, and not at all in the tables' range at tt, so no listed miss arises. The ceiling case at fast_cold with the drawn terms rises from the +125.9 % of the search's choice.
 
 ### Checks
 
-tests/test_centring_drawn.py runs the tool's deck on the extracted notch that the build made from design/sizes.toml. The figures come from `make test` on 372dc9c.
+tests/test_centring_drawn.py runs the tool's deck on the extracted notch that the build made from design/sizes.toml. The figures come from `pytest -s tests/test_centring_drawn.py` on a68cc24.
 
 | Check | Tool | Second figure | Limit |
 |---|---|---|---|
-| Predicted null of round 3, slow_hot | 4225.06 MHz | 4224.20 MHz, ngspice on the extraction | 15 MHz |
-| Predicted null of round 3, fast_cold | 4260.42 MHz | 4259.47 MHz | 15 MHz |
+| Predicted null of round 3, slow_hot | 4239.27 MHz | 4237.50 MHz, ngspice on the extraction | 15 MHz |
+| Predicted null of round 3, fast_cold | 4247.19 MHz | 4244.57 MHz | 15 MHz |
 | The tool's deck against the zin bench, every corner | tool's deck | `signoff sim signoff/irlna.toml zin` on the same extraction | 0.05 MHz, 0.01 ohm |
-| One Cf unit, tt | -14.58 MHz | -13.09 MHz, ngspice with one unit added to the extraction | 15 % |
-| One Cf unit, fast_cold | -15.80 MHz | -14.01 MHz | 15 % |
-| MIM drift, slow_hot | -40.2 MHz | -41.3 MHz, the count times the tt step times the MIM corner's change | 10 % |
-| MIM drift, fast_cold | +44.9 MHz | +41.3 MHz, the same product | 10 % |
+| One Cf unit, tt | -14.16 MHz | -12.75 MHz, ngspice with one unit added to the extraction | 15 % |
+| One Cf unit, fast_cold | -15.40 MHz | -13.60 MHz | 15 % |
+| MIM drift, slow_hot | -34.7 MHz | -36.0 MHz, the count times the tt step times the MIM corner's change | 10 % |
+| MIM drift, fast_cold | +39.5 MHz | +36.0 MHz, the same product | 10 % |
 
-The tool's step is 11 to 13 % larger than the one that ngspice finds, so the step rule errs on the safe side. tests/test_centring.py runs the loop on a fake drawn notch, which is the model with known terms. It checks that the fit recovers the terms, that the loop settles in two rounds and that the second round's prediction meets the fake's null. It also checks the worst corner with unequal errors in both orders and of opposite sign, the window at 4314.9 and 4315.1 MHz and at 4185.1 and 4184.9 MHz, a drawn If 4.9 and 5.1 % off the law, a loop that does not settle in its count, a round without a corner and a garbled drawn null. The command ends in an error with nothing written when a round's build fails. tests/test_drawn.py holds the deck's readers against missing, garbled and short output. The build runs `hootir check-centring`, which replays the rounds on the recorded drawn nulls and fails on a changed input, a round that now draws other sizes, a moved figure or sizes that are not the last round's.
+The tool's step is 11 to 13 % larger than the one that ngspice finds, so the step rule errs on the safe side. The MIM drift at fast_cold is 9.7 % above the product, close to its limit. tests/test_centring.py runs the loop on a fake drawn notch, which is the model with known terms. It checks that the fit recovers the terms, that the loop settles in two rounds and that the second round's prediction meets the fake's null. It also checks the worst corner with unequal errors in both orders and of opposite sign, the window at 4314.9 and 4315.1 MHz and at 4185.1 and 4184.9 MHz, a drawn If 4.9 and 5.1 % off the law, a loop that does not settle in its count, a round without a corner and a garbled drawn null. The command ends in an error with nothing written when a round's build fails. tests/test_drawn.py holds the deck's readers against missing, garbled and short output. The build runs `hootir check-centring`, which replays the rounds on the recorded drawn nulls and fails on a changed input, a round that now draws other sizes, a moved figure or sizes that are not the last round's.
 
 ## Spread of the null
 
@@ -166,63 +166,62 @@ Each term is one kind of local variation of one device of the netlists that the 
 | cap_cmim | capacitance (cap_carea_mm) | coefficient over the root of W L |
 | rppd | sheet resistance, W and L (r3_cmc) | coefficient over the root of the area, W over the root of L, L over the root of W |
 
-The kit draws every instance apart, so the count of instances matters. The extraction holds Mn as 182 single-finger devices, Mr as 2 and Mt as 16, with 29 Cf units and 2 Cn units. The generator's schematic holds each device as one instance of many fingers. A role of N like instances contributes its sensitivity times the sigma of one instance over the root of N.
+The kit draws every instance apart, so the count of instances matters. The extraction holds Mn as 120 single-finger devices, Mr as 2 and Mt as 16, with 26 Cf units and 2 Cn units. The generator's schematic holds each device as one instance of many fingers. A role of N like instances contributes its sensitivity times the sigma of one instance over the root of N.
 
 The sensitivities come from the branch model of the centring by central differences. The steps are 1 % of a capacitance, current factor, If or resistor dimension and 1 mV of threshold. Cf, Cn and the four variations of Mn move the null directly. A change of L lowers the current factor and raises the capacitances of Mn by the same share, and the threshold's roll-off with L is left out. Every other device moves the null through If. The mirror Mr and Mt, the generator's cell (Ma, Mb, Mc, Md and rs) and the legs that conduct at the nominal setting are solved from the tables with the offset of one device at a time. The setting switches, the start-up devices, the spiral and the dummies are not modelled.
 
-The model carries the wiring capacitance of the extracted notch between its nodes, and the correction fitted to the drawn null holds only what the wiring leaves (8 to 14 fF at the gate). Without the wiring the centring's correction puts about 150 fF at the gate, and the model's slopes against If and Cf were 13 % low and 12 % high against ngspice. With it they are within 10 % and 1 %.
+The model carries the wiring capacitance of the extracted notch between its nodes, and the correction fitted to the drawn null holds only what the wiring leaves (4.6 to 9.6 fF at the gate). Without the wiring the centring's correction puts about 100 fF at the gate, and the model's slopes against If and Cf are 5.3 % low and 11.3 % high against ngspice. With it they are 6.4 % and 1.0 % high. The wiring therefore mends the slope against Cf, and the one against If stays within its limit of 15 % either way. These figures come from the model of `hootir mismatch`, with and without the extraction's wiring, against the ngspice runs of tests/test_mismatch.py on a68cc24.
 
 ### Terms at tt
 
-The largest terms, from `make mismatch` on the sources of 19cd254:
+The largest terms, from `make mismatch` on the sources of a68cc24 (build/mismatch/extracted.txt):
 
 | Term | Instances | Sigma of one | Path | Sigma of the null | Share |
 |---|---|---|---|---|---|
-| Mr threshold | 2 | 2.758 mV | If | 1.701 MHz | 65.5 % |
-| Mt threshold | 16 | 2.758 mV | If | 0.629 MHz | 9.0 % |
-| Md threshold | 1 | 0.449 mV | If | 0.511 MHz | 5.9 % |
-| Ma threshold | 1 | 0.436 mV | If | 0.488 MHz | 5.4 % |
-| Mn length | 182 | 0.400 % | direct | 0.482 MHz | 5.3 % |
-| Mr length | 2 | 0.400 % | If | 0.280 MHz | 1.8 % |
-| Mr mobility | 2 | 0.354 % | If | 0.247 MHz | 1.4 % |
-| Cf bank | 29 | 0.251 % | direct | 0.181 MHz | 0.7 % |
-| the other 33 terms | | | | 0.471 MHz | 5.0 % |
-| All together | | | | 2.100 MHz | |
+| Mr threshold | 2 | 2.758 mV | If | 2.946 MHz | 71.9 % |
+| Mt threshold | 16 | 2.758 mV | If | 1.088 MHz | 9.8 % |
+| Md threshold | 1 | 0.449 mV | If | 0.792 MHz | 5.2 % |
+| Ma threshold | 1 | 0.436 mV | If | 0.687 MHz | 3.9 % |
+| Mn length | 120 | 0.400 % | direct | 0.606 MHz | 3.0 % |
+| Mr length | 2 | 0.400 % | If | 0.396 MHz | 1.3 % |
+| Mr mobility | 2 | 0.354 % | If | 0.350 MHz | 1.0 % |
+| the other 34 terms | | | | 0.683 MHz | 3.9 % |
+| All together | | | | 3.475 MHz | |
 
-The reference device Mr of the core's mirror sets most of the spread. Its 8 um at L 0.5 um carry about 0.12 mA, so its threshold moves If by about 1.6 % (sigma), and the null moves about 109 MHz for each unit of ln If. The MIM of the Cf bank adds little, since Cf holds only about a fifth of the series capacitance at the null.
+The reference device Mr of the core's mirror sets most of the spread. Its 8 um at L 0.5 um carry about 0.073 mA at tt, so its threshold moves If by about 1.9 % (sigma), and the null moves about 157 MHz for each unit of ln If. The MIM of the Cf bank adds little (0.157 MHz, 0.2 % of the variance), since Cf holds only about a sixth of the series capacitance at the null.
 
 ### Corners and the window
 
 | Corner | Drawn null | Sigma | Parts inside 4185 to 4315 MHz | Margin to the nearer edge less three sigma |
 |---|---|---|---|---|
-| tt | 4255.4 MHz | 2.100 MHz | all but under 1e-9 | +53.3 MHz |
-| slow_hot | 4224.2 MHz | 1.983 MHz | all but under 1e-9 | +33.3 MHz |
-| fast_cold | 4259.5 MHz | 2.040 MHz | all but under 1e-9 | +49.4 MHz |
+| tt | 4259.1 MHz | 3.475 MHz | all but under 1e-9 | +45.5 MHz |
+| slow_hot | 4237.5 MHz | 3.157 MHz | all but under 1e-9 | +43.0 MHz |
+| fast_cold | 4244.6 MHz | 3.923 MHz | all but under 1e-9 | +47.8 MHz |
 
-The kit applies the same local coefficients at every corner, and only the sensitivities change. Three sigma is about 6 MHz, well under the 21 MHz that 0.5 % of the image asks of the search's margin (R25), so the model's own error sets that margin and mismatch does not.
+The kit applies the same local coefficients at every corner, and only the sensitivities change. Three sigma is 9.5 to 11.8 MHz, under the 21 MHz that 0.5 % of the image asks of the search's margin (R25), so the model's own error sets that margin and mismatch does not.
 
 ### Against Monte Carlo
 
-`signoff sim signoff/irlna.toml zin --corner tt` on the build of 19cd254 ran the 40 samples of the row notch_null_spread. They spread the null by 2.180 MHz (sigma) and If by 2.07 %. The Monte Carlo sigma is 1.038 times the tool's. For 40 samples, the true sigma lies between 0.845 and 1.232 times the sample's with 90 % probability, so the ratio of the true sigma to the tool's lies between 0.88 and 1.28.
+`signoff run signoff/irlna.toml` on the sources of a68cc24 ran the 40 samples of the row notch_null_spread. They spread the null by 3.538 MHz (sigma) and If by 2.31 % (the if_ma of the samples' runs). The Monte Carlo sigma is 1.018 times the tool's. For 40 samples, the true sigma lies between 0.845 and 1.232 times the sample's with 90 % probability, so the ratio of the true sigma to the tool's lies between 0.86 and 1.25.
 
-The same bench on the schematic of notch (`--schematic`), where Mn is one instance of 182 fingers, spreads the null by 6.52 MHz. The tool on the schematic's instances, with the drawn notch's null and the centring's correction, gives 6.535 MHz. The length offset of Mn is then drawn once for all fingers and takes 93 % of the variance. The layout's single-finger devices therefore cut the spread three times, which is the effect that finding R10 of the design review describes.
+The same bench on the schematic of notch (`signoff sim signoff/irlna.toml zin --corner tt --schematic` on a68cc24), where Mn is one instance of 120 fingers, spreads the null by 7.84 MHz. The tool on the schematic's instances, with the drawn notch's null and the centring's correction, gives 7.200 MHz (build/mismatch/schematic.txt). The length offset of Mn is then drawn once for all fingers and takes 81 % of the variance. The layout's single-finger devices therefore cut the spread about in half, which is the effect that finding R10 of the design review describes.
 
 ### Checks
 
-tests/test_mismatch.py runs these. The figures come from the build and the tests of 19cd254.
+tests/test_mismatch.py runs these. The figures come from the runs named above and from the ngspice runs of its tests on a68cc24.
 
 | Check | Tool | Second figure | Limit |
 |---|---|---|---|
-| Sigma at tt against the zin bench's 40 samples | 2.100 MHz | 2.180 MHz | 90 % interval of a 40-sample sigma |
-| Sigma at tt on the schematic's instances | 6.535 MHz | 6.52 MHz, `--schematic` | the same |
-| The Cf term at tt | 0.181 MHz | 0.180 MHz, f/2 times the share of Cf from two ngspice runs 1 % apart, times 0.01 over the unit's side, over the root of 29 | 10 % |
-| Null against ln If at tt | -108.7 MHz | -99.4 MHz, ngspice with 1 % of the reference added and taken at inotch | 15 % |
+| Sigma at tt against the zin bench's 40 samples | 3.475 MHz | 3.538 MHz | 90 % interval of a 40-sample sigma |
+| Sigma at tt on the schematic's instances | 7.200 MHz | 7.84 MHz, `--schematic` | the same |
+| The Cf term at tt | 0.157 MHz | 0.156 MHz, f/2 times the share of Cf from two ngspice runs 1 % apart, times 0.01 over the unit's side, over the root of 26 | 10 % |
+| Null against ln If at tt | -156.8 MHz | -147.4 MHz, ngspice with 1 % of the reference added and taken at inotch | 15 % |
 
 The tests also check the kit's coefficients against the files, a file without a coefficient, a garbled one and a term applied in another form, a unit of zero or negative area (each an error with nothing written), the roles of a small netlist, the largest term with unequal terms in both orders, the window's fraction and margin on either side of three sigma, and the 40-sample interval against the chi-square table.
 
 ## Spiral capacitance from the field solve
 
-The model, the branch model and the project's extraction took the spiral's capacitance to the substrate from an edge count at Magic's rates (203.4 fF for Lf) until it came from FastCap2 (128.1 fF, see [Spiral inductor model](inductor.md)). That moves the null by more than twice the passing window of about +-65 MHz, as R16 of the design review found. The sizes stay as they were, because the centring of the notch is a later step.
+The model, the branch model and the project's extraction took the spiral's capacitance to the substrate from an edge count at Magic's rates (203.4 fF for Lf) until it came from FastCap2 (128.1 fF, see [Spiral inductor model](inductor.md)). That moves the null by more than twice the passing window of about +-65 MHz, as R16 of the design review found. The table below holds the sizes of the hand estimate (Lf of 3 nH, Mn of 144 um, Cf of 4 units of 10 um), because the centring of the notch came later.
 
 | Corner | If_c, tool, Q = 10 | Null at If_c, tool | Extracted null, sizes' If | Extracted f_pole_mhz |
 |---|---|---|---|---|
@@ -259,7 +258,7 @@ Each corner runs at Q = 7, 10 and 14 with the spiral at the corner's temperature
 
 ### Table
 
-Made by `.venv/bin/hootir notch` on e37a746, with the tables of `make tables` from the same commit. The null's window reached 5.5 GHz until the field solve lowered the spiral's capacitance, and then the null at the least current of the If_c scan lay above it, so the window now reaches 7.0 GHz.
+Made by `.venv/bin/hootir notch` on e37a746, with the tables of `make tables` from the same commit and the sizes of the hand estimate (Lf of 3 nH, Mn of 144 um, Cf of 4 units of 10 um, If of 0.40 mA). The null's window reached 5.5 GHz until the field solve lowered the spiral's capacitance, and then the null at the least current of the If_c scan lay above it, so the window now reaches 7.0 GHz.
 
 | Case | Model | Image (MHz) | Wanted (MHz) | If_c (mA) | Iref (mA) | Slope (ohm/mA) | R at If (ohm) | abs Z at If (ohm) | Steps |
 |---|---|---|---|---|---|---|---|---|---|
@@ -316,9 +315,22 @@ tests/test_notch.py runs the bare branch (the schematic netlist of notch_core wi
 | Drain at node X, tt, 0.25 mA | 4613.6 MHz, 3.122 + 0.716j ohm | 4623.7 MHz, 3.071 + 0.709j ohm |
 | R3, extracted notch_core, tt, If_c 0.3519 mA | 4524.9 MHz, 0 ohm | 4246.9 MHz, +1.547 ohm (known miss) |
 
-The limits are 0.5 % on the null and 1 ohm on the real part. The tool reads 0.20 to 0.24 % low. The figures come from `pytest -s tests/test_notch.py` on e37a746.
+The limits are 0.5 % on the null and 1 ohm on the real part. The tool reads 0.20 to 0.24 % low. The figures come from `pytest -s tests/test_notch.py` on e37a746, with the sizes of the hand estimate.
 
-`python doc/studies/notch_if_c.py` finds ngspice's own If_c on the same deck, by secant steps on the simulated real part at the null until it is below 2 mohm (one step at each corner, run on e37a746):
+The test takes its branch from design/sizes.toml, so it now runs on the centred sizes (Lf of 2 nH, Mn of 240 um, Cf of 26 units of 4.28 um). `pytest -s tests/test_notch.py` on a68cc24 gives:
+
+| Check | Tool | ngspice |
+|---|---|---|
+| R2, tt, If_c 0.4330 mA | null 4658.2 MHz, 0 ohm | 4671.4 MHz, -0.035 ohm |
+| R2, slow_hot, If_c 0.7897 mA | 4513.7 MHz, 0 ohm | 4526.3 MHz, -0.043 ohm |
+| R2, fast_cold, If_c 0.2038 mA | 4841.6 MHz, 0 ohm | 4857.2 MHz, -0.033 ohm |
+| Drain at vdd, tt, 0.25 mA | 4828.8 MHz, 2.124 - 0.172j ohm | 4844.1 MHz, 2.099 - 0.170j ohm |
+| Drain at node X, tt, 0.25 mA | 4827.4 MHz, 3.557 + 0.570j ohm | 4842.8 MHz, 3.490 + 0.566j ohm |
+| R3, extracted notch_core, tt, If_c 0.4330 mA | 4658.2 MHz, 0 ohm | 4322.0 MHz, +1.193 ohm (known miss) |
+
+The tool reads 0.28 to 0.32 % low on these sizes. The extracted notch_core puts its null 336 MHz below the model's, which is what the centring corrects.
+
+`python doc/studies/notch_if_c.py` finds ngspice's own If_c on the same deck, by secant steps on the simulated real part at the null until it is below 2 mohm (one step at each corner, run on e37a746 with the hand estimate's sizes):
 
 | Corner | If_c, tool | If_c, ngspice | Null at If_c, tool | Null at If_c, ngspice |
 |---|---|---|---|---|
@@ -352,14 +364,14 @@ hootir.nodex builds the whole chain around node X as one linear network (hootir.
 
 | Part | From |
 |---|---|
-| source, DC block (10 pF), Lg 2.7 nH, Cex 160 fF, Ls 0.4 nH, M1 200 um at L 0.13 um and 3 mA, a 5 kohm bias resistor | the plan's first cut, in design/irlna.toml |
-| M1c 200 um at L 0.13 um, gate at vdd | the first cut |
-| Ld1 2.2 nH to vdd | the rough node X of the design review's first trial |
+| source, DC block (10 pF), Lg 3.15 nH, Cex 163 fF, Ls 0.81 nH, M1 38 um at L 0.13 um and 3 mA, a 5 kohm bias resistor | stage 1 as `hootir stage1` sizes it at Q 10 from design/irlna.toml (see [Stage 1](stage1.md)) |
+| M1c 38 um at L 0.13 um, gate at vdd | the same |
+| Ld1 2.2 nH to vdd | the design file's value, drawn as a spiral of 2 turns |
 | Cn, with the MIM series resistance and an optional rppd in series | solved, see below |
 | Lf, Mn, Cf, Mt and Mr | the notch branch of hootir.notch, with the spiral's end capacitances from the field solves |
 | Lc, Cc and the cascode M2, M3 (150 um at L 0.13 um, 3 mA) | Lc resonates with the input capacitance of stage 2 (Cgg of M2 from the tables, 185 fF at tt) in series with Cc at 5.25 GHz, and Cc is ten times that capacitance |
 
-The stage currents are held at 3 mA at every corner, and the bias points of M1, M1c, M2 and M3 come from the tables at the corner's vdd. Ld1 and Cn are the two free values of node X, and the plan asks only that the chain peak within 200 MHz of 5.25 GHz at tt. Ld1 stays at 2.2 nH and Cn is solved for each candidate so that the greatest gain from 4.75 to 7 GHz lies at 5.25 GHz at tt. That gives a Cn near 1.9 pF, which makes node X a low impedance. The first cut's input network resonates near 4.9 GHz (R14), and without a large Cn the peak of the chain stays there. With the sizes' branch, the gain of the first-cut chain also peaks near 2.0 GHz, 1.6 dB above the band. Stage sizing replaces all of this, and the search runs again then.
+The stage currents are held at 3 mA at every corner, and the bias points of M1, M1c, M2 and M3 come from the tables at the corner's vdd. Ld1 and Cn are the two free values of node X, and the plan asks only that the chain peak within 200 MHz of 5.25 GHz at tt. Ld1 stays at 2.2 nH and Cn is solved for each candidate so that the greatest gain from 4.75 to 7 GHz lies at 5.25 GHz at tt. For the choice that gives Cn of 37.59 um a side, 2.13 pF at tt (design/notch_bias.toml), which makes node X a low impedance. The figures of the chain with the sized stage 1 and the drawn notch are in [Stage 1](stage1.md), section The chain at every corner. The interstage path and stage 2 are still the first cut, and their sizing will run the search again.
 
 The figures of the chain are the drain current of M3 into AC ground per volt of source EMF (the band gain, used for the S21 cost), the predicted image rejection (that gain at 5.25 GHz over that at 4.25 GHz, so the selectivity of the input match, node X and the interstage counts), and the noise figure at 5.25 GHz with the source resistor at 290 K. The output network is left out, so its own selectivity is not counted.
 
@@ -373,7 +385,7 @@ If_osc is the least If at which the chain has a natural frequency in the right h
 | Q 14 cold at fast_cold | Q 14 at -40 C | Q 14 at -40 C |
 | metal ceiling at every corner | the drawn metal alone at -40 C | Q 10 at -40 C |
 
-The ceiling resistance of Lf is the kit's sheet resistance (RPSQ of TopMetal2 and TopMetal1 in the ITF) over the drawn length of each segment, taken to -40 C by the TopMetal2 coefficient, with the current in a skin on every face at the ring frequency and no substrate loss. The ring frequency is settled first at each current. For the drawn 3 nH Lf (2094 um of path) this gives a Q of 36.2 at 27 C and 5.25 GHz and 40.9 at -40 C and 4.7 GHz, and 33.1 for the chosen 1.5 nH Lf at -40 C and 5.28 GHz.
+The ceiling resistance of Lf is the kit's sheet resistance (RPSQ of TopMetal2 and TopMetal1 in the ITF) over the drawn length of each segment, taken to -40 C by the TopMetal2 coefficient, with the current in a skin on every face at the ring frequency and no substrate loss. The ring frequency is settled first at each current. For the drawn 3 nH Lf (2094 um of path) this gives a Q of 36.2 at 27 C and 5.25 GHz and 40.9 at -40 C and 4.7 GHz. For the chosen 2 nH Lf (1712 um of path) it gives 33.0 at -40 C and 4.58 GHz, where the search's choice rings at the ceiling, and 36.1 at -40 C and 5.27 GHz, where the centred notch rings at fast_cold (hootir.nodex.ceiling_resistance and the sum of hootir.inductor on a68cc24).
 
 The search judges the maximum setting with one solve at the maximum current over 0.8 in each case of the pass rule, and the full scan then runs on the pick and must agree.
 
@@ -417,37 +429,37 @@ The choice is committed in design/notch_bias.toml with a sha256 of the design fi
 
 ### Laws and levers tried
 
-`python doc/studies/bias_levers.py 6` on e994f55:
+The tables come from doc/studies/bias_levers.py run with 4 workers on the sources of a68cc24 (221 s), with its call of bias_search.build cut to the four arguments that the function takes there, because the study as committed stops with a TypeError at that call.
 
 | Law | slow_hot / tt | fast_cold / tt | Passing | Least cost of a pass (dB) | Best least rejection (dB) |
 |---|---|---|---|---|---|
-| fixed | 1.000 | 1.000 | 10 of 864 | 1.10 | 20.8 |
-| ptat | 0.994 | 0.938 | 10 of 864 | 1.09 | 20.8 |
-| cgm_rppd | 0.999 | 0.959 | 10 of 864 | 1.10 | 20.9 |
-| cgm_rhigh | 1.032 | 0.978 | 10 of 864 | 1.10 | 21.2 |
-| cgm_topmetal2 | 0.512 | 1.899 | 0 of 864 | none passes | 16.6 |
+| fixed | 1.000 | 1.000 | 16 of 864 | 1.35 | 22.1 |
+| ptat | 0.994 | 0.938 | 16 of 864 | 1.32 | 22.2 |
+| cgm_rppd | 0.999 | 0.959 | 16 of 864 | 1.33 | 22.1 |
+| cgm_rhigh | 1.032 | 0.978 | 16 of 864 | 1.36 | 22.4 |
+| cgm_topmetal2 | 0.512 | 1.899 | 0 of 864 | none passes | 17.9 |
 
 | Lever | Value | Passing | Could not be judged | Ringing within the margin | Best least rejection (dB) |
 |---|---|---|---|---|---|
-| r_lf_ohm | 0 | 40 | 60 | 70 | 21.2 |
-| r_lf_ohm | 5 | 0 | 444 | 82 | 15.1 |
-| r_lf_ohm | 10 | 0 | 978 | 12 | 9.2 |
-| r_cn_ohm | 0 | 40 | 494 | 56 | 21.2 |
-| r_cn_ohm | 5 | 0 | 494 | 63 | 14.6 |
-| r_cn_ohm | 15 | 0 | 494 | 45 | 9.8 |
-| ls2_ph | 0 | 20 | 741 | 126 | 21.0 |
-| ls2_ph | 100 | 20 | 741 | 38 | 21.2 |
-| fraction | 1.2 | 16 | 678 | 57 | 20.3 |
-| fraction | 1 | 24 | 480 | 69 | 21.2 |
-| fraction | 0.8 | 0 | 240 | 20 | 17.8 |
-| fraction | 0.6 | 0 | 84 | 18 | 15.2 |
-| lf_nh | 3 | 0 | 282 | 65 | 16.9 |
-| lf_nh | 2.5 | 0 | 324 | 17 | 18.3 |
-| lf_nh | 2 | 0 | 390 | 9 | 19.8 |
-| lf_nh | 1.5 | 40 | 486 | 73 | 21.2 |
-| ratio | 1 | 16 | 426 | 59 | 21.2 |
-| ratio | 1.33 | 16 | 444 | 65 | 21.0 |
-| ratio | 2 | 8 | 612 | 40 | 20.8 |
+| r_lf_ohm | 0 | 64 | 60 | 72 | 22.4 |
+| r_lf_ohm | 5 | 0 | 444 | 82 | 16.2 |
+| r_lf_ohm | 10 | 0 | 978 | 12 | 10.3 |
+| r_cn_ohm | 0 | 64 | 494 | 58 | 22.4 |
+| r_cn_ohm | 5 | 0 | 494 | 64 | 15.8 |
+| r_cn_ohm | 15 | 0 | 494 | 44 | 10.9 |
+| ls2_ph | 0 | 32 | 741 | 127 | 22.2 |
+| ls2_ph | 100 | 32 | 741 | 39 | 22.4 |
+| fraction | 1.2 | 16 | 678 | 59 | 22.2 |
+| fraction | 1 | 48 | 480 | 69 | 22.4 |
+| fraction | 0.8 | 0 | 240 | 20 | 19.0 |
+| fraction | 0.6 | 0 | 84 | 18 | 16.4 |
+| lf_nh | 3 | 0 | 282 | 67 | 18.5 |
+| lf_nh | 2.5 | 0 | 324 | 17 | 19.9 |
+| lf_nh | 2 | 24 | 390 | 8 | 21.0 |
+| lf_nh | 1.5 | 40 | 486 | 74 | 22.4 |
+| ratio | 1 | 24 | 426 | 60 | 22.4 |
+| ratio | 1.33 | 24 | 444 | 66 | 22.2 |
+| ratio | 2 | 16 | 612 | 40 | 22.0 |
 
 | Why a candidate could not be judged | Count |
 |---|---|
@@ -455,78 +467,78 @@ The choice is committed in design/notch_bias.toml with a sha256 of the design fi
 | no current at fast_cold takes the law's reference current | 246 |
 | no width of Mn centres the nulls | 36 |
 
-About the pick (ptat, Rlf 0 ohm, Rcn 0 ohm, Ls2 0 pH, fraction 1.2, Lf 1.5 nH, Cf/Cgg 1.33: rejection tt 30.0, slow_hot 25.0, fast_cold 20.2 dB; cost 1.09 dB), one lever at a time:
+About the pick (ptat, Rlf 0 ohm, Rcn 0 ohm, Ls2 0 pH, fraction 1, Lf 2 nH, Cf/Cgg 2: rejection tt 70.2, slow_hot 20.1, fast_cold 21.4 dB; cost 1.32 dB), one lever at a time:
 
 | Lever | Value | S21 change (dB) | NF change (dB) | Least rejection (dB) | Passes |
 |---|---|---|---|---|---|
-| r_lf_ohm | 5 | | | no current up to 3 mA cancels 120% of the loss at tt | no |
-| r_lf_ohm | 10 | | | no current up to 3 mA cancels 120% of the loss at tt | no |
-| r_cn_ohm | 5 | -8.12 | +2.19 | 10.7 | no |
-| r_cn_ohm | 15 | -11.98 | +3.85 | 4.9 | no |
-| ls2_ph | 100 | -1.09 | -0.14 | 20.2 | yes |
-| fraction | 1 | -0.95 | -0.02 | 20.4 | yes |
-| fraction | 0.8 | -1.83 | -0.03 | 17.4 | no |
-| fraction | 0.6 | -2.62 | -0.00 | 15.0 | no |
-| lf_nh | 3 | +0.91 | -0.70 | 14.1 | no |
-| lf_nh | 2.5 | +0.73 | -0.55 | 15.8 | no |
-| lf_nh | 2 | +0.46 | -0.34 | 17.7 | no |
-| ratio | 1 | +0.01 | +0.10 | 20.3 | yes |
-| ratio | 2 | -0.01 | -0.11 | 20.1 | no |
+| r_lf_ohm | 5 | | | no current up to 3 mA cancels 100% of the loss at tt | no |
+| r_lf_ohm | 10 | | | no current up to 3 mA cancels 100% of the loss at tt | no |
+| r_cn_ohm | 5 | -6.59 | +2.04 | 13.6 | no |
+| r_cn_ohm | 15 | -10.39 | +3.65 | 8.2 | no |
+| ls2_ph | 100 | -1.09 | -0.21 | 20.3 | yes |
+| fraction | 1.2 | +0.79 | -0.06 | 19.3 | no |
+| fraction | 0.8 | -0.74 | +0.06 | 17.2 | no |
+| fraction | 0.6 | -1.42 | +0.11 | 15.1 | no |
+| lf_nh | 3 | +0.68 | -0.68 | 17.9 | no |
+| lf_nh | 2.5 | +0.41 | -0.41 | 19.0 | no |
+| lf_nh | 1.5 | -0.66 | +0.61 | 21.5 | yes |
+| ratio | 1 | +0.03 | +0.06 | 20.4 | yes |
+| ratio | 1.33 | +0.01 | +0.03 | 20.3 | yes |
 
-- The law hardly matters once it models the drawn mirror. Every law but the TopMetal2 strip has 10 passing candidates, with costs within 0.01 dB of each other, and ptat leads.
-- Only Lf of 1.5 nH passes. A smaller Lf has less loss to cancel, so the net real part that a law leaves at the hot and cold corners is smaller. In runs of the same search before 4fc0a4e, with the mirror of the laws taken as symmetric and no supply rule, 2 nH passed too (12 candidates, best least rejection 21.0 dB), and a grid with Lf of 3 nH and 2.5 nH alone reached 19.4 dB at best.
-- Damping costs far more than it gives in this node X. With Cn near 1.9 pF, 5 ohm in its series costs 8.1 dB of S21 and takes the rejection to 10.7 dB. A resistor in series with Lf adds loss that no current in the tables' range cancels at the fraction asked.
-- Partial cancellation below 1.0 fails the rejection at tt. Fractions of 1.0 and 1.2 both pass, and at the pick 1.2 gains 0.95 dB of S21 over 1.0.
-- The oscillation margin is wide in this node X. At the pick, If_osc is 2.20 mA at Q 14 cold at fast_cold against a maximum of 1.19 mA, and the loop rings near the band (5.28 GHz). The design review's first trial found the loop ringing near 0.2 mA with another node X. This node X is dominated by the large Cn, and the margin must be solved again once stage sizing sets Cn and Ld1 (R20).
+- The law hardly matters once it models the drawn mirror. Every law but the TopMetal2 strip has 16 passing candidates, with costs within 0.04 dB of each other, and ptat leads.
+- Only Lf of 2 nH and 1.5 nH pass (24 and 40 candidates). A smaller Lf has less loss to cancel, so the net real part that a law leaves at the hot and cold corners is smaller, and 1.5 nH reaches the best least rejection. Lf of 2 nH wins on cost, because at the pick 1.5 nH loses 0.66 dB of S21 and adds 0.61 dB of NF. Lf of 3 nH and 2.5 nH reach 18.5 and 19.9 dB at best.
+- Damping costs far more than it gives in this node X. With Cn near 2.1 pF, 5 ohm in its series costs 6.6 dB of S21 and takes the rejection to 13.6 dB. A resistor in series with Lf adds loss that no current in the tables' range cancels at the fraction asked.
+- Partial cancellation below 1.0 fails the rejection. Fractions of 1.0 and 1.2 both pass in the grid, but at the pick 1.2 gains 0.79 dB of S21 and leaves 19.3 dB of rejection, so the pick cancels the whole loss.
+- The oscillation margin is wide in this node X. At the pick, If_osc is 2.07 mA at Q 14 cold at fast_cold against a maximum of 0.90 mA, and the loop rings at 4.53 GHz. The design review's first trial found the loop ringing near 0.2 mA with another node X. This node X is dominated by the large Cn, and the centring solves the margin again on the drawn notch in every round (section The centred notch).
 
 ### The choice
 
-The committed choice comes from `make bias-search JOBS=6` on the sources of e994f55, which judged 4320 candidates, and 40 pass. The least cost is the PTAT cell with no damping, 1.2 times the loss cancelled at tt, Lf of 1.5 nH (2 turns, d 174.19 um) and Cf 1.33 times the gate capacitance of Mn. Centred, that branch has Mn of 365.5 um and Cf of 10.15 units of 10 um, and Cn of 40.5 um. Its cost is 1.09 dB: S21 falls by 0.38 dB and NF rises from 4.12 to 4.84 dB at tt. Of that, the smaller Lf costs 1.61 dB and the fraction of 1.2 gains 0.93 dB. The NF of the first-cut chain is already above the specification's 4 dB before any lever, which stage sizing must mend.
+The committed choice (design/notch_bias.toml as committed in a68cc24) comes from `make bias-search` on the sized node X, which judged 4320 candidates, and 64 pass. The study above finds the same pick on a68cc24. The least cost is the PTAT cell with no damping, the whole loss cancelled at tt, Lf of 2 nH (2 turns, d 221.96 um) and Cf twice the gate capacitance of Mn. Centred, that branch has Mn of 240.6 um and Cf of 10.05 units of 10 um, and Cn of 37.59 um. Its cost is 1.32 dB: S21 falls by 0.69 dB and NF rises from 5.63 to 6.26 dB at tt. Of that, the smaller Lf costs 1.36 dB and the ratio of 2 gains 0.02 dB. The NF of the reference chain is already above the specification's 4 dB before any lever, and stage 1 is not its cause (see [Stage 1](stage1.md), section The chain at every corner).
 
 | Corner | Law | If at nset 4 | If at nset 7 | Null | Predicted rejection | Notch supply at nset 7 |
 |---|---|---|---|---|---|---|
-| tt | 1 | 0.9610 mA | 1.2013 mA | 4248.7 MHz | 30.0 dB | 1.518 mA |
-| slow_hot | 0.9937 | 0.9141 mA | 1.1427 mA | 4253.8 MHz | 25.0 dB | 1.457 mA |
-| fast_cold | 0.9383 | 0.9500 mA | 1.1875 mA | 4246.2 MHz | 20.2 dB | 1.486 mA |
+| tt | 1 | 0.7215 mA | 0.9019 mA | 4250.5 MHz | 70.2 dB | 1.143 mA |
+| slow_hot | 0.9937 | 0.6830 mA | 0.8538 mA | 4276.6 MHz | 20.1 dB | 1.093 mA |
+| fast_cold | 0.9383 | 0.7168 mA | 0.8960 mA | 4223.4 MHz | 21.4 dB | 1.123 mA |
 
-The null error is -1.3, +3.8 and -3.8 MHz. The rejection at fast_cold has 0.2 dB of margin, which the mismatch step must weigh.
+The null error is +0.5, +26.6 and -26.6 MHz. The rejection at slow_hot has 0.1 dB of margin, which the mismatch step must weigh.
 
 | Case | If at nset 7 | If_osc | Oscillation setting | Ring | If_osc over the maximum |
 |---|---|---|---|---|---|
-| tt, Q 10 | 1.2013 mA | none up to the tables' range | | | |
-| slow_hot, Q 10 | 1.1427 mA | none | | | |
-| fast_cold, Q 10 | 1.1875 mA | none | | | |
-| fast_cold, Q 14 at -40 C | 1.1875 mA | 2.2046 mA | 19.8 | 5283.2 MHz | +85.7 % |
-| tt, metal ceiling at -40 C | 1.2013 mA | none | | | |
-| slow_hot, metal ceiling at -40 C | 1.1427 mA | 2.6457 mA | 26.7 | 4658.2 MHz | +131.5 % |
-| fast_cold, metal ceiling at -40 C | 1.1875 mA | 1.8111 mA | 14.9 | 5258.9 MHz | +52.5 % |
+| tt, Q 10 | 0.9019 mA | none up to the tables' range | | | |
+| slow_hot, Q 10 | 0.8538 mA | none | | | |
+| fast_cold, Q 10 | 0.8960 mA | none | | | |
+| fast_cold, Q 14 at -40 C | 0.8960 mA | 2.0715 mA | 26.7 | 4532.4 MHz | +131.2 % |
+| tt, metal ceiling at -40 C | 0.9019 mA | 1.8615 mA | 23.0 | 4585.3 MHz | +106.4 % |
+| slow_hot, metal ceiling at -40 C | 0.8538 mA | 1.8225 mA | 24.0 | 4573.7 MHz | +113.5 % |
+| fast_cold, metal ceiling at -40 C | 0.8960 mA | 2.0239 mA | 25.9 | 4580.2 MHz | +125.9 % |
 
-The oscillation setting is If_osc in units of the setting mirror, the nset that would draw it (the maximum is 7). The rule asks for at least +25 % in the first four cases. At the metal's ceiling the loop stays clear by 52.5 % at fast_cold, so no listed miss arises. The centring draws these sizes and corrects them against the extraction (section Centring on the drawn notch).
+The oscillation setting is If_osc in units of the setting mirror, the nset that would draw it (the maximum is 7). The rule asks for at least +25 % in the first four cases. At the metal's ceiling the loop stays clear by 106.4 % or more at every corner, so no listed miss arises. The centring draws these sizes and corrects them against the extraction (section Centring on the drawn notch).
 
 ## Checks of node X and the search
 
-The figures come from `pytest -s` of tests/test_nodex_sim.py, tests/test_nodex.py, tests/test_bias_bench.py and tests/test_generator.py on 4fc0a4e, and those of tests/test_nodex_sim.py and tests/test_bias_bench.py again on e994f55 with the same result.
+The figures come from `pytest -s` of tests/test_nodex_sim.py, tests/test_nodex.py, tests/test_bias_bench.py and tests/test_generator.py on a68cc24. tests/test_nodex_sim.py holds the first cut's branch in the chain with the sized stage 1, and tests/test_bias_bench.py runs the generator and the mirror of design/sizes.toml.
 
 | Check | Tool | Second figure | Limit |
 |---|---|---|---|
-| If_osc at fast_cold, Q 14, first cut's branch, Cn 35.2 um | 1.0058 mA | 0.9283 mA, kicked transient in ngspice (-7.7 %) | 10 % |
-| Ring frequency there | 4663.8 MHz | 4668.7 MHz | 2 % |
-| Gain at 5.25 GHz, tt, 0.4 mA | -19.955 dB | -20.071 dB, ngspice .ac | 1 dB |
-| Cost of 15 ohm in series with Cn | -9.699 dB | -9.532 dB | 0.3 dB |
+| If_osc at fast_cold, Q 14, first cut's branch, Cn 35.2 um | 1.0576 mA | 0.9720 mA, kicked transient in ngspice (-8.1 %) | 10 % |
+| Ring frequency there | 4664.0 MHz | 4668.8 MHz | 2 % |
+| Gain at 5.25 GHz, tt, 0.4 mA | -22.323 dB | -22.462 dB, ngspice .ac | 1 dB |
+| Cost of 15 ohm in series with Cn | -9.992 dB | -9.782 dB | 0.3 dB |
 | Ceiling Q of the drawn 3 nH Lf, -40 C, 4.7 GHz | 40.9 | hand calculation from length, sheet resistance and skin depth | 10 % |
-| Bias bench If at nominal, tt | 0.4393 mA (law) | 0.4422 mA (bench, +0.65 %) | 5 % |
-| Bias bench If at nominal, slow_hot | 0.4123 mA | 0.4117 mA (-0.15 %) | 5 % |
-| Generator cells (three laws, three corners) | law | ngspice .op of the drawn cell, within 0.6 % | 5 % |
+| Bias bench If at nominal, tt | 0.5774 mA (law) | 0.5830 mA (bench, +0.98 %) | 5 % |
+| Bias bench If at nominal, slow_hot | 0.5388 mA | 0.5404 mA (+0.29 %) | 5 % |
+| Generator cells (three laws, three corners) | law | ngspice .op of the drawn cell, within 0.5 % | 5 % |
 
-tests/test_nodex_sim.py writes the ngspice deck from the same list of elements as the model, with the kit's transistors in 2 um fingers, and finds the onset of growth by bisection on the reference current (8 steps). The model runs 7.7 % high because the oscillation condition is a small difference of large admittances. tests/test_network.py holds the network solver against closed forms (poles of an RLC, a negative conductance, 4kTR through a low pass, the series noise of an inductor's loss). tests/test_bias_search.py holds the pick of least cost and the best failing candidate with unequal values in both orders, the rejection limit at 20.0 and 19.99 dB, the oscillation rule at 0.98 and 1.02 of the limit, the empty range and a garbled design file (each an error with nothing written), and the committed choice with a moved figure and a changed input.
+tests/test_nodex_sim.py writes the ngspice deck from the same list of elements as the model, with the kit's transistors in 2 um fingers, and finds the onset of growth by bisection on the reference current (8 steps). The model's If_osc lies 8.8 % above ngspice's because the oscillation condition is a small difference of large admittances. tests/test_network.py holds the network solver against closed forms (poles of an RLC, a negative conductance, 4kTR through a low pass, the series noise of an inductor's loss). tests/test_bias_search.py holds the pick of least cost and the best failing candidate with unequal values in both orders, the rejection limit at 20.0 and 19.99 dB, the oscillation rule at 0.98 and 1.02 of the limit, the empty range and a garbled design file (each an error with nothing written), and the committed choice with a moved figure and a changed input.
 
 ## Findings for the sizing
 
-- The drawn notch puts its null about 290 MHz below the model's, because Magic's single-finger Mn and the wiring add about 150 fF at the gate of Mn. The correction takes that out, and the centred notch sits at 4224.2 to 4259.5 MHz in the extraction at the nominal setting, inside the window at every corner.
-- With the correction, Cf fell to 29 units of 3.99 um. The bank's routing is now a large share of the capacitance on the source of Mn, and the gate term grows by about 10 fF when the bank halves, so a correction carries over well only for small changes of Cf.
-- The predicted rejection at fast_cold is 20.9 dB, 0.9 dB over the row. Mismatch is not counted yet, and the search's rule that keeps room for the model's own error (R25) is not built.
-- The worst null error is 25.8 MHz at slow_hot, where the devices take back only 15 MHz of the MIM's 40 MHz. The inversion level of Mn is not searched, and it is the lever that would balance the two.
-- At the metal's ceiling at fast_cold the loop rings 15.2 % above the maximum setting. The binding cases hold 51.5 % and more.
-- The lead from LA to Cn (about 100 um of TopMetal1) carries 80 to 95 pH that no netlist holds. It does not sit in series with Lf, but it makes Cn look larger to node X, which stage sizing must count.
-- Mt of 1:4 with the 0.23 mA reference that it needs put the setting mirror out of saturation at slow_hot. The drawn mirror of 1:8 keeps the drawn If within 1.5 % of the generator's law at every corner.
+- The drawn notch puts its null 237 to 281 MHz below the model's, because Magic's single-finger Mn and the wiring add about 100 fF at the gate of Mn. The correction takes that out, and the centred notch sits at 4237.5 to 4259.1 MHz in the extraction at the nominal setting, inside the window at every corner.
+- With the correction, Cf fell to 26 units of 4.28 um. The bank's routing is now a large share of the capacitance on the source of Mn, and the gate term grows by 4 to 7 fF when the bank halves, so a correction carries over well only for small changes of Cf.
+- The least predicted rejection is 20.4 dB at slow_hot, 0.4 dB over the row. The spread of the null is predicted, but the rule does not count it yet, and the search's rule that keeps room for the model's own error (R25) is not built.
+- The worst null error is 12.5 MHz at slow_hot, where the devices take back 30 MHz of the MIM's 35 MHz and the hot loss of Lf moves the null 11 MHz further down. At fast_cold the devices overshoot the MIM by 8 MHz. The inversion level of Mn is not searched, and it is the lever that would balance the two.
+- At the metal's ceiling the loop rings 147.1 % above the maximum setting at slow_hot and 163.2 % at fast_cold, and not in the tables' range at tt. The binding case at Q 14 cold holds 204.7 %.
+- The lead from LA to Cn (80 to 95 um of TopMetal1 to the middles of the units) carries 59 to 72 pH that no netlist holds. It does not sit in series with Lf, but it makes Cn look larger to node X, which the sizing must count.
+- Mt of 1:4 with the 0.23 mA reference that it needed put the setting mirror out of saturation at slow_hot in a first run of `make centre`. The drawn mirror of 1:8 keeps the drawn If within 2.1 % of the model's at every corner.
 - Findings of the hand estimate that still hold: the current itself moves the gate capacitance by hundreds of MHz over If_c, and the spiral's capacitance must come from the field solves (the edge count put the null about 153 MHz lower).

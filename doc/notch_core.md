@@ -1,6 +1,6 @@
 # notch_core
 
-notch_core holds the active part of the third-order notch: the notch transistor Mn, the If mirror Mr and Mt, and the Cf bank. The spiral Lf joins it from node X to the gate of Mn in the cell [notch](notch.md). The sizes are those that `hootir centre` draws from the bias search's choice and corrects against the extracted notch (design/sizes.toml, see [notch](notch.md), section Centring on the drawn notch).
+notch_core holds the active part of the third-order notch: the notch transistor Mn, the If mirror Mr and Mt, and the Cf bank. The spiral Lf joins it from node X to the gate of Mn in the cell [notch](notch.md). The sizes are those that `hootir centre` draws from the bias search's choice and corrects against the extracted notch (design/sizes.toml as committed in a68cc24, see [notch](notch.md), section Centring on the drawn notch).
 
 ## Circuit
 
@@ -9,22 +9,22 @@ Mn is a source follower with its drain on vdd and its gate biased at vdd through
 | Port | Use |
 |---|---|
 | gate | gate of Mn, to Lf |
-| inotch | reference current for If (0.105 mA at the nominal setting by the widths) |
+| inotch | reference current for If (0.063 mA at the nominal setting by the widths) |
 | vdd | drain of Mn |
 | vss | ground, tail, Cf bottom plates and substrate |
 
 | Device | Size | Dummies |
 |---|---|---|
-| Mn | sg13_lv_nmos, 364 um, L 0.5 um, ng 182 | one finger at each end |
+| Mn | sg13_lv_nmos, 240 um, L 0.5 um, ng 120 | one finger at each end |
 | Mt | sg13_lv_nmos, 64 um, L 0.5 um, ng 16 | one finger at each end of the mirror row |
 | Mr | sg13_lv_nmos, 8 um, L 0.5 um, ng 2 | shared with Mt |
-| Cf | 29 cap_cmim units of 3.99 um by 3.99 um (749 fF at tt), a 5 by 7 array with 6 holes | ring of 28 units and the 6 holes |
+| Cf | 26 cap_cmim units of 4.28 um by 4.28 um (732 fF at tt), a 5 by 6 array with 4 holes | ring of 26 units and the 4 holes |
 
-Every transistor is one instance with ng fingers and rfmode 0. Dummies are separate instances with all terminals on vss.
+Every transistor is one instance with ng fingers and rfmode 0. Dummies are separate instances with all terminals on vss. The array of Cf is the one that `hootir.sizes.cap_array(26)` gives, with the four corners as holes, and its capacitance comes from the kit's MIM terms in hootir.notch (`mim_capacitance`) at tt.
 
 ## Layout
 
-layout/notch_core.tcl draws the cell with the kit's Magic generators from build/layout/sizes.tcl, which hootir writes from the sizes. The Cf bank sits on top. Mn sits below it, centred, and the mirror row lies to its right in two-finger units in the order dummy, four of Mt, Mr, four of Mt, dummy, so that Mr and Mt share one centroid. A ring of substrate taps surrounds each row. With the sizes above the cell is 186.2 um by 56.4 um (the layout build of 372dc9c). The generator also writes build/layout/notch_core.pins.tcl with the places of its pins and of the M5 plane, which the cell notch reads.
+layout/notch_core.tcl draws the cell with the kit's Magic generators from build/layout/sizes.tcl, which hootir writes from the sizes. The Cf bank sits on top. Mn sits below it, centred, and the mirror row lies to its right in two-finger units in the order dummy, four of Mt, Mr, four of Mt, dummy, so that Mr and Mt share one centroid. A ring of substrate taps surrounds each row. With the sizes above the cell is 131.7 um by 58.4 um (the layout build of a68cc24, the bounds in build/layout/notch_core.pins.tcl). The generator also writes build/layout/notch_core.pins.tcl with the places of its pins and of the M5 plane, which the cell notch reads.
 
 ## Cf bank
 
@@ -70,7 +70,7 @@ Ties and tabs are 2.0 um wide, or as wide as the top plate when it is narrower. 
 
 ### Checks of the bank
 
-The runs below used temporary copies of the design's sizes with only the Cf entries changed, each built with `make SIZES=<copy> schematics layout` and judged with `signoff run signoff/irlna.toml --only drc,lvs` (signoff 1.6c). notch_core and notch passed DRC and LVS in every row.
+The runs below were made on d865c91 and used temporary copies of the sizes of that time (the hand estimate, with Mn of 144 um) with only the Cf entries changed, each built with `make SIZES=<copy> schematics layout` and judged with `signoff run signoff/irlna.toml --only drc,lvs` (signoff 1.6c). notch_core and notch passed DRC and LVS in every row. The runs were not repeated with the centred sizes, so the cell sizes in the table are those of the hand estimate.
 
 | Cf | Array | notch_core | notch |
 |---|---|---|---|
@@ -81,22 +81,22 @@ The runs below used temporary copies of the design's sizes with only the Cf entr
 
 The same runs passed for 1, 2, 3, 5, 7, 10, 11, 12, 14, 17, 19, 50, 65, 101 and 110 units of 3 um, 55 and 80 units of 4 um, 33 units of 3.5 um, 100 units of 5 um, 62 units of 2.5 um, 62 units of 3 um by 5 um, 63 units of 5 um by 3 um and 9 units of 9 um.
 
-A bank of 8 units of 20 um makes notch_core 132.6 um wide. With the notch's floorplan of that time it reached Cn and shorted x to vss, which LVS of notch caught. layout/notch.tcl now holds Cn and its lead clear of the core as drawn and stops otherwise. A generator with the ties of the holes left out gave an LVS failure of notch_core, with the top plates of the holes as nets of their own.
+In the same runs, a bank of 8 units of 20 um made notch_core 132.6 um wide. With the notch's floorplan of that time it reached Cn and shorted x to vss, which LVS of notch caught. layout/notch.tcl now holds Cn and its lead clear of the core as drawn and stops otherwise. A generator with the ties of the holes left out gave an LVS failure of notch_core, with the top plates of the holes as nets of their own.
 
 ## Sign-off figures
 
-The core bench (xschem/tb_core.sch) biases the gate at vdd through an ideal choke, drives it with an AC current at 4.25 GHz and feeds inotch from notch_bias at the nominal setting (nset = 4). The sign-off runs the extracted notch_core with the schematic of notch_bias, which has no layout yet. The values below come from `signoff sim signoff/irlna.toml core` on 372dc9c, which gives the same figures as `make signoff` at tt.
+The core bench (xschem/tb_core.sch) biases the gate at vdd through an ideal choke, drives it with an AC current at 4.25 GHz and feeds inotch from notch_bias at the nominal setting (nset = 4). The sign-off runs the extracted notch_core with the schematic of notch_bias, which has no layout yet. The values below come from `signoff run signoff/irlna.toml` on the sources of a68cc24 (signoff 1.6c, build/signoff/irlna/spec/values.csv).
 
 | Corner | rgate_ohm | xgate_ohm | if_ma |
 |---|---|---|---|
-| tt | -6.63 | -42.38 | 0.928 |
-| slow_hot | -5.39 | -42.06 | 0.864 |
-| fast_cold | -7.95 | -42.71 | 0.939 |
+| tt | -7.96 | -58.75 | 0.583 |
+| slow_hot | -6.33 | -59.01 | 0.540 |
+| fast_cold | -9.84 | -58.37 | 0.594 |
 
-The hand estimate showed -12.66, -10.08 and -16.14 ohm with 0.1 mA from an ideal source (`make signoff` on f6bcf15). The wider Mn and the smaller Cf give less negative resistance per mA, and the smaller Lf of the centred notch has less loss to cancel (4.95 ohm at Q = 10 against 9.9 ohm).
+The hand estimate showed -12.66, -10.08 and -16.14 ohm with 0.1 mA from an ideal source (`make signoff` on f6bcf15). The wider Mn (240 against 144 um) and the larger Cf (732 against 606 fF at tt by the kit's MIM terms in hootir.notch) give less negative resistance per mA, and the smaller Lf of the centred notch has less loss to cancel (6.596 ohm at Q = 10 against 9.895 ohm, `.venv/bin/hootir spiral --l-nh 2 --turns 2` and `--l-nh 3 --turns 3` on a68cc24).
 
 ## Findings for the sizing
 
-- The mirror gives 0.928 mA at tt from about 0.11 mA, near 8.8 times the reference where the widths give 8, because Mt's drain sits well above Mr's. The centring takes the mirror from the tables at each device's own Vds, and its drawn If agrees with the model within 1.5 % at every corner.
-- The extraction splits every transistor into single fingers with drawn diffusion areas, and the wiring adds 105 fF from the gate to ground and 107 fF from src to ground. Together they move the null of the notch by about 290 MHz, which the centring corrects.
+- The mirror gives 0.583 mA at tt (the table above) from about 0.063 mA (design/sizes.toml), near 9.3 times the reference where the widths give 8, because Mt's drain sits well above Mr's. The centring takes the mirror from the tables at each device's own Vds, and its drawn If agrees with the model within 2.1 % at every corner (design/centring.toml as committed in a68cc24).
+- The extraction splits every transistor into single fingers with drawn diffusion areas, and in the extracted notch the wiring adds 71 fF from the gate to ground (vss and vdd), 17 fF from the gate to src and 86 fF from src to ground (build/extraction/notch.spice of a68cc24). Before the correction these put the drawn null 237 to 281 MHz below the model's (round 1 of design/centring.toml as committed in a68cc24), which the centring takes out.
 - The extracted form differs from the schematic form, because every transistor is split into single fingers. tests/test_notch.py measures how far this moves the branch (R3), and the design review table lists the difference under Known misses.

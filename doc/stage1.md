@@ -77,6 +77,8 @@ The stage-1 testbench (xschem/tb_stage1.sch) holds the same circuit: stage1, not
 
 The noise figure into node X is high, and stage 1 is not the cause. With the schematic notch at tt, the noise of Mn is 2.1 times that of the source and the loss of Lf 1.7 times, while M1 adds 0.29 and Lg 0.22. The schematic puts the notch's null about 400 MHz above the extraction's (a known miss of the device form, doc/notch.md), so at the drawn currents it is still lossy and noisy at 5.25 GHz, and the extracted notch is 2.1 dB quieter. At slow_hot the drawn If cancels less of the loss, and the notch adds more again. The whole LNA's noise bench will judge this on the chain, and the noise_figure row stays pending.
 
+The chain's gain still has a second peak near 1.9 GHz, which the first cut of node X showed too. With the extracted notch it lies 2.3 dB below the peak at the band at tt (5.24 GHz) and 2.6 dB below at fast_cold (5.35 GHz). Stage 2's sizing sets the interstage path and will revisit it.
+
 The real part of the input impedance stays positive from 0.5 to 15 GHz with the notch at its maximum setting (0.73, 0.68 and 0.74 mA), with either notch. Its least value is 38.4 ohm at tt, 32.0 ohm at slow_hot and 40.9 ohm at fast_cold, each near 2.9 GHz.
 
 ## Node X and the notch loop
@@ -94,8 +96,9 @@ The centring solves If_osc again on the sized node X in every round. The maximum
 | NFmin at rfin, tt, node X held | 2.095 dB | 2.114 dB | 0.2 dB |
 | Rn | 16.18 ohm | 16.21 ohm | 10 % |
 | Yopt | 15.49 + j0.45 mS | 15.62 + j0.59 mS | 10 % of the magnitude, each part |
+| Least Re(Zin) from 0.5 to 15 GHz, tt, schematic notch at the maximum setting | 38.46 ohm at 2.895 GHz | 38.01 ohm at 2.898 GHz | 5 % in value and in frequency |
 
-The figures come from `pytest -s tests/test_stage1_sim.py` on the sources of this change. The imaginary part of Zin is the closest to its limit (0.82 ohm of 1 ohm), and part of it is the 0.9 % of drain current that ngspice finds below the tool's. tests/test_stage1_sim.py runs these decks on the stage1 netlist (build/xschem/stage1.spice) at tt. The gate voltage is the tool's Vgs plus the drop of the drain current across Ls, because the spiral model carries its loss as a DC resistance too. The noise decks fit ngspice's .noise at seven source admittances, with the source resistor noiseless and its 290 K noise added by hand, because ngspice takes a resistor's temp= parameter in kelvin plus 27 when it computes its noise.
+The figures come from `pytest -s tests/test_stage1_sim.py` on the sources of this change. The last row's deck is the chain itself, each element as an ngspice instance with the kit's devices, swept at 2000 points a decade. The imaginary part of Zin is the closest to its limit (0.82 ohm of 1 ohm), and part of it is the 0.9 % of drain current that ngspice finds below the tool's. tests/test_stage1_sim.py runs these decks on the stage1 netlist (build/xschem/stage1.spice) at tt. The gate voltage is the tool's Vgs plus the drop of the drain current across Ls, because the spiral model carries its loss as a DC resistance too. The noise decks fit ngspice's .noise at seven source admittances, with the source resistor noiseless and its 290 K noise added by hand, because ngspice takes a resistor's temp= parameter in kelvin plus 27 when it computes its noise.
 
 tests/test_stage1.py checks the pick of the least density with unequal values in both orders, the real-part check with a dip just below and just above zero between two grid points, the noise fit against known parameters and against too few or garbled samples, a current just over and just under the supply budget, a garbled design file, a current whose gate alone puts Re(Zopt) below 50 ohm, and the command with a missing table and with a garbled design file, each ending in an error with nothing written.
 
