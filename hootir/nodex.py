@@ -13,7 +13,6 @@ from hootir.tables import load_toml
 
 F_WANTED_HZ = 5.25e9
 F_IMAGE_HZ = 4.25e9
-SOURCE_OHM = 50.0
 SOURCE_TEMP_C = 290.0 - 273.15  # noise figure is referred to a 290 K source
 AC_GROUND = ("0", "vdd", "gnd", "vb1", "vb2")
 
@@ -409,7 +408,7 @@ class Chain:
     def gain(self, net, f_hz):
         """Drain current of M3 per volt of source EMF, complex."""
         f = np.atleast_1d(np.asarray(f_hz, dtype=float))
-        solution = net.solve(f, {"in": 1 / SOURCE_OHM})
+        solution = net.solve(f, {"in": 1 / self.design["stage1"]["source_ohm"]})
         return np.sum(net.drain_weights(f, "m3") * solution, axis=1)
 
     def noise_figure_db(self, net, f_hz=F_WANTED_HZ):

@@ -31,7 +31,7 @@ The noise parameters are found by evaluating the noise factor at seven source ad
 
 ## Sizes
 
-`make stage1` writes the sizing report to build/stage1/report.txt. The figures below come from its run on the sources of this change, with 3 mA in M1.
+`make stage1` writes the sizing report to build/stage1/report.txt. The figures below come from its run on the sources of a68cc24, with 3 mA in M1.
 
 | | Q 10 | Q 7 | Q 14 |
 |---|---|---|---|
@@ -64,7 +64,7 @@ The device alone reaches 0.2 dB at its best density, but the stage at rfin sits 
 
 The report also evaluates the whole chain (stage 1, node X with the drawn notch, the first cut of the interstage path and stage 2) at the three corners, twice. Once the notch is the drawn one of design/sizes.toml as its schematic holds it, and once it carries the extraction's wiring and the correction fitted to its drawn null, as `signoff run` simulates it. Both take the If that design/centring.toml records through notch_bias at the nominal setting.
 
-The stage-1 testbench (xschem/tb_stage1.sch) holds the same circuit: stage1, notch fed by notch_bias at nset = 4, and the interstage path of the first cut (Lc of 5.471 nH with its loss at Q 10, Cc of 1.848 pF and the cascode M2 and M3 at 3 mA). It biases M1 and M2 by a count-limited servo on vb1 and vb2 to the design file's drain currents, and it refers the noise to a 50 ohm source at 290 K. The sign-off prints its figures as the stretch rows stage1_input_match, stage1_input_resistance, stage1_input_reactance and stage1_noise_figure. `signoff run` uses the extracted notch, and `signoff sim signoff/irlna.toml stage1 --schematic` the schematic one.
+The stage-1 testbench (xschem/tb_stage1.sch) holds the same circuit: stage1, notch fed by notch_bias at nset = 4, and the interstage path of the first cut (Lc of 5.471 nH with its loss at Q 10, Cc of 1.848 pF and the cascode M2 and M3 at 3 mA). It biases M1 and M2 by a count-limited servo on vb1 and vb2 to the design file's drain currents, and it refers the noise to a 50 ohm source at 290 K. The sign-off prints its figures as the stretch rows stage1_input_match, stage1_input_resistance, stage1_input_reactance and stage1_noise_figure. `signoff run` uses the extracted notch, and `signoff sim signoff/irlna.toml stage1 --schematic` the schematic one. The bench figures below come from both on the sources of a68cc24, the first in the CI run of a clean clone, and the tool's from `make stage1` on 2a51182.
 
 | Corner | Notch | Zin, tool | Zin, bench | S11, tool | S11, bench | NF into node X, tool | NF into node X, bench |
 |---|---|---|---|---|---|---|---|
@@ -98,7 +98,7 @@ The centring solves If_osc again on the sized node X in every round. The maximum
 | Yopt | 15.49 + j0.45 mS | 15.62 + j0.59 mS | 10 % of the magnitude, each part |
 | Least Re(Zin) from 0.5 to 15 GHz, tt, schematic notch at the maximum setting | 38.46 ohm at 2.895 GHz | 38.01 ohm at 2.898 GHz | 5 % in value and in frequency |
 
-The figures come from `pytest -s tests/test_stage1_sim.py` on the sources of this change. The last row's deck is the chain itself, each element as an ngspice instance with the kit's devices, swept at 2000 points a decade. The imaginary part of Zin is the closest to its limit (0.82 ohm of 1 ohm), and part of it is the 0.9 % of drain current that ngspice finds below the tool's. tests/test_stage1_sim.py runs these decks on the stage1 netlist (build/xschem/stage1.spice) at tt. The gate voltage is the tool's Vgs plus the drop of the drain current across Ls, because the spiral model carries its loss as a DC resistance too. The noise decks fit ngspice's .noise at seven source admittances, with the source resistor noiseless and its 290 K noise added by hand, because ngspice takes a resistor's temp= parameter in kelvin plus 27 when it computes its noise.
+The figures come from `pytest -s tests/test_stage1_sim.py` on the sources of a68cc24, and the last row's on those of 2a51182. The last row's deck is the chain itself, each element as an ngspice instance with the kit's devices, swept at 2000 points a decade. The imaginary part of Zin is the closest to its limit (0.82 ohm of 1 ohm), and part of it is the 0.9 % of drain current that ngspice finds below the tool's. tests/test_stage1_sim.py runs these decks on the stage1 netlist (build/xschem/stage1.spice) at tt. The gate voltage is the tool's Vgs plus the drop of the drain current across Ls, because the spiral model carries its loss as a DC resistance too. The noise decks fit ngspice's .noise at seven source admittances, with the source resistor noiseless and its 290 K noise added by hand, because ngspice takes a resistor's temp= parameter in kelvin plus 27 when it computes its noise.
 
 tests/test_stage1.py checks the pick of the least density with unequal values in both orders, the real-part check with a dip just below and just above zero between two grid points, the noise fit against known parameters and against too few or garbled samples, a current just over and just under the supply budget, a garbled design file, a current whose gate alone puts Re(Zopt) below 50 ohm, and the command with a missing table and with a garbled design file, each ending in an error with nothing written.
 
