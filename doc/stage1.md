@@ -98,7 +98,7 @@ The centring solves If_osc again on the sized node X in every round. The maximum
 | Yopt | 15.49 + j0.45 mS | 15.62 + j0.59 mS | 10 % of the magnitude, each part |
 | Least Re(Zin) from 0.5 to 15 GHz, tt, schematic notch at the maximum setting | 38.46 ohm at 2.895 GHz | 38.01 ohm at 2.898 GHz | 5 % in value and in frequency |
 
-The figures come from `pytest -s tests/test_stage1_sim.py` on the sources of a68cc24, and the last row's on those of 2a51182. The last row's deck is the chain itself, each element as an ngspice instance with the kit's devices, swept at 2000 points a decade. The imaginary part of Zin is the closest to its limit (0.82 ohm of 1 ohm), and part of it is the 0.9 % of drain current that ngspice finds below the tool's. tests/test_stage1_sim.py runs these decks on the stage1 netlist (build/xschem/stage1.spice) at tt. The gate voltage is the tool's Vgs plus the drop of the drain current across Ls, because the spiral model carries its loss as a DC resistance too. The noise decks fit ngspice's .noise at seven source admittances, with the source resistor noiseless and its 290 K noise added by hand, because ngspice takes a resistor's temp= parameter in kelvin plus 27 when it computes its noise.
+The figures come from `pytest -s tests/test_stage1_sim.py` on the sources of a68cc24, and the last row's on those of 2a51182. The last row's deck is the chain itself, each element as an ngspice instance with the kit's devices, swept at 2000 points a decade. The imaginary part of Zin is the closest to its limit (0.82 ohm of 1 ohm), and part of it is the 0.9 % of drain current that ngspice finds below the tool's. tests/test_stage1_sim.py runs these decks on the stage1 netlist (build/xschem/stage1.spice) at tt. The gate voltage is the tool's Vgs plus the drop of the drain current across Ls, because the spiral model carries its loss as a DC resistance too. The noise decks fit ngspice's .noise at seven source admittances, with the source resistor noiseless and its 290 K noise added to ngspice's input-referred noise in the test, because ngspice takes a resistor's temp= parameter in kelvin plus 27 when it computes its noise.
 
 tests/test_stage1.py checks the pick of the least density with unequal values in both orders, the real-part check with a dip just below and just above zero between two grid points, the noise fit against known parameters and against too few or garbled samples, a current just over and just under the supply budget, a garbled design file, a current whose gate alone puts Re(Zopt) below 50 ohm, and the command with a missing table and with a garbled design file, each ending in an error with nothing written.
 
