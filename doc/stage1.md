@@ -21,7 +21,7 @@ The designer states the drain current of M1 (3 mA), the source resistance (50 oh
 
 While it sizes, the tool ends node X in Ld1 and an ideal capacitance that tunes Ld1 with the drain of M1c to 5.25 GHz. The notch and the interstage path load node X too, but behind the cascode they move the input impedance little, and the chain's figures below include them. The bias search then sets Cn so that the chain's gain peaks at 5.25 GHz with the sized stage 1 (see doc/notch.md).
 
-Every spiral is a TopMetal2 spiral of 10 um width and 2.1 um spacing with the fewest turns that reach its L within an opening of 300 um. L comes from the partial-inductance sum of the PCell's own segments, the loss from Q at 5.25 GHz and 27 C, and the substrate capacitance from the committed field solves of its family, half at each end. The leads drawn outside the PCell wait for the layout of stage1. Cex and Cblock are square cap_cmim units of at most 70 um a side, and the gate resistor is an rppd of 1 um width.
+Every spiral is a TopMetal2 spiral of 10 um width and 2.1 um spacing with the fewest turns that reach its L within an opening of 300 um. L comes from the partial-inductance sum of the PCell's own segments, the loss from Q at 5.25 GHz and 27 C, and the substrate capacitance from the committed field solves of its family, half at each end. The leads drawn outside the PCell wait for the layout of stage1. Cex and Cblock are square cap_cmim units of at most 30 um a side, the kit's largest, and the gate resistor is an rppd of 1 um width.
 
 ## Noise
 
@@ -58,7 +58,7 @@ With node X held at AC ground, the drawn stage has these noise parameters at rfi
 | slow_hot | 3.51 dB | 26.0 ohm | 17.9 + j3.7 mS |
 | fast_cold | 1.32 dB | 9.8 ohm | 15.3 - j0.8 mS |
 
-The device alone reaches 0.2 dB at its best density, but the stage at rfin sits near 2.3 dB. The spirals' loss at Q 10 sets most of that gap, chiefly Lg's 10.4 ohm in series with the source, and it falls to 1.97 dB at Q 14. The width at 3 mA is small, so Cex is four times the gate capacitance of M1, and Re(Zopt) at rfin lands 13 ohm above the source because Lg's loss adds to the real part that Cex set at the gate. NF from 50 ohm stays within 0.04 dB of NFmin. With 2 mA in M1 the tool gives 2.83 dB at rfin, and the budget holds at most about 4 mA beside the rest, so 3 mA is a compromise between noise and the supply. A current at which M1's own gate capacitance puts Re(Zopt) below 50 ohm lies near 20 mA.
+The device alone reaches 0.2 dB at its best density, but the stage at rfin sits near 2.3 dB. The spirals' loss at Q 10 sets most of that gap, chiefly Lg's 10.4 ohm in series with the source, and it falls to 1.97 dB at Q 14. The width at 3 mA is small, so Cex is three times the gate capacitance of M1 (52.6 fF). Re(Zopt) at rfin lands 13 ohm above the source, because Lg's loss lies between rfin and the gate, where Cex set it. NF from 50 ohm stays within 0.04 dB of NFmin. With 2 mA in M1 the tool gives 2.83 dB at rfin, and the budget holds at most about 4 mA beside the rest, so 3 mA is a compromise between noise and the supply. A current at which M1's own gate capacitance puts Re(Zopt) below 50 ohm lies near 20 mA.
 
 ## The chain at every corner
 
@@ -100,7 +100,7 @@ The centring solves If_osc again on the sized node X in every round. The maximum
 
 The figures come from `pytest -s tests/test_stage1_sim.py` on the sources of a68cc24, and the last row's on those of 2a51182. The last row's deck is the chain itself, each element as an ngspice instance with the kit's devices, swept at 2000 points a decade. The imaginary part of Zin is the closest to its limit (0.82 ohm of 1 ohm), and part of it is the 0.9 % of drain current that ngspice finds below the tool's. tests/test_stage1_sim.py runs these decks on the stage1 netlist (build/xschem/stage1.spice) at tt. The gate voltage is the tool's Vgs plus the drop of the drain current across Ls, because the spiral model carries its loss as a DC resistance too. The noise decks fit ngspice's .noise at seven source admittances, with the source resistor noiseless and its 290 K noise added to ngspice's input-referred noise in the test, because ngspice takes a resistor's temp= parameter in kelvin plus 27 when it computes its noise.
 
-tests/test_stage1.py checks the pick of the least density with unequal values in both orders, the real-part check with a dip just below and just above zero between two grid points, the noise fit against known parameters and against too few or garbled samples, a current just over and just under the supply budget, a garbled design file, a current whose gate alone puts Re(Zopt) below 50 ohm, and the command with a missing table and with a garbled design file, each ending in an error with nothing written.
+tests/test_stage1.py checks the pick of the least density with unequal values in both orders, the real-part check with a dip just below and just above zero between two grid points, the noise fit against known parameters and against too few or garbled samples, a current just over and just under the supply budget, a garbled design file, a current whose gate alone puts Re(Zopt) below 50 ohm, and the command with a missing table, a garbled design file and a current over the budget, each ending in an error with nothing written.
 
 ## Limits of the model
 
