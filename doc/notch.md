@@ -133,6 +133,8 @@ The MIM corner moves the null by 35 to 40 MHz either way, and the devices, at ea
 | slow_hot, metal ceiling at -40 C | 0.676 mA | 1.669 mA | 29.1 | +147.1 % |
 | fast_cold, metal ceiling at -40 C | 0.743 mA | 1.955 mA | 31.5 | +163.2 % |
 
+These cases hold with the first cut of stage 2 at node X. With stage 1 and the notch alone, node X rings at fast_cold at the nominal and the maximum setting, so the stability of the LNA rests on the loss that stage 2 presents at node X.
+
 The range holds in every binding case. At the metal's ceiling the loop would ring 147.1 % above the maximum setting at slow_hot and 163.2 % at fast_cold, far beyond the 25 % that the binding cases keep, and not at all in the tables' range at tt, so no listed miss arises. The ceiling case at fast_cold with the drawn terms rises from the +125.9 % of the search's choice.
 
 ### Checks

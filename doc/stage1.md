@@ -75,7 +75,7 @@ The stage-1 testbench (xschem/tb_stage1.sch) holds the same circuit: stage1, not
 | slow_hot | schematic | 42.74 + j6.75 ohm | 42.89 + j7.27 ohm | -19.44 dB | -19.24 dB | 11.65 dB | 11.81 dB |
 | fast_cold | schematic | 50.91 - j12.09 ohm | 50.68 - j11.32 ohm | -18.47 dB | -19.02 dB | 6.25 dB | 6.37 dB |
 
-The noise figure into node X is high, and stage 1 is not the cause. With the schematic notch at tt, the noise of Mn is 2.1 times that of the source and the loss of Lf 1.7 times, while M1 adds 0.29 and Lg 0.22. The schematic puts the notch's null about 400 MHz above the extraction's (a known miss of the device form, doc/notch.md), so at the drawn currents it is still lossy and noisy at 5.25 GHz, and the extracted notch is 2.1 dB quieter. At slow_hot the drawn If cancels less of the loss, and the notch adds more again. The whole LNA's noise bench will judge this on the chain, and the noise_figure row stays pending.
+The noise figure into node X is high, and stage 1 is not the cause. With the schematic notch at tt, the noise of Mn is 2.1 times that of the source and the loss of Lf 1.7 times, while M1 adds 0.29 and Lg 0.22. The schematic puts the notch's null about 400 MHz above the extraction's (a known miss of the device form, doc/notch.md), so at the drawn currents it is still lossy and noisy at 5.25 GHz, and the extracted notch is 2.1 dB quieter. At slow_hot the drawn If cancels less of the loss, and the notch adds more again. Stage 1 and the notch alone already put more than 4 dB into node X at tt and slow_hot, and stage 2 cannot lower that, so the noise_figure row is missed as built and stays pending.
 
 The chain's gain still has a second peak near 1.9 GHz, which the first cut of node X showed too. With the extracted notch it lies 2.3 dB below the peak at the band at tt (5.24 GHz) and 2.6 dB below at fast_cold (5.35 GHz). Stage 2's sizing sets the interstage path and will revisit it.
 
@@ -85,7 +85,7 @@ The real part of the input impedance stays positive from 0.5 to 15 GHz with the 
 
 The chain now carries the sized stage 1, so the bias search and the centring were run again (`make bias-search`, `make centre`). The search picks Lf of 2 nH (64 of 4320 candidates pass), and the drawn notch has Mn of 240 um, Cf of 26 units of 4.28 um and Cn of two units of 26.56 um. Its drawn nulls lie at 4259.1, 4237.5 and 4244.6 MHz at tt, slow_hot and fast_cold. The drawn Lf changed, so its field solve was run again (`make spiral-cap JOBS=3`, 14.8 min).
 
-The centring solves If_osc again on the sized node X in every round. The maximum setting is 0.73, 0.68 and 0.74 mA, and the loop does not ring in the tables' range at Q 10 at any corner. At Q 14 at -40 C it rings at 2.26 mA at fast_cold (setting 37.7), and at the metal's ceiling at 1.67 mA at slow_hot (setting 29.1) and 1.95 mA at fast_cold (setting 31.5). The range is therefore wide open.
+The centring solves If_osc again on the sized node X in every round. The maximum setting is 0.73, 0.68 and 0.74 mA, and the loop does not ring in the tables' range at Q 10 at any corner with the first cut of stage 2 at node X (without stage 2, node X rings at fast_cold). At Q 14 at -40 C it rings at 2.26 mA at fast_cold (setting 37.7), and at the metal's ceiling at 1.67 mA at slow_hot (setting 29.1) and 1.95 mA at fast_cold (setting 31.5). The range is therefore wide open.
 
 ## Checks
 
