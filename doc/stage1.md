@@ -85,7 +85,7 @@ The real part of the input impedance stays positive from 0.5 to 15 GHz with the 
 
 The chain now carries the sized stage 1, so the bias search and the centring were run again (`make bias-search`, `make centre`). The search picks Lf of 2 nH (64 of 4320 candidates pass), and the drawn notch has Mn of 240 um, Cf of 26 units of 4.28 um and Cn of two units of 26.56 um. Its drawn nulls lie at 4259.1, 4237.5 and 4244.6 MHz at tt, slow_hot and fast_cold. The drawn Lf changed, so its field solve was run again (`make spiral-cap JOBS=3`, 14.8 min).
 
-The centring solves If_osc again on the sized node X in every round. The maximum setting is 0.73, 0.68 and 0.74 mA, and the loop does not ring in the tables' range at Q 10 at any corner with the first cut of stage 2 at node X (without stage 2, node X rings at fast_cold). At Q 14 at -40 C it rings at 2.26 mA at fast_cold (setting 37.7), and at the metal's ceiling at 1.67 mA at slow_hot (setting 29.1) and 1.95 mA at fast_cold (setting 31.5). The range is therefore wide open.
+The centring solves If_osc again in every round on the sized node X with the first cut of stage 2 in place (without stage 2, node X rings at fast_cold). The maximum setting is 0.73, 0.68 and 0.74 mA, and the loop does not ring in the tables' range at Q 10 at any corner. At Q 14 at -40 C it rings at 2.26 mA at fast_cold (setting 37.7), and at the metal's ceiling at 1.67 mA at slow_hot (setting 29.1) and 1.95 mA at fast_cold (setting 31.5). The range is therefore wide open.
 
 ## Checks
 
